@@ -1,0 +1,49 @@
+* Eggref start-up
+.subckt eggref_startup PBIAS NBIAS VREF X EN VDD VSS
+
+* enable inverter
+XMENP EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin
+XMENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin
+
+* bias kick
+* KICK rests high while NBIAS carries no current and pulls PBIAS down until the bias conducts.
+XMPULL1 PULL1 EN_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series for a weak pull-up
+XMPULL2 PULL2 EN_B PULL1 VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series for a weak pull-up
+XMPULL3 KICK EN_B PULL2 VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series for a weak pull-up
+XMSENSE KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, 1 uA beats the pull-up
+XMKOFF KICK EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no kick while disabled
+XMKICK PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to start the bias in a microsecond
+
+* core current sense
+* QSENSE is a Q1 unit at one bias unit, so X passes SENSE once Q1 carries more than 1 uA.
+XQSENSE VSS VSS SENSE sky130_fd_pr__pnp_05v5_W3p40L3p40 $ same unit as Q1
+XMSENSEREF SENSE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one bias unit, 1 uA threshold
+
+* comparator
+XMCTAIL COMPARE_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one bias unit
+XMCX COMPARE_MIRROR X COMPARE_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small load on X
+XMCS COMPARE_OUT SENSE COMPARE_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MCX
+XMCM1 COMPARE_MIRROR COMPARE_MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for a few mV of offset
+XMCM2 COMPARE_OUT COMPARE_MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MCM1
+XMCOFF COMPARE_OUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ defined level while disabled
+
+* push control
+XMINV1P PUSH_B COMPARE_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while the comparator output is high
+XMINV1N PUSH_B COMPARE_OUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
+XMINV2P PUSH PUSH_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
+XMINV2N PUSH PUSH_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
+
+* core push
+* Two bias units in series give about 0.5 uA, so the push alone cannot trip the sense.
+XMPUSH1 PUSH_MID PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
+XMPUSH2 PUSH_SOURCE PBIAS PUSH_MID VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit in series, half current
+XMSWITCH X PUSH PUSH_SOURCE VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=2 for leakage into X under 1 nA
+
+* estimated wiring
+CWKICK KICK VSS 5f
+CWSENSE SENSE VSS 10f
+CWOUT COMPARE_OUT VSS 5f
+CWPUSH PUSH VSS 5f
+CWPUSHSOURCE PUSH_SOURCE VSS 5f
+
+.ends eggref_startup
