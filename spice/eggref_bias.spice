@@ -8,8 +8,8 @@ XMBUFP ENABLE DISABLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 
 XMBUFN ENABLE DISABLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives one clamp gate
 
 * PMOS mirror
-XMP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ consumer unit, so PBIAS sets 1 uA per unit
-XMP2 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ consumer unit, 1:1 with XMP1
+XMP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ consumer unit, so PBIAS sets 1 uA per unit
+XMP2 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ consumer unit, 1:1 with XMP1
 
 * NMOS pair
 XMN1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ consumer unit, so NBIAS sets 1 uA per unit

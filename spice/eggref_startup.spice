@@ -17,10 +17,10 @@ XMKICK PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 p
 * core current sense
 * QSENSE is a Q1 unit at one bias unit, so X passes SENSE once Q1 carries more than 1 uA.
 XQSENSE VSS VSS SENSE sky130_fd_pr__pnp_05v5_W3p40L3p40 $ same unit as Q1
-XMSENSEREF SENSE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one bias unit, 1 uA threshold
+XMSENSEREF SENSE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one bias unit, 1 uA threshold
 
 * comparator
-XMCTAIL COMPARE_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one bias unit
+XMCTAIL COMPARE_TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one bias unit
 XMCX COMPARE_MIRROR X COMPARE_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small load on X
 XMCS COMPARE_OUT SENSE COMPARE_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MCX
 XMCM1 COMPARE_MIRROR COMPARE_MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for a few mV of offset
@@ -35,8 +35,8 @@ XMINV2N PUSH PUSH_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as
 
 * core push
 * Two bias units in series give about 0.5 uA, so the push alone cannot trip the sense.
-XMPUSH1 PUSH_MID PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XMPUSH2 PUSH_SOURCE PBIAS PUSH_MID VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit in series, half current
+XMPUSH1 PUSH_MID PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ bias unit
+XMPUSH2 PUSH_SOURCE PBIAS PUSH_MID VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ bias unit in series, half current
 XMSWITCH X PUSH PUSH_SOURCE VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=2 for leakage into X under 1 nA
 
 * estimated wiring
