@@ -1,0 +1,1 @@
+"""Eggref bandgap reference: measurements and model."""

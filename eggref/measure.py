@@ -1,0 +1,144 @@
+"""Measurements on Eggref bench results."""
+
+import math
+
+import numpy as np
+
+BOLTZMANN_OVER_Q = 8.617333e-5
+STARTED_WINDOW_V = (1.1, 1.3)
+
+# Gain from VOS to VREF, the datasheet G of the test-mode read (offset bench, tt, schematic: 7.75)
+OFFSET_GAIN = 7.75
+
+
+class MeasureError(ValueError):
+    """A bench result that cannot give the figure asked for."""
+
+
+def read_wrdata(path, count):
+    """Read an ngspice wrdata file of count vectors into (x, [y1, y2, ...])."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * count:
+        raise MeasureError(f"{path}: expected {2 * count} columns and two or more rows, found {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not a number")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def value_at(x, y, point):
+    """Linear interpolation of y at point, which must lie inside x."""
+    if not x[0] <= point <= x[-1]:
+        raise MeasureError(f"{point:g} lies outside the run ({x[0]:g} to {x[-1]:g})")
+    return float(np.interp(point, x, y))
+
+
+def settle_error_pct(x, y, point):
+    """Error at point from the last value, in percent of the last value."""
+    final = float(y[-1])
+    if final == 0:
+        raise MeasureError("the final value is zero, so a relative error has no meaning")
+    return 100 * abs(value_at(x, y, point) - final) / abs(final)
+
+
+def started(vref, window=STARTED_WINDOW_V):
+    """True where a final VREF lies in the window of a started reference."""
+    return window[0] <= vref <= window[1]
+
+
+def start_error_pct(x, y, point, window=STARTED_WINDOW_V):
+    """Settling error that counts a reference stuck outside the started window as 100%."""
+    if not started(float(y[-1]), window):
+        return 100.0
+    return settle_error_pct(x, y, point)
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN_OVER_Q * (celsius + 273.15)
+
+
+def box_tc_ppm(temperature, vref):
+    """Box temperature coefficient: (max - min) / (mean * span) in ppm/C."""
+    temperature, vref = np.asarray(temperature, float), np.asarray(vref, float)
+    span = temperature.max() - temperature.min()
+    if len(vref) < 3 or span <= 0:
+        raise MeasureError("a temperature sweep needs three or more points over a span")
+    return 1e6 * (vref.max() - vref.min()) / (vref.mean() * span)
+
+
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's voltage and current return ratios."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def crossover(frequency, gain):
+    """First frequency at which |gain| falls through 1, and the phase margin there in degrees."""
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude < 1)[0]
+    if magnitude[0] <= 1 or len(below) == 0:
+        raise MeasureError("the loop gain does not cross unity inside the sweep")
+    k = below[0]
+    fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    log_f = math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1]))
+    phase = _phase(gain)
+    lag = -(phase[k - 1] + fraction * (phase[k] - phase[k - 1]))
+    return math.exp(log_f), 180.0 - lag
+
+
+def _phase(gain):
+    """Unwrapped phase in degrees, taken to start within 180 degrees of zero.
+
+    The return ratio of a negative feedback loop is positive at DC, so its phase starts near zero
+    and the margin is 180 degrees less the lag at crossover.
+    """
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    return phase - 360.0 * round(phase[0] / 360.0)
+
+
+def poles(frequency, gain, count=4):
+    """Frequencies where the loop's phase lag steps by 45 degrees beyond the dominant pole's."""
+    phase = -_phase(gain)
+    found = []
+    for level in [45 + 90 * k for k in range(count)]:
+        above = np.nonzero(phase >= level)[0]
+        if len(above) == 0:
+            break
+        found.append(float(frequency[above[0]]))
+    return found
+
+
+def offset_estimate(vref_tm1, vref_tm0, gain):
+    """VOS = (VREF(TM=1) - VREF(TM=0)) / (2 G), with G the gain magnitude from VOS to VREF."""
+    if gain <= 0:
+        raise MeasureError("G is the magnitude of the offset gain and must be positive")
+    return (vref_tm1 - vref_tm0) / (2 * gain)
+
+
+def worst(values):
+    """The value of largest magnitude, keeping its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick the worst of")
+    return max(values, key=abs)
+
+
+def sample_sigma(values):
+    values = np.asarray(values, float)
+    if len(values) < 2:
+        raise MeasureError("a sigma needs two or more samples")
+    return float(np.std(values, ddof=1))
+
+
+def crossing(x, y, level):
+    """The x at which y first passes level, by linear interpolation."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    side = np.sign(y - level)
+    change = np.nonzero(side[:-1] * side[1:] <= 0)[0]
+    if len(change) == 0:
+        raise MeasureError(f"the sweep never reaches {level:g}")
+    k = change[0]
+    if y[k + 1] == y[k]:
+        return float(x[k])
+    return float(x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))

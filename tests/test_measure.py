@@ -1,0 +1,136 @@
+"""Short tests of the bench measurements: known answers, worst picks both ways, bad input."""
+
+import math
+
+import numpy as np
+import pytest
+
+from eggref import measure
+
+
+def test_settle_error_known_answer():
+    time = np.array([0.0, 50e-6, 60e-6, 100e-6])
+    vref = np.array([0.0, 1.0, 1.212, 1.2])
+    assert measure.settle_error_pct(time, vref, 60e-6) == pytest.approx(1.0)
+
+
+def test_settle_error_sign_does_not_matter():
+    time = np.array([0.0, 60e-6, 100e-6])
+    assert measure.settle_error_pct(time, np.array([0, 1.188, 1.2]), 60e-6) == pytest.approx(1.0)
+    assert measure.settle_error_pct(time, np.array([0, 1.212, 1.2]), 60e-6) == pytest.approx(1.0)
+
+
+def test_settle_error_outside_the_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_error_pct(np.array([0.0, 50e-6]), np.array([0.0, 1.2]), 60e-6)
+
+
+def test_dead_reference_counts_as_full_error():
+    time = np.array([0.0, 60e-6, 100e-6])
+    assert measure.start_error_pct(time, np.array([0.0, 0.004, 0.004]), 60e-6) == 100.0
+    assert measure.start_error_pct(time, np.array([0.0, 1.8, 1.8]), 60e-6) == 100.0
+    assert measure.start_error_pct(time, np.array([0.0, 1.2, 1.2]), 60e-6) == 0.0
+
+
+def test_box_tc_known_answer():
+    temperature = np.array([-40.0, 40.0, 125.0])
+    vref = np.array([1.199, 1.201, 1.2])
+    assert measure.box_tc_ppm(temperature, vref) == pytest.approx(1e6 * 0.002 / (1.2 * 165))
+
+
+def test_box_tc_needs_a_sweep():
+    with pytest.raises(measure.MeasureError):
+        measure.box_tc_ppm([27.0, 27.0, 27.0], [1.2, 1.2, 1.2])
+
+
+def test_double_injection_recovers_the_loop_gain():
+    # amplifier gain a behind output impedance zo, core impedance zc: T = a zc / (zo + zc)
+    a, zo, zc = 100.0, 20e3, 50e3
+    voltage_ratio = a + zo / zc
+    current_ratio = (a + 1) * zc / zo
+    assert measure.double_injection(voltage_ratio, current_ratio) == pytest.approx(a * zc / (zo + zc))
+
+
+def test_crossover_of_one_pole_loop():
+    frequency = np.logspace(1, 8, 2000)
+    gain = 1000 / (1 + 1j * frequency / 1e3)
+    unity, margin = measure.crossover(frequency, gain)
+    assert unity == pytest.approx(1e6, rel=0.01)
+    assert margin == pytest.approx(90, abs=0.5)
+
+
+def test_crossover_of_two_pole_loop():
+    frequency = np.logspace(1, 8, 4000)
+    gain = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
+    unity, margin = measure.crossover(frequency, gain)
+    assert unity == pytest.approx(786e3, rel=0.02)
+    lag = math.degrees(math.atan(unity / 1e3) + math.atan(unity / 1e6))
+    assert margin == pytest.approx(180 - lag, abs=0.3)
+
+
+def test_crossover_never_reached_fails():
+    frequency = np.logspace(1, 3, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.crossover(frequency, 1000 / (1 + 1j * frequency / 1e9))
+
+
+def test_poles_of_two_pole_loop():
+    frequency = np.logspace(1, 9, 8000)
+    gain = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
+    found = measure.poles(frequency, gain)
+    assert found[0] == pytest.approx(1e3, rel=0.02)
+    assert found[1] == pytest.approx(1e6, rel=0.05)
+
+
+def test_offset_estimate_sign():
+    # VREF falls by G for each volt of VOS, and TM high reverses the pair's VOS
+    gain, vos = 7.75, 0.8e-3
+    vref_tm0, vref_tm1 = 1.2 - gain * vos, 1.2 + gain * vos
+    assert measure.offset_estimate(vref_tm1, vref_tm0, gain) == pytest.approx(vos)
+    assert measure.offset_estimate(vref_tm0, vref_tm1, gain) == pytest.approx(-vos)
+
+
+def test_offset_estimate_rejects_a_signed_gain():
+    with pytest.raises(measure.MeasureError):
+        measure.offset_estimate(1.2, 1.19, -7.75)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([0.1, -0.4, 0.3]) == -0.4
+    assert measure.worst([0.3, -0.4, 0.1]) == -0.4
+    assert measure.worst([-0.1, 0.5]) == 0.5
+    assert measure.worst([0.5, -0.1]) == 0.5
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+def test_crossing_known_answer():
+    assert measure.crossing([0.0, 1.0, 2.0], [0.0, 10.0, 20.0], 15.0) == pytest.approx(1.5)
+    assert measure.crossing([0.0, 1.0, 2.0], [20.0, 10.0, 0.0], 15.0) == pytest.approx(0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing([0.0, 1.0], [0.0, 1.0], 5.0)
+
+
+def test_sample_sigma_known_answer():
+    assert measure.sample_sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(math.sqrt(5 / 3))
+    with pytest.raises(measure.MeasureError):
+        measure.sample_sigma([1.0])
+
+
+def test_read_wrdata_garbled(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("0 1 0\n1 x 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 2)
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", 1)
+
+
+def test_read_wrdata_wrong_width(tmp_path):
+    path = tmp_path / "narrow.txt"
+    path.write_text("0 1\n1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 2)
