@@ -97,16 +97,29 @@ def _phase(gain):
     return phase - 360.0 * round(phase[0] / 360.0)
 
 
-def poles(frequency, gain, count=4):
-    """Frequencies where the loop's phase lag steps by 45 degrees beyond the dominant pole's."""
-    phase = -_phase(gain)
-    found = []
-    for level in [45 + 90 * k for k in range(count)]:
-        above = np.nonzero(phase >= level)[0]
-        if len(above) == 0:
-            break
-        found.append(float(frequency[above[0]]))
-    return found
+def corner_frequency(frequency, response):
+    """Frequency at which |response| first falls 3 dB below its value at the lowest frequency."""
+    magnitude = np.abs(response)
+    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise MeasureError("the response does not fall by 3 dB inside the sweep")
+    k = below[0]
+    return float(np.exp(np.interp(math.log(magnitude[0] / math.sqrt(2)), np.log(magnitude[[k, k - 1]]), np.log(frequency[[k, k - 1]]))))
+
+
+def excess_lag(frequency, gain, dominant):
+    """Phase lag in degrees beyond that of a single pole at the dominant frequency."""
+    return -_phase(gain) - np.degrees(np.arctan(np.asarray(frequency) / dominant))
+
+
+def second_pole(frequency, gain, dominant):
+    """The single pole that stands for every non-dominant one: where the excess lag reaches 45 degrees."""
+    lag = excess_lag(frequency, gain, dominant)
+    above = np.nonzero(lag >= 45)[0]
+    if len(above) == 0:
+        raise MeasureError("the excess phase lag does not reach 45 degrees inside the sweep")
+    k = above[0]
+    return float(np.exp(np.interp(45, lag[[k - 1, k]], np.log(frequency[[k - 1, k]]))))
 
 
 def offset_estimate(vref_tm1, vref_tm0, gain):

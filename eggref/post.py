@@ -87,8 +87,12 @@ def loop(where):
     emit("pm_deg", margin)
     emit("crossover_hz", unity)
     emit("dc_gain_db", 20 * np.log10(abs(gain[0])))
-    for index, pole in enumerate(measure.poles(frequency, gain), start=1):
-        emit(f"pole{index}_hz", pole)
+    dominant = measure.corner_frequency(frequency, gain)
+    emit("dominant_pole_hz", dominant)
+    emit("second_pole_hz", measure.second_pole(frequency, gain, dominant))
+    emit("excess_lag_deg", float(np.interp(np.log(unity), np.log(frequency), measure.excess_lag(frequency, gain, dominant))))
+    frequency_y, (y, core) = _complex(where / "loop_y.txt", 2)
+    emit("y_pole_hz", measure.corner_frequency(frequency_y, y / core))
 
 
 def psrr(where):

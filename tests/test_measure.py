@@ -77,9 +77,22 @@ def test_crossover_never_reached_fails():
 def test_poles_of_two_pole_loop():
     frequency = np.logspace(1, 9, 8000)
     gain = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
-    found = measure.poles(frequency, gain)
-    assert found[0] == pytest.approx(1e3, rel=0.02)
-    assert found[1] == pytest.approx(1e6, rel=0.05)
+    dominant = measure.corner_frequency(frequency, gain)
+    assert dominant == pytest.approx(1e3, rel=0.01)
+    assert measure.second_pole(frequency, gain, dominant) == pytest.approx(1e6, rel=0.02)
+
+
+def test_poles_in_either_order():
+    frequency = np.logspace(1, 9, 8000)
+    gain = 1000 / ((1 + 1j * frequency / 2e5) * (1 + 1j * frequency / 3e3))
+    dominant = measure.corner_frequency(frequency, gain)
+    assert dominant == pytest.approx(3e3, rel=0.02)
+    assert measure.second_pole(frequency, gain, dominant) == pytest.approx(2e5, rel=0.05)
+
+
+def test_corner_frequency_needs_a_fall():
+    with pytest.raises(measure.MeasureError):
+        measure.corner_frequency(np.array([1.0, 10.0, 100.0]), np.array([1.0, 0.99, 0.98]))
 
 
 def test_offset_estimate_sign():

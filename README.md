@@ -1,0 +1,87 @@
+# Eggref
+
+Eggref is a 1.2 V bandgap reference hard macro for the SKY130 process (sky130A PDK). It is an op-amp bandgap on vertical pnp devices, runs from 1.7 to 1.9 V over -40 to 125 C, and is held to 60 ppm/C untrimmed. A static test mode reverses the sign of the error amplifier's input offset, so that a tester can read that offset at VREF from two DC measurements.
+
+## Block diagram
+
+```
+ VDD ──┬──────────────┬───────────────────────────┬──────────────┐
+       │              │                           │              │
+  ┌────┴─────┐  PBIAS ┌┴──────────────────────┐   │              │
+  │  bias    ├───────►│  amp                  │ VREF ◄───────────┼──── VREF pin (10 pF)
+  │  beta    │  NBIAS │  tail, NMOS mirror,   ├───┤              │
+  │  multip. ├───────►│  NMOS 2nd stage, Cc   │   │        ┌─────┴──────────┐
+  └────▲─────┘        └──▲──▲──▲──────────────┘   │        │  core          │
+       │ kick       TAIL │  │D1│D2                └───────►│  R1    R2      │
+  ┌────┴─────┐        ┌──┴──┴──┴──────────────┐    X       │  │     │      │
+  │ startup  ├───────►│  pair                 │◄───────────┤  Q1    R3     │
+  │          │ push X │  LVT pair, TM swap of │    Y       │  1x    │      │
+  └────▲─────┘        │  gates and drains     │◄───────────┤       Q2 24x  │
+       │              └──────────▲────────────┘            └────────────────┘
+      EN                        TM                   VSS to every block
+```
+
+VREF = VBE2 + (1 + R2/R3)(VT ln 24 - VOS), where VOS is V(X) - V(Y) at which the amplifier balances. R1 = R2 = 55 and R3 = 9 units of a 2 um by 10 um res_high_po, so R2/R3 = 6.11 sets zero slope near 40 C. The amplifier is a two-stage Miller op-amp with a pfet_01v8_lvt input pair of 600 um2 a side. With TM high, transmission gates swap the pair's gates and its drains at the mirror, so the loop keeps its polarity while the pair's offset changes sign.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.7 to 1.9 V |
+| VSS | ground | substrate, pnp collectors and bases |
+| EN | input, static | high: reference on; low: every current off and VREF pulled to VSS |
+| TM | input, static | high: offset test mode |
+| VREF | output | 1.2 V, up to 10 pF, no DC load |
+
+## Offset test mode
+
+Read VREF with TM low and with TM high. The input pair's offset, as it acts with TM low, is
+
+VOS = (VREF(TM=1) - VREF(TM=0)) / (2 G), with G = 7.75.
+
+G was measured by the offset bench at tt on the schematic. A positive VOS lowers VREF with TM low. The estimate does not include offset arising after the drain swap (the mirror and the output stage), which the specification bounds at 0.5 mV against the open-loop offset.
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/eggref.toml`, recorded in `runs/first-cut.md`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff, 1.9 V, 125 C, low R and C).
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| VREF | 1.17 to 1.27 V | 1.2261 to 1.2314 V | all corners |
+| Box temperature coefficient, -40 to 125 C | at most 60 ppm/C | 24.2 ppm/C | ss_cold |
+| VREF mismatch sigma, 30 samples | at most 7 mV | 3.83 mV | tt |
+| Test-mode estimate against open-loop offset | at most 0.5 mV | 0.374 mV | tt, worst of 30 samples |
+| PSRR at 1 kHz | at least 50 dB | 58.2 dB | ff_hot |
+| Phase margin into 10 pF | at least 50 deg | 72.4 deg | ff_hot |
+| VREF error from final, 50 us after a 10 us ramp | at most 1% | under 1e-7 % | all corners |
+| Supply current | at most 40 uA | 33.2 uA | tt |
+
+The model of VREF(T) and the layout of the core are not built yet. `signoff/pending` lists them with every other open item.
+
+## Getting started
+
+The project needs the `signoff` command, which judges the benches against the specification's limits, and ngspice with the sky130A PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything failing is on the pending list.
+
+On a fresh machine, run the reference at 27 C and 1.8 V (this installs the packages first):
+
+```
+make setup typ
+```
+
+Run the tests, which are pytest on the measurement code and then `signoff run` on each configuration in `signoff/`:
+
+```
+make setup test
+```
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and the top cell `eggref.spice` |
+| bench/ | ngspice testbenches, one a file |
+| eggref/ | measurement code that turns bench results into figures |
+| signoff/ | sign-off configuration, the specification's limits and the pending list |
+| tests/ | tests of the measurement code, test inputs and planted faults |
+| doc/ | design review and design failures |
+| runs/ | recorded sign-off runs |
