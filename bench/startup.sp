@@ -23,7 +23,6 @@ xstartup PBIAS NBIAS VREF X EN VDD 0 eggref_startup
 cload VREF 0 10p
 
 .control
-save v(VREF) i(vdd) @m.xstartup.xmswitch.msky130_fd_pr__pfet_01v8[id]
 * case 1: EN rising at 30 us with VDD up
 * case 2: a 1 ms supply ramp with EN tied to VDD
 * case 3: a brown-out to 0.9 V at 100 us and back at 121 us
@@ -53,6 +52,8 @@ foreach scenario 1 2 3
         alterparam shift = -2.5m
       end
       reset
+      * saves are dropped by reset, so they are made again
+      save v(VREF) i(vdd) @m.xstartup.xmswitch.msky130_fd_pr__pfet_01v8[id]
       tran 50n $stop uic
       wrdata startup_$scenario$tm$polarity v(VREF) i(vdd) @m.xstartup.xmswitch.msky130_fd_pr__pfet_01v8[id]
       destroy all

@@ -21,7 +21,7 @@ The plan was reviewed before design work began, and the cases below were found b
      - high
      - With 5 uA beyond the core in the second stage, and with the mirror doublet left out, the phase margin falls to about 48 degrees at tt and 41 at ff_hot.
      - The second stage runs 12 uA beyond the core, the Miller capacitor has a nulling resistor, and the loop is measured by double injection with every pole included.
-     - Row ``phase_margin`` at every corner. The loop bench prints crossover, DC loop gain and the frequencies where the phase lag steps by 45 degrees.
+     - Row ``phase_margin`` at every corner. The loop bench prints crossover, DC loop gain, the dominant pole, the single second pole that stands for the rest, the excess lag at crossover and the pole at Y. The mirror doublet and the output pole are not yet separated (listed in ``signoff/pending``).
    * - DR-3
      - high
      - With the pair's well at its tail, the pair has no drain-source voltage left at ff_hot, where X falls to 0.55 V. At ss_cold the top of the pair had 0.13 V with the small pnp unit.
@@ -51,11 +51,11 @@ The plan was reviewed before design work began, and the cases below were found b
      - medium
      - At zero current X = Y = VREF, so the amplifier's offset decides whether the loop leaves zero. A start-up that lets go on the VREF level can leave it at zero or at a false point.
      - The start-up compares X with a Q1 unit biased at 1 uA, so it lets go on core current, and its push is off once started.
-     - Own rows ``startup_cases``, ``startup_cases_started_low``, ``startup_cases_started_high``, ``startup_current_left`` and ``startup_samples``.
+     - Own rows ``startup_cases``, ``startup_cases_started_low``, ``startup_cases_started_high``, ``startup_current_left`` and ``startup_samples``. The hold bench releases the loop from the zero-current state (rows ``startup_hold`` and ``startup_hold_started_low``), and the planted fault ``push_gate_on_vdd`` must fail it.
    * - R2-1
      - medium
      - A settling error taken against the run's own final value reads 0% on a reference that never started, in the start-up cases and over the mismatch samples.
      - A final VREF outside 1.1 to 1.3 V counts as 100% error in ``start_error_pct`` and ``worst_settle_error_pct``, and the final VREF of every case and sample is held to that window.
-     - Own rows ``startup_window``, ``startup_samples``, ``startup_cases``, ``startup_cases_started_low``, ``startup_cases_started_high`` and ``mismatch_started``. The planted fault ``kick_gate_grounded`` leaves the reference dead and must fail ``startup_window``.
+     - Own rows ``startup_window``, ``startup_hold``, ``startup_samples``, ``startup_cases``, their window rows and ``mismatch_started``. The run in ``runs/review-startup-window.md`` shows a dead reference reading 2.6e-6 % against its own final value and 100% by the new rule. The planted faults ``kick_gate_grounded`` and ``push_gate_on_vdd`` leave the reference dead and must fail ``startup_window`` and ``startup_hold``.
 
 The reviewers found these points sound: loop polarity in both TM states, the VREF level once R2/R3 is set, the range of the swap gates, supply current, Miller capacitor area, resistor area and CI time.

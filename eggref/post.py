@@ -143,7 +143,7 @@ STARTUP_CASES = {1: 80.1e-6, 2: 1.054e-3, 3: 171e-6}
 
 
 def startup(where):
-    errors, finals, left = {}, [], []
+    errors, finals, left, peak = {}, [], [], []
     for scenario, point in STARTUP_CASES.items():
         for tm in (0, 1):
             for polarity in (1, 2):
@@ -152,14 +152,41 @@ def startup(where):
                 errors[name] = measure.start_error_pct(time, vref, point)
                 finals.append(float(vref[-1]))
                 left.append(abs(float(switch[-1])))
+                peak.append(float(np.max(np.abs(switch))))
                 emit(f"case{name}_error_pct", errors[name])
     emit("worst_settle_error_pct", max(errors.values()))
     emit("vref_final_min", min(finals))
     emit("vref_final_max", max(finals))
     emit("startup_current_na", 1e9 * max(left))
+    emit("push_peak_na", 1e9 * max(peak))
 
 
-BENCHES = {"top": top, "temp": temp, "loop": loop, "psrr": psrr, "mismatch": mismatch, "offset": offset, "startup": startup}
+HOLD_SETTLE_TIME = 50e-6
+
+
+def hold(where):
+    errors, finals, peak = [], [], []
+    for tm in (0, 1):
+        for polarity in (1, 2):
+            time, (vref, _, switch) = measure.read_wrdata(where / f"hold_{tm}{polarity}", 3)
+            errors.append(measure.start_error_pct(time, vref, HOLD_SETTLE_TIME))
+            finals.append(float(vref[-1]))
+            peak.append(float(np.max(np.abs(switch))))
+            emit(f"case{tm}{polarity}_error_pct", errors[-1])
+    emit("worst_settle_error_pct", max(errors))
+    emit("vref_final_min", min(finals))
+    emit("vref_final_max", max(finals))
+    emit("push_peak_na", 1e9 * max(peak))
+
+
+def off(where):
+    time, (vref, supply) = measure.read_wrdata(where / "off.txt", 2)
+    late = time >= time[-1] - FINAL_WINDOW
+    emit("idd_off_na", -1e9 * supply[late].mean())
+    emit("vref_off_mv", 1e3 * abs(vref[-1]))
+
+
+BENCHES = {"top": top, "temp": temp, "loop": loop, "psrr": psrr, "mismatch": mismatch, "offset": offset, "startup": startup, "off": off, "hold": hold}
 
 
 def main(argv):

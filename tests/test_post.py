@@ -90,3 +90,19 @@ def test_startup_missing_case(tmp_path):
     startup_files(tmp_path, [1.2] * 11)
     with pytest.raises(measure.MeasureError):
         post.startup(tmp_path)
+
+
+def test_off_known_answer(tmp_path, capsys):
+    time = np.linspace(0, 100e-6, 201)
+    flat = np.ones_like(time)
+    write_wrdata(tmp_path / "off.txt", time, [-2e-6 * flat, -5e-9 * flat])
+    post.off(tmp_path)
+    found = figures(capsys)
+    assert found["idd_off_na"] == pytest.approx(5)
+    assert found["vref_off_mv"] == pytest.approx(0.002)
+
+
+def test_startup_push_peak(tmp_path, capsys):
+    startup_files(tmp_path, [1.2] * 12)
+    post.startup(tmp_path)
+    assert figures(capsys)["push_peak_na"] == pytest.approx(1e-3)

@@ -1,0 +1,41 @@
+* Eggref start-up from the zero-current state, both TM levels and offset signs
+.include ../spice/eggref.spice
+
+* supply and pins
+.param tm_level=0 shift=0
+vdd VDD 0 {vdd}
+ven EN_SOURCE 0 {vdd}
+ren EN EN_SOURCE 1k
+vtm TM_SOURCE 0 {tm_level*vdd}
+rtm TM TM_SOURCE 1k
+
+* cells as in the top cell, a bench source in series with X
+xcore VREF X Y 0 eggref_core
+vshift X X_AMP {shift}
+xpair X_AMP Y TAIL D1 D2 TM VDD 0 eggref_pair
+xamp TAIL D1 D2 VREF PBIAS NBIAS EN VDD 0 eggref_amp
+xbias PBIAS NBIAS EN VDD 0 eggref_bias
+xstartup PBIAS NBIAS VREF X EN VDD 0 eggref_startup
+cload VREF 0 10p
+
+* The operating point is held with VREF at zero and the output driver on, then released at the start.
+.ic v(VREF)=0 v(X)=0 v(Y)=0 v(D2)={vdd}
+
+.control
+foreach tm 0 1
+  foreach polarity 1 2
+    alterparam tm_level = $tm
+    if $polarity = 1
+      alterparam shift = 2.5m
+    else
+      alterparam shift = -2.5m
+    end
+    reset
+    * saves are dropped by reset, so they are made again
+    save v(VREF) i(vdd) @m.xstartup.xmswitch.msky130_fd_pr__pfet_01v8[id]
+    tran 50n 150u
+    wrdata hold_$tm$polarity v(VREF) i(vdd) @m.xstartup.xmswitch.msky130_fd_pr__pfet_01v8[id]
+    destroy all
+  end
+end
+.endc

@@ -33,3 +33,11 @@ The first phase-margin measurement took the phase at the lowest swept frequency 
 ## Control variables lost between analyses
 
 In the offset bench, vectors made with `let` after one analysis were not visible after the next, because each analysis opens a new plot. The bench keeps its results in control variables (`set`).
+
+## Device currents saved before a reset
+
+The start-up benches save a device current and then loop over cases with `reset`. The reset drops the save, so wrdata wrote the device current's last value on every row, and the push current looked like zero throughout. The save is now made again after each reset, and the peak push current reads 531 nA at tt in the hold bench.
+
+## A dead reference in the hold state
+
+A DC operating point from VREF = 0 with the push disabled lands at VREF = 0.18 V with the bias running, for an offset of +2.5 mV at X. The start-up push is what leaves this state, so the hold bench starts from it and the planted fault `push_gate_on_vdd` removes the push.
