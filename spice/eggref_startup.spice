@@ -1,12 +1,13 @@
 * Eggref start-up
 .subckt eggref_startup PBIAS NBIAS VREF X EN VDD VSS
+* VREF is left unconnected on purpose: the release senses core current at X, never the VREF level.
 
 * enable inverter
 XMENP EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin
 XMENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin
 
 * bias kick
-* KICK rests high while NBIAS carries no current and pulls PBIAS down until the bias conducts.
+* KICK rests high while NBIAS carries no current, so MKICK pulls PBIAS down until the bias conducts.
 XMPULL1 PULL1 EN_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series for a weak pull-up
 XMPULL2 PULL2 EN_B PULL1 VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series for a weak pull-up
 XMPULL3 KICK EN_B PULL2 VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series for a weak pull-up
