@@ -24,7 +24,7 @@ def emit(name, value):
 
 
 def top(where):
-    time, (vref, supply, bias, vdd, tail, d1, d2, vdsat_tail, x) = measure.read_wrdata(where / "top.txt", 9)
+    time, (vref, supply, bias, vdd, tail, d1, d2, vdsat_tail) = measure.read_wrdata(where / "top.txt", 8)
     end = time[-1]
     if end < SETTLE_TIME + FINAL_WINDOW:
         raise measure.MeasureError(f"the run ends at {end:g} s, before the settling point")

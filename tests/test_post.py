@@ -20,7 +20,7 @@ def top_files(folder, final):
     vref = np.where(time < 60e-6, final * 1.005, final)
     vref = np.where(time < 10e-6, 0.0, vref)
     flat = np.ones_like(time)
-    columns = [vref, -33e-6 * flat, -1e-6 * flat, 1.8 * flat, 1.25 * flat, 0.7 * flat, 0.68 * flat, -0.1 * flat, 0.72 * flat]
+    columns = [vref, -33e-6 * flat, -1e-6 * flat, 1.8 * flat, 1.25 * flat, 0.7 * flat, 0.68 * flat, -0.1 * flat]
     write_wrdata(folder / "top.txt", time, columns)
 
 
