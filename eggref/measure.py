@@ -15,16 +15,23 @@ class MeasureError(ValueError):
     """A bench result that cannot give the figure asked for."""
 
 
-def read_wrdata(path, count):
-    """Read an ngspice wrdata file of count vectors into (x, [y1, y2, ...])."""
+def read_wrdata(path, count, complex_values=False):
+    """Read an ngspice wrdata file of count vectors into (x, [y1, y2, ...]).
+
+    An AC file writes each vector as real and imaginary columns and may hold a single frequency;
+    a transient or DC file needs two or more rows.
+    """
+    width, least = (3, 1) if complex_values else (2, 2)
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * count:
-        raise MeasureError(f"{path}: expected {2 * count} columns and two or more rows, found {data.shape}")
+    if data.shape[0] < least or data.shape[1] != width * count:
+        raise MeasureError(f"{path}: expected {width * count} columns and {least} or more rows, found {data.shape}")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: holds a value that is not a number")
+    if complex_values:
+        return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 

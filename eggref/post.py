@@ -61,24 +61,13 @@ def temp(where):
 
 
 def _return_ratio(where, voltage_file, current_file):
-    frequency, (amplifier, core, _) = _complex(where / voltage_file, 3)
-    frequency_i, (_, _, branch) = _complex(where / current_file, 3)
+    frequency, (amplifier, core, _) = measure.read_wrdata(where / voltage_file, 3, complex_values=True)
+    frequency_i, (_, _, branch) = measure.read_wrdata(where / current_file, 3, complex_values=True)
     if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
         raise measure.MeasureError("the two injections were swept over different frequencies")
     voltage_ratio = -amplifier / core
     current_ratio = -branch / (branch + 1)
     return frequency, measure.double_injection(voltage_ratio, current_ratio)
-
-
-def _complex(path, count):
-    """An AC wrdata file of count vectors, each written as real and imaginary columns."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise measure.MeasureError(f"{path}: {error}") from None
-    if data.shape[1] != 3 * count or not np.all(np.isfinite(data)):
-        raise measure.MeasureError(f"{path}: expected {3 * count} finite columns, found {data.shape[1]}")
-    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
 
 
 def loop(where):
@@ -91,12 +80,12 @@ def loop(where):
     emit("dominant_pole_hz", dominant)
     emit("second_pole_hz", measure.second_pole(frequency, gain, dominant))
     emit("excess_lag_deg", float(np.interp(np.log(unity), np.log(frequency), measure.excess_lag(frequency, gain, dominant))))
-    frequency_y, (y, core) = _complex(where / "loop_y.txt", 2)
+    frequency_y, (y, core) = measure.read_wrdata(where / "loop_y.txt", 2, complex_values=True)
     emit("y_pole_hz", measure.corner_frequency(frequency_y, y / core))
 
 
 def psrr(where):
-    _, (vref, supply) = _complex(where / "psrr_supply.txt", 2)
+    _, (vref, supply) = measure.read_wrdata(where / "psrr_supply.txt", 2, complex_values=True)
     _, gain = _return_ratio(where, "psrr_voltage.txt", "psrr_current.txt")
     rejection = -20 * np.log10(abs(vref[0] / supply[0]))
     loop_db = 20 * np.log10(abs(1 + gain[0]))

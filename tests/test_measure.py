@@ -147,3 +147,14 @@ def test_read_wrdata_wrong_width(tmp_path):
     path.write_text("0 1\n1 2\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, 2)
+
+
+def test_read_wrdata_complex(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1000 0.5 -0.25 1000 2 1\n")
+    frequency, (first, second) = measure.read_wrdata(path, 2, complex_values=True)
+    assert frequency[0] == 1000
+    assert first[0] == 0.5 - 0.25j
+    assert second[0] == 2 + 1j
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 3, complex_values=True)
