@@ -129,43 +129,34 @@ def offset(where):
 
 # start-up cases: (scenario, settling point), 50 us after the last event of each
 STARTUP_CASES = {1: 80.1e-6, 2: 1.054e-3, 3: 171e-6}
-
-
-def startup(where):
-    errors, finals, left, peak = {}, [], [], []
-    for scenario, point in STARTUP_CASES.items():
-        for tm in (0, 1):
-            for polarity in (1, 2):
-                name = f"{scenario}{tm}{polarity}"
-                time, (vref, _, switch) = measure.read_wrdata(where / f"startup_{name}", 3)
-                errors[name] = measure.start_error_pct(time, vref, point)
-                finals.append(float(vref[-1]))
-                left.append(abs(float(switch[-1])))
-                peak.append(float(np.max(np.abs(switch))))
-                emit(f"case{name}_error_pct", errors[name])
-    emit("worst_settle_error_pct", max(errors.values()))
-    emit("vref_final_min", min(finals))
-    emit("vref_final_max", max(finals))
-    emit("startup_current_na", 1e9 * max(left))
-    emit("push_peak_na", 1e9 * max(peak))
-
-
 HOLD_SETTLE_TIME = 50e-6
 
 
-def hold(where):
-    errors, finals, peak = [], [], []
-    for tm in (0, 1):
-        for polarity in (1, 2):
-            time, (vref, _, switch) = measure.read_wrdata(where / f"hold_{tm}{polarity}", 3)
-            errors.append(measure.start_error_pct(time, vref, HOLD_SETTLE_TIME))
-            finals.append(float(vref[-1]))
-            peak.append(float(np.max(np.abs(switch))))
-            emit(f"case{tm}{polarity}_error_pct", errors[-1])
+def _start_cases(where, cases):
+    """Print each case's start error and the summary over cases; return the push currents left at the end."""
+    errors, finals, left, peak = [], [], [], []
+    for name, path, point in cases:
+        time, (vref, _, switch) = measure.read_wrdata(where / path, 3)
+        errors.append(measure.start_error_pct(time, vref, point))
+        finals.append(float(vref[-1]))
+        left.append(abs(float(switch[-1])))
+        peak.append(float(np.max(np.abs(switch))))
+        emit(f"case{name}_error_pct", errors[-1])
     emit("worst_settle_error_pct", max(errors))
     emit("vref_final_min", min(finals))
     emit("vref_final_max", max(finals))
     emit("push_peak_na", 1e9 * max(peak))
+    return left
+
+
+def startup(where):
+    cases = [(f"{scenario}{tm}{polarity}", f"startup_{scenario}{tm}{polarity}", point)
+             for scenario, point in STARTUP_CASES.items() for tm in (0, 1) for polarity in (1, 2)]
+    emit("startup_current_na", 1e9 * max(_start_cases(where, cases)))
+
+
+def hold(where):
+    _start_cases(where, [(f"{tm}{polarity}", f"hold_{tm}{polarity}", HOLD_SETTLE_TIME) for tm in (0, 1) for polarity in (1, 2)])
 
 
 def off(where):
