@@ -136,21 +136,6 @@ def offset_estimate(vref_tm1, vref_tm0, gain):
     return (vref_tm1 - vref_tm0) / (2 * gain)
 
 
-def worst(values):
-    """The value of largest magnitude, keeping its sign."""
-    values = list(values)
-    if not values:
-        raise MeasureError("no values to pick the worst of")
-    return max(values, key=abs)
-
-
-def sample_sigma(values):
-    values = np.asarray(values, float)
-    if len(values) < 2:
-        raise MeasureError("a sigma needs two or more samples")
-    return float(np.std(values, ddof=1))
-
-
 def crossing(x, y, level):
     """The x at which y first passes level, by linear interpolation."""
     x, y = np.asarray(x, float), np.asarray(y, float)

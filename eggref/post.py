@@ -29,7 +29,6 @@ def top(where):
     if end < SETTLE_TIME + FINAL_WINDOW:
         raise measure.MeasureError(f"the run ends at {end:g} s, before the settling point")
     emit("vref", vref[-1])
-    emit("vref_final", vref[-1])
     emit("settle_error_pct", measure.settle_error_pct(time, vref, SETTLE_TIME))
     emit("start_error_pct", measure.start_error_pct(time, vref, SETTLE_TIME))
     emit("bias_settle_error_pct", measure.settle_error_pct(time, bias, SETTLE_TIME))

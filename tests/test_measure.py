@@ -1,4 +1,4 @@
-"""Short tests of the bench measurements: known answers, worst picks both ways, bad input."""
+"""Short tests of the bench measurements: known answers, both orders, bad input."""
 
 import math
 
@@ -108,26 +108,11 @@ def test_offset_estimate_rejects_a_signed_gain():
         measure.offset_estimate(1.2, 1.19, -7.75)
 
 
-def test_worst_in_both_orders():
-    assert measure.worst([0.1, -0.4, 0.3]) == -0.4
-    assert measure.worst([0.3, -0.4, 0.1]) == -0.4
-    assert measure.worst([-0.1, 0.5]) == 0.5
-    assert measure.worst([0.5, -0.1]) == 0.5
-    with pytest.raises(measure.MeasureError):
-        measure.worst([])
-
-
 def test_crossing_known_answer():
     assert measure.crossing([0.0, 1.0, 2.0], [0.0, 10.0, 20.0], 15.0) == pytest.approx(1.5)
     assert measure.crossing([0.0, 1.0, 2.0], [20.0, 10.0, 0.0], 15.0) == pytest.approx(0.5)
     with pytest.raises(measure.MeasureError):
         measure.crossing([0.0, 1.0], [0.0, 1.0], 5.0)
-
-
-def test_sample_sigma_known_answer():
-    assert measure.sample_sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(math.sqrt(5 / 3))
-    with pytest.raises(measure.MeasureError):
-        measure.sample_sigma([1.0])
 
 
 def test_read_wrdata_garbled(tmp_path):
