@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: setup typ test pytest signoff clean
+.PHONY: setup typ test pytest signoff layout lvs clean
 
 setup:
 	bash scripts/setup.sh
@@ -13,12 +13,21 @@ setup:
 typ:
 	signoff sim signoff/eggref.toml top --corner tt
 
+# core and pair drawn into build/layout, pictures into doc
+layout:
+	$(PYTHON) layout/eggref_core.py
+
+# DRC, LVS and extraction of the drawn cells
+lvs: layout
+	signoff run signoff/eggref_core.toml --only drc,lvs,pex
+	signoff run signoff/eggref_pair.toml --only drc,lvs,pex
+
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	cat signoff/pending
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
