@@ -13,6 +13,19 @@ setup:
 typ:
 	signoff sim signoff/eggref.toml top --corner tt
 
+# every bench at the five corners and the crossings, recorded in runs/corners.md
+CORNERS_RUN ?= signoff run corners/eggref_corners.toml --only spec --out build/corners
+CORNERS_RECORD ?= runs/corners.md
+.PHONY: corners
+corners:
+	$(PYTHON) scripts/corners.py --record $(CORNERS_RECORD) -- $(CORNERS_RUN)
+
+# mismatch of VREF at tt and of the test-mode estimate at ff_hot and fs_hot, recorded in runs/mc.md
+MC_ARGS ?= --vref-samples 200 --estimate-samples 100
+.PHONY: mc
+mc:
+	$(PYTHON) scripts/mc.py $(MC_ARGS)
+
 # core and pair drawn into build/layout, pictures into doc
 layout:
 	$(PYTHON) layout/eggref_core.py

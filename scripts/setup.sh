@@ -7,7 +7,7 @@ echo "setup: installing Debian and Python packages"
 export DEBIAN_FRONTEND=noninteractive PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1
 apt-get update -qq
 apt-get install -y -qq make patch coreutils rsync > /dev/null
-python3 -m pip install -q numpy pytest klayout
+python3 -m pip install -q numpy pytest klayout matplotlib
 
 # check the tools that come with the machine
 for tool in ngspice signoff; do

@@ -2,54 +2,65 @@
 .subckt eggref_amp TAIL D1 D2 VREF PBIAS NBIAS EN VDD VSS
 
 * enable inverter
-XMENP EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin
-XMENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static pin
+XMENP EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* tail, six bias units
-XMTAIL1 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ bias unit, W/L=4 for low VDSAT at ss, L=4 for ro
-XMTAIL2 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ bias unit, W/L=4 for low VDSAT at ss, L=4 for ro
-XMTAIL3 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ bias unit, W/L=4 for low VDSAT at ss, L=4 for ro
-XMTAIL4 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ bias unit, W/L=4 for low VDSAT at ss, L=4 for ro
-XMTAIL5 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ bias unit, W/L=4 for low VDSAT at ss, L=4 for ro
-XMTAIL6 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ bias unit, W/L=4 for low VDSAT at ss, L=4 for ro
+* tail bias
+* The tail has its own diode at W/L = 25 per uA, because the PBIAS units' VDSAT leaves the
+* pair too little room at sf_cold.
+XMTAILFEED PTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one NBIAS unit
+XMTAILDIODE PTAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XMTAILOFF PTAIL EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail off while disabled
+
+* tail, six units of the diode
+XMTAIL1 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XMTAIL2 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XMTAIL3 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XMTAIL4 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XMTAIL5 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XMTAIL6 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * mirror load
-* Each side is two L=10 devices in series, because the model stops at L=20.
-XMLOAD1A D1 D1 LOAD1 VSS sky130_fd_pr__nfet_01v8 W=40 L=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 800 um2 for 0.12 mV input-referred offset, low VGS at ff_hot
-XMLOAD1B LOAD1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 800 um2 for 0.12 mV input-referred offset, low VGS at ff_hot
-XMLOAD2A D2 D1 LOAD2 VSS sky130_fd_pr__nfet_01v8 W=40 L=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches the diode side
-XMLOAD2B LOAD2 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=10 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches the diode side
+* W/L = 6 keeps D1 low at fs_hot, and 864 um2 a side keeps its offset near 0.15 mV at the input.
+XMLOAD1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=12 nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMLOAD2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=12 nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
-* second stage
-XMDRIVE VREF D2 VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=4 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ W=36 sets D2 equal to D1 at 12 uA, for low systematic offset
+* second stage driver
+* Four copies of a mirror device carry the 12 uA beyond the core at the mirror's current
+* density, so D2 follows D1 over process and temperature.
+XMDRIVE1 VREF D2 VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=12 nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMDRIVE2 VREF D2 VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=12 nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMDRIVE3 VREF D2 VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=12 nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMDRIVE4 VREF D2 VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=12 nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
-* output source, 22 bias units
-XMOUT1 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT2 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT3 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT4 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT5 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT6 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT7 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT8 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT9 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT10 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT11 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT12 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT13 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT14 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT15 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT16 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT17 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT18 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT19 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT20 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT21 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
-XMOUT22 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core 10 uA plus 12 uA for the output pole
+* output source
+* 22 PBIAS units carry the core's 10 uA and the driver's 12 uA.
+XMOUT1 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT2 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT3 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT4 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT5 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT6 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT7 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT8 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT9 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT10 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT11 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT12 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT13 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT14 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT15 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT16 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT17 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT18 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT19 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT20 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT21 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT22 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Miller compensation
 XRZ D2 MILLER VSS sky130_fd_pr__res_high_po w=1 l=40 $ about 13 kohm, zero into the left half plane
-XCC MILLER VREF sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF for 0.25 MHz crossover
+XCC MILLER VREF sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF
 
 * disable pull-down
 XMOFF VREF EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges 10 pF in microseconds
@@ -58,6 +69,7 @@ XMOFF VREF EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 p
 CWD1 D1 VSS 30f
 CWD2 D2 VSS 30f
 CWTAIL TAIL VSS 15f
+CWPTAIL PTAIL VSS 10f
 CWVREF VREF VSS 40f
 CWMILLER MILLER VSS 10f
 CWENB EN_B VSS 5f

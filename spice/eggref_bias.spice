@@ -13,16 +13,18 @@ XMP2 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 p
 
 * NMOS pair
 XMN1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ consumer unit, so NBIAS sets 1 uA per unit
-XMN2_1 PBIAS NBIAS WIDE_SOURCE VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K=4, unit 1 of 4
-XMN2_2 PBIAS NBIAS WIDE_SOURCE VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K=4, unit 2 of 4
-XMN2_3 PBIAS NBIAS WIDE_SOURCE VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K=4, unit 3 of 4
-XMN2_4 PBIAS NBIAS WIDE_SOURCE VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K=4, unit 4 of 4
+* K = 4, four units in parallel
+XMN2_1 PBIAS NBIAS WIDE_SOURCE VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2_2 PBIAS NBIAS WIDE_SOURCE VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2_3 PBIAS NBIAS WIDE_SOURCE VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2_4 PBIAS NBIAS WIDE_SOURCE VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * degeneration resistor
-XR1 WIDE_SOURCE RES_1 VSS sky130_fd_pr__res_high_po w=0.35 l=15.5 $ four equal legs, about 66 kohm in all
-XR2 RES_1 RES_2 VSS sky130_fd_pr__res_high_po w=0.35 l=15.5 $ four equal legs, about 66 kohm in all
-XR3 RES_2 RES_3 VSS sky130_fd_pr__res_high_po w=0.35 l=15.5 $ four equal legs, about 66 kohm in all
-XR4 RES_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15.5 $ four equal legs, about 66 kohm in all
+* four equal legs, about 66 kohm in all
+XR1 WIDE_SOURCE RES_1 VSS sky130_fd_pr__res_high_po w=0.35 l=15.5
+XR2 RES_1 RES_2 VSS sky130_fd_pr__res_high_po w=0.35 l=15.5
+XR3 RES_2 RES_3 VSS sky130_fd_pr__res_high_po w=0.35 l=15.5
+XR4 RES_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15.5
 
 * disable clamps
 XMPCLAMP PBIAS ENABLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds PBIAS within 25 mV of VDD against a 1 uA start-up pull-down

@@ -8,12 +8,19 @@ XMENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.121
 
 * bias kick
 * KICK rests high while NBIAS carries no current, so MKICK pulls PBIAS down until the bias conducts.
-XMPULL1 PULL1 EN_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series for a weak pull-up
-XMPULL2 PULL2 EN_B PULL1 VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series for a weak pull-up
-XMPULL3 KICK EN_B PULL2 VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series for a weak pull-up
-XMSENSE KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, 1 uA beats the pull-up
+* The pull-up is five W=1 L=10 devices in series (one long device stops ngspice at ss, -40 C),
+* and four sense units sink over three times its current at ss_cold and 1.9 V.
+XMPULL1 PULL1 EN_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPULL2 PULL2 EN_B PULL1 VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPULL3 PULL3 EN_B PULL2 VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPULL4 PULL4 EN_B PULL3 VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPULL5 KICK EN_B PULL4 VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSENSE1 KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSENSE2 KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSENSE3 KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSENSE4 KICK NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKOFF KICK EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no kick while disabled
-XMKICK PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to start the bias in a microsecond
+XMKICK PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts the bias in a microsecond
 
 * core current sense
 * QSENSE is a Q1 unit at one bias unit, so X passes SENSE once Q1 carries more than 1 uA.

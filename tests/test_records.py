@@ -1,0 +1,101 @@
+"""Corner and mismatch records."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parents[1] / "scripts"))
+
+import corners  # noqa: E402
+import mc  # noqa: E402
+import record  # noqa: E402
+import samples  # noqa: E402
+from samples import RecordError  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_mean_and_sigma_known_answer():
+    assert samples.mean([1.0, 2.0, 4.0, 7.0]) == pytest.approx(3.5, rel=1e-12)
+    assert samples.sigma([1.0, 2.0, 4.0, 7.0]) == pytest.approx(math.sqrt(7.0), rel=1e-12)
+    assert samples.mean([-1.0, -2.0, -4.0, -7.0]) == pytest.approx(-3.5, rel=1e-12)
+    assert samples.sigma([-1.0, -2.0, -4.0, -7.0]) == pytest.approx(math.sqrt(7.0), rel=1e-12)
+
+
+def test_sigma_of_one_value_fails():
+    with pytest.raises(RecordError):
+        samples.sigma([1.2])
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert samples.worst({1: 0.3, 2: -0.4}) == (2, -0.4)
+    assert samples.worst({1: -0.4, 2: 0.3}) == (1, -0.4)
+    assert samples.worst({1: -0.3, 2: 0.4}) == (2, 0.4)
+
+
+def test_worst_about_the_mean_in_both_orders():
+    assert samples.summary({1: 1230.0, 2: 1236.0, 3: 1229.0})["worst_sample"] == 2
+    assert samples.summary({1: 1236.0, 2: 1230.0, 3: 1229.0})["worst_sample"] == 1
+
+
+def test_worst_tie_takes_the_lowest_sample():
+    assert samples.worst({5: 0.2, 3: -0.2}) == (3, -0.2)
+
+
+def test_bins_known_answer():
+    assert samples.bins([0.0, 1.0, 2.0, 3.0, 4.0], 2) == ([0.0, 2.0, 4.0], [2, 3])
+    assert samples.bins([4.0, 3.0, 2.0, 1.0, 0.0], 4) == ([0.0, 1.0, 2.0, 3.0, 4.0], [1, 1, 1, 2])
+
+
+def test_read_samples_known_answer():
+    found = samples.read_samples(CASES / "mc_values.csv", "tm_estimate", "ff_hot", 4, "mV")
+    assert found == {1: 0.12, 2: -0.41, 3: -0.05, 4: 0.38}
+    summary = samples.summary(found, 0.0)
+    assert summary["mean"] == pytest.approx(0.01, rel=1e-9)
+    assert (summary["worst_sample"], summary["worst"]) == (2, -0.41)
+
+
+@pytest.mark.parametrize("name, count, unit", [
+    ("missing.csv", 4, "mV"),
+    ("mc_values_missing_sample.csv", 4, "mV"),
+    ("mc_values_garbled.csv", 3, "mV"),
+    ("mc_values_nan.csv", 3, "mV"),
+    ("mc_values.csv", 3, "mV"),
+    ("mc_values.csv", 5, "mV"),
+    ("mc_values.csv", 4, "V"),
+])
+def test_read_samples_bad_input_fails(name, count, unit):
+    with pytest.raises(RecordError):
+        samples.read_samples(CASES / name, "tm_estimate", "ff_hot", count, unit)
+
+
+def test_missed_rows_from_the_table():
+    _, rows = record.read_table(CASES / "corners_table.md")
+    lines = corners.missed_lines(rows)
+    assert len(rows) == 5
+    assert [line for line in lines if line.startswith("- ")] == [
+        "- Box temperature coefficient after extraction: missed on the schematic (stretch) at fs_hot, "
+        "32.297 ppm/C against the limit at most 30.",
+        "- PSRR at 1 kHz: missed on the schematic at ff_hot_vdd_low vdd=1.7, 36.998 dB against the limit at least 50.",
+        "- Model against transistors, Vref over -40 to 125 C: not measured, against the limit at most 2.",
+    ]
+
+
+def test_garbled_table_fails():
+    with pytest.raises(RecordError):
+        record.read_table(CASES / "corners_table_garbled.md")
+    with pytest.raises(RecordError):
+        record.read_table(CASES / "missing.md")
+
+
+def test_signoff_row_line_and_limit():
+    rows = record.row_lines([
+        "row tm_estimate, met on the schematic: -0.163155 mV (at least -0.5, at most 0.5) at ff_hot sample 2",
+    ])
+    status, text = rows["tm_estimate"]
+    assert status == "met on the schematic"
+    assert mc.bounds(mc.limit_of(text)) == {"least": -0.5, "most": 0.5}
+    with pytest.raises(RecordError):
+        mc.limit_of("3.58 mV at tt")

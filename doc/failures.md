@@ -41,3 +41,19 @@ The start-up benches save a device current and then loop over cases with `reset`
 ## A dead reference in the hold state
 
 A DC operating point from VREF = 0 with the push disabled lands at VREF = 0.18 V with the bias running, for an offset of +2.5 mV at X. The start-up push is what leaves this state, so the hold bench starts from it and the planted fault `push_gate_on_vdd` removes the push.
+
+## The pair's common-mode window at the skewed corners
+
+At fs_hot (fs, 1.7 V, 125 C, passives low) the LVT pair's threshold is lowest, so TAIL sat at 0.83 V while the mirror diode, a plain nfet at W/L = 2 carrying 4.6 uA there, held D1 near 0.65 V. The pair's drains had 0.04 V beyond 4 kT/q, the first stage lost its gain, and PSRR fell to 37.0 dB at 1.7 V. At sf_cold the pair's threshold is highest and the tail's VDSAT, set by the PBIAS units' W/L = 4, left 0.08 V at the top. The mirror is now an nfet_01v8 at W/L = 6 (W=72 L=12), which brings the bottom margin to 0.13 V at fs_hot, and the tail has its own diode at W/L = 25 per uA, which brings the top margin to 0.12 V at sf_cold.
+
+## An LVT mirror made the bottom worse, not better
+
+An nfet_01v8_lvt mirror was tried first, as stacks of four L = 10 devices (W=40 and W=24) for offset. The upper devices of a stack sit with their sources well above VSS, so body effect raised their threshold, and the bottom margin at fs_hot fell to 0.075 V and 0.002 V. The LVT devices also match about half as well as plain nfets of the same area (0.32 mV against 0.17 mV for 800 um2 in a 40-sample run at tt). A single plain nfet at a higher W/L gives the low VGS without the stack.
+
+## The bias kick stayed on at ss_cold and 1.9 V
+
+The kick pull-up (three W=1 L=10 PMOS in series) carried about as much as the single sense unit, which gives only 0.75 uA at ss_cold, so KICK stayed high and the kick kept pulling PBIAS down. PSRR at 1 kHz fell to 43.5 dB there (63.0 dB at 1.7 V). The pull-up is now five devices in series and the sense four units, and the kick current left once started reads under 0.1 nA at every corner and both supply ends.
+
+## The drain-swap gates dropped 25 mV
+
+The drain-swap transmission gates (W=2) carry 3 to 5 uA at drains near 0.5 V, where their PMOS half barely conducts, so they dropped up to 25 mV at fs_hot and the bottom margin read at D1 and D2 overstated the pair's own. Their NMOS half is now W=8, and the margin is read at the pair's drains.
