@@ -9,13 +9,14 @@ ren EN EN_SOURCE 1k
 vtm TM_SOURCE 0 {tm_level*vdd}
 rtm TM TM_SOURCE 1k
 
-* cells as in the top cell, a bench source in series with X
+* cells as in the top cell, a bench source in series with X, an ammeter in the start-up's X pin
 xcore VREF X Y 0 eggref_core
 vshift X X_AMP {shift}
 xpair X_AMP Y TAIL D1 D2 TM VDD 0 eggref_pair
 xamp TAIL D1 D2 VREF PBIAS NBIAS EN VDD 0 eggref_amp
 xbias PBIAS NBIAS EN VDD 0 eggref_bias
-xstartup PBIAS NBIAS VREF X EN VDD 0 eggref_startup
+xstartup PBIAS NBIAS VREF X_STARTUP EN VDD 0 eggref_startup
+vstartx X_STARTUP X 0
 cload VREF 0 10p
 
 * The operating point is held with VREF at zero and the output driver on, then released at the start.
@@ -32,9 +33,9 @@ foreach tm 0 1
     end
     reset
     * saves are dropped by reset, so they are made again
-    save v(VREF) i(vdd) @m.xstartup.xmswitch.msky130_fd_pr__pfet_01v8[id]
+    save v(VREF) i(vdd) i(vstartx)
     tran 50n 150u
-    wrdata hold_$tm$polarity v(VREF) i(vdd) @m.xstartup.xmswitch.msky130_fd_pr__pfet_01v8[id]
+    wrdata hold_$tm$polarity v(VREF) i(vdd) i(vstartx)
     destroy all
   end
 end

@@ -20,9 +20,10 @@ iinject 0 CORE_VREF dc 0 ac 0
 .nodeset v(VREF)=1.23 v(CORE_VREF)=1.23 v(X)=0.72 v(Y)=0.72
 
 .control
-save v(VREF) v(CORE_VREF) v(Y) i(vinject) i(vdd)
+save v(VREF) v(CORE_VREF) v(Y) v(VDD) i(vinject) i(vdd)
 op
 echo vref_op = $&v(VREF)
+set vdd_level = "$&v(VDD)"
 ac dec 40 10 100meg
 wrdata loop_voltage.txt v(VREF) v(CORE_VREF) i(vinject)
 wrdata loop_y.txt v(Y) v(CORE_VREF)
@@ -30,4 +31,17 @@ alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
 ac dec 40 10 100meg
 wrdata loop_current.txt v(VREF) v(CORE_VREF) i(vinject)
+
+* the same loop in test mode
+alter vtm dc = $vdd_level
+alter @vinject[acmag] = 1
+alter @iinject[acmag] = 0
+op
+echo vref_op_tm1 = $&v(VREF)
+ac dec 40 10 100meg
+wrdata loop_voltage_tm1.txt v(VREF) v(CORE_VREF) i(vinject)
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 40 10 100meg
+wrdata loop_current_tm1.txt v(VREF) v(CORE_VREF) i(vinject)
 .endc

@@ -1,13 +1,15 @@
 """Measurements on Eggref bench results."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 STARTED_WINDOW_V = (1.1, 1.3)
+BIAS_WALK_LIMIT = 0.01
 
-# Gain from VOS to VREF, the datasheet G of the test-mode read (offset bench, tt, schematic: 7.75)
+# Gain from VOS to VREF, the datasheet G of the test-mode read; the sign bench prints it as offset_gain
 OFFSET_GAIN = 7.75
 
 
@@ -35,6 +37,36 @@ def read_wrdata(path, count, complex_values=False):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
+def read_values(path, names):
+    """Read lines of name = value from a bench and return the named values.
+
+    Every name must appear exactly once with a finite number.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    found = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: cannot read the line {line.strip()!r}") from None
+        if not equals or not math.isfinite(number):
+            raise MeasureError(f"{path}: cannot read the line {line.strip()!r}")
+        if name in found:
+            raise MeasureError(f"{path}: {name} is given twice")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: {', '.join(missing)} missing")
+    return {name: found[name] for name in names}
+
+
 def value_at(x, y, point):
     """Linear interpolation of y at point, which must lie inside x."""
     if not x[0] <= point <= x[-1]:
@@ -48,6 +80,18 @@ def settle_error_pct(x, y, point):
     if final == 0:
         raise MeasureError("the final value is zero, so a relative error has no meaning")
     return 100 * abs(value_at(x, y, point) - final) / abs(final)
+
+
+def final_mean(x, y, window):
+    """Average of y over the last window of x, weighted by x as the trapezoid rule weights it."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    start = x[-1] - window
+    if window <= 0 or start < x[0]:
+        raise MeasureError(f"the run ({x[0]:g} to {x[-1]:g}) is shorter than the window of {window:g}")
+    keep = x > start
+    span = np.concatenate([[start], x[keep]])
+    values = np.concatenate([[np.interp(start, x, y)], y[keep]])
+    return float(np.trapezoid(values, span) / window)
 
 
 def started(vref, window=STARTED_WINDOW_V):
@@ -80,8 +124,20 @@ def double_injection(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+def require_negative_feedback(gain):
+    """Fail where the return ratio at the lowest frequency is not positive, that is not negative feedback.
+
+    Crossover and margin of a positive-feedback loop would otherwise read as plausible figures.
+    """
+    first = complex(gain[0])
+    if first.real <= 0:
+        angle = math.degrees(math.atan2(first.imag, first.real))
+        raise MeasureError(f"the return ratio at the lowest frequency lies at {angle:.0f} degrees, so the loop is not negative feedback")
+
+
 def crossover(frequency, gain):
     """First frequency at which |gain| falls through 1, and the phase margin there in degrees."""
+    require_negative_feedback(gain)
     magnitude = np.abs(gain)
     below = np.nonzero(magnitude < 1)[0]
     if magnitude[0] <= 1 or len(below) == 0:
@@ -136,14 +192,53 @@ def offset_estimate(vref_tm1, vref_tm0, gain):
     return (vref_tm1 - vref_tm0) / (2 * gain)
 
 
-def crossing(x, y, level):
-    """The x at which y first passes level, by linear interpolation."""
+def single_crossing(x, y, level, rising=True):
+    """The x at which y passes level, by linear interpolation.
+
+    y must pass level exactly once over the sweep, upward if rising, else downward. A point that
+    touches level without passing it does not count.
+    """
     x, y = np.asarray(x, float), np.asarray(y, float)
     side = np.sign(y - level)
-    change = np.nonzero(side[:-1] * side[1:] <= 0)[0]
-    if len(change) == 0:
-        raise MeasureError(f"the sweep never reaches {level:g}")
-    k = change[0]
-    if y[k + 1] == y[k]:
-        return float(x[k])
-    return float(x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+    sided = np.nonzero(side)[0]
+    changes = [(a, b) for a, b in zip(sided[:-1], sided[1:]) if side[a] != side[b]]
+    if len(changes) == 0:
+        raise MeasureError(f"the sweep never passes {level:g} (it spans {y.min():g} to {y.max():g})")
+    if len(changes) > 1:
+        raise MeasureError(f"the sweep passes {level:g} {len(changes)} times")
+    before, after = changes[0]
+    if (side[after] > 0) != rising:
+        raise MeasureError(f"the sweep passes {level:g} {'downward' if rising else 'upward'}, against the loop's sign")
+    if after - before > 1:
+        return float(x[before + 1])
+    return float(x[before] + (level - y[before]) * (x[after] - x[before]) / (y[after] - y[before]))
+
+
+def walk(values, reference):
+    """Largest departure of values from reference, as a fraction of reference."""
+    if reference == 0:
+        raise MeasureError("the reference value is zero, so a relative departure has no meaning")
+    return float(np.max(np.abs(np.asarray(values, float) - reference)) / abs(reference))
+
+
+def open_loop_offset(drive, vref, held, bias, target, bias_closed, rising=True):
+    """Open-loop offset from a sweep of one amplifier input with the other held: (offset in V, bias walk).
+
+    The offset is the driven input less the held one where VREF meets its closed-loop target. The
+    sweep must keep the bias current of the closed loop within 1%, so that it reads the same
+    amplifier, and must pass the target once with the loop's sign.
+    """
+    bias_walk = walk(bias, bias_closed)
+    if bias_walk > BIAS_WALK_LIMIT:
+        raise MeasureError(f"the bias current leaves its closed-loop value by {100 * bias_walk:.3g}% in the sweep")
+    return single_crossing(drive, vref, target, rising) - float(np.mean(held)), bias_walk
+
+
+def headroom_bottom(tail, drain_a, drain_b, celsius):
+    """Pair VSD beyond 4 kT/q on the side whose drain sits higher."""
+    return tail - max(drain_a, drain_b) - 4 * thermal_voltage(celsius)
+
+
+def drain_swap_drop(drain_a, mirror_1, drain_b, mirror_2):
+    """Larger drop across the drain-swap gates, from each pair drain to its mirror node."""
+    return max(abs(drain_a - mirror_1), abs(drain_b - mirror_2))

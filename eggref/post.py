@@ -24,7 +24,8 @@ def emit(name, value):
 
 
 def top(where):
-    time, (vref, supply, bias, vdd, tail, d1, d2, vdsat_tail) = measure.read_wrdata(where / "top.txt", 8)
+    time, columns = measure.read_wrdata(where / "top.txt", 12)
+    vref, supply, bias, vdd, tail, d1, d2, vdsat_tail, drain_a, drain_b, kick_gate, kick = columns
     end = time[-1]
     if end < SETTLE_TIME + FINAL_WINDOW:
         raise measure.MeasureError(f"the run ends at {end:g} s, before the settling point")
@@ -41,7 +42,12 @@ def top(where):
     if temperature != temperature:
         raise measure.MeasureError("SIGNOFF_TEMP is not set")
     emit("headroom_top_v", vdd[-1] - tail[-1] - abs(vdsat_tail[-1]))
-    emit("headroom_bottom_v", tail[-1] - max(d1[-1], d2[-1]) - 4 * measure.thermal_voltage(temperature))
+    emit("headroom_bottom_v", measure.headroom_bottom(tail[-1], drain_a[-1], drain_b[-1], temperature))
+    emit("drain_swap_drop_mv", 1e3 * measure.drain_swap_drop(drain_a[-1], d1[-1], drain_b[-1], d2[-1]))
+
+    # bias kick once started
+    emit("kick_gate_v", kick_gate[-1])
+    emit("kick_current_na", 1e9 * abs(kick[-1]))
 
 
 def temp(where):
@@ -82,6 +88,16 @@ def loop(where):
     frequency_y, (y, core) = measure.read_wrdata(where / "loop_y.txt", 2, complex_values=True)
     emit("y_pole_hz", measure.corner_frequency(frequency_y, y / core))
 
+    # test mode
+    frequency, gain = _return_ratio(where, "loop_voltage_tm1.txt", "loop_current_tm1.txt")
+    try:
+        unity, margin = measure.crossover(frequency, gain)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"with TM high, {error}") from None
+    emit("pm_deg_tm1", margin)
+    emit("crossover_hz_tm1", unity)
+    emit("dc_gain_db_tm1", 20 * np.log10(abs(gain[0])))
+
 
 def psrr(where):
     _, (vref, supply) = measure.read_wrdata(where / "psrr_supply.txt", 2, complex_values=True)
@@ -100,30 +116,63 @@ def mismatch(where):
     emit("idd_ua", -1e6 * supply[-1])
 
 
-def _offset_step(where, step):
-    path = where / f"offset_closed{step}"
+def _closed_loop(path, names):
+    """Closed-loop values of an offset run, whose VREF reads must lie in the started window."""
+    values = measure.read_values(path, names)
+    for name in names:
+        if name.startswith("vref") and not measure.started(values[name]):
+            raise measure.MeasureError(f"{path}: {name} = {values[name]:g} V, so the loop did not settle in its started state")
+    return values
+
+
+def _open_loop(path, target, bias_closed):
+    """Open-loop offset of one sweep, and the bias current's walk over it."""
+    _, (vref, drive, held, bias) = measure.read_wrdata(path, 4)
     try:
-        vref_tm0, vref_tm1, x_tm0, y_tm0, supply = [float(word) for word in path.read_text().split()]
-    except (OSError, ValueError) as error:
+        return measure.open_loop_offset(drive, vref, held, bias, target, bias_closed)
+    except measure.MeasureError as error:
         raise measure.MeasureError(f"{path}: {error}") from None
-    sweep, (vref, drive_x, link_y) = measure.read_wrdata(where / f"offset_open{step}", 3)
-    open_loop = measure.crossing(drive_x, vref, vref_tm0) - float(np.mean(link_y))
-    estimate = measure.offset_estimate(vref_tm1, vref_tm0, measure.OFFSET_GAIN)
-    return {"vref_tm0": vref_tm0, "vref_tm1": vref_tm1, "open": open_loop, "estimate": estimate, "supply": supply}
 
 
 def offset(where):
-    plain, shifted = _offset_step(where, 0), _offset_step(where, 1)
-    emit("vos_mv", 1e3 * plain["open"])
-    emit("estimate_mv", 1e3 * plain["estimate"])
-    emit("estimate_error_mv", 1e3 * (plain["estimate"] - plain["open"]))
-    emit("mirror_share_mv", 1e3 * (plain["open"] - plain["estimate"]))
+    closed = _closed_loop(where / "offset_closed.txt", ["vref_tm0", "x_tm0", "y_tm0", "supply_tm0", "bias_tm0", "vref_tm1"])
+    open_loop, bias_walk = _open_loop(where / "offset_open.txt", closed["vref_tm0"], closed["bias_tm0"])
+    estimate = measure.offset_estimate(closed["vref_tm1"], closed["vref_tm0"], measure.OFFSET_GAIN)
+    emit("vos_mv", 1e3 * open_loop)
+    emit("estimate_mv", 1e3 * estimate)
+    emit("estimate_error_mv", 1e3 * (estimate - open_loop))
+    emit("mirror_share_mv", 1e3 * (open_loop - estimate))
+    emit("vref_tm0", closed["vref_tm0"])
+    emit("vref_tm1", closed["vref_tm1"])
+    emit("idd_ua", -1e6 * closed["supply_tm0"])
+    emit("bias_ua", 1e6 * abs(closed["bias_tm0"]))
+    emit("bias_walk_pct", 100 * bias_walk)
+
+
+SIGN_SHIFT = 1e-3
+
+
+def sign(where):
+    names = ["vref_tm0", "x_tm0", "y_tm0", "bias_tm0", "applied", "vref_tm1", "bias_tm1"]
+    reads, walks = [], []
+    for step, shift in enumerate((0.0, SIGN_SHIFT)):
+        path = where / f"sign_closed{step}"
+        closed = _closed_loop(path, names)
+        if abs(closed["applied"] - shift) > 1e-3 * SIGN_SHIFT:
+            raise measure.MeasureError(f"{path}: the gate source holds {1e3 * closed['applied']:g} mV, not {1e3 * shift:g} mV")
+        open_tm0, walk_tm0 = _open_loop(where / f"sign_open_tm0_{step}", closed["vref_tm0"], closed["bias_tm0"])
+        open_tm1, walk_tm1 = _open_loop(where / f"sign_open_tm1_{step}", closed["vref_tm1"], closed["bias_tm1"])
+        walks += [walk_tm0, walk_tm1]
+        estimate = measure.offset_estimate(closed["vref_tm1"], closed["vref_tm0"], measure.OFFSET_GAIN)
+        reads.append({"estimate": estimate, "open_tm0": open_tm0, "open_tm1": open_tm1, **closed})
+    plain, shifted = reads
+    emit("estimate_shift_mv", 1e3 * (shifted["estimate"] - plain["estimate"]))
+    emit("vos_shift_mv", 1e3 * (shifted["open_tm0"] - plain["open_tm0"]))
+    emit("vos_shift_tm1_mv", 1e3 * (shifted["open_tm1"] - plain["open_tm1"]))
+    emit("offset_gain", -(shifted["vref_tm0"] - plain["vref_tm0"]) / SIGN_SHIFT)
     emit("vref_tm0", plain["vref_tm0"])
     emit("vref_tm1", plain["vref_tm1"])
-    emit("idd_ua", -1e6 * plain["supply"])
-    emit("estimate_shift_mv", 1e3 * (shifted["estimate"] - plain["estimate"]))
-    emit("vos_shift_mv", 1e3 * (shifted["open"] - plain["open"]))
-    emit("offset_gain", -(shifted["vref_tm0"] - plain["vref_tm0"]) / 1e-3)
+    emit("bias_walk_pct", 100 * max(walks))
 
 
 # start-up cases: (scenario, settling point), 50 us after the last event of each
@@ -132,14 +181,16 @@ HOLD_SETTLE_TIME = 50e-6
 
 
 def _start_cases(where, cases):
-    """Print each case's start error and the summary over cases; return the push currents left at the end."""
+    """Print each case's start error and the summary over cases; return the start-up's currents into X once started."""
     errors, finals, left, peak = [], [], [], []
     for name, path, point in cases:
-        time, (vref, _, switch) = measure.read_wrdata(where / path, 3)
+        time, (vref, _, push) = measure.read_wrdata(where / path, 3)
         errors.append(measure.start_error_pct(time, vref, point))
         finals.append(float(vref[-1]))
-        left.append(abs(float(switch[-1])))
-        peak.append(float(np.max(np.abs(switch))))
+        # Average the pin current over the final window, because from step to step it carries
+        # tens of pA of the integrator's ringing about a DC value near 1 pA.
+        left.append(abs(measure.final_mean(time, push, FINAL_WINDOW)))
+        peak.append(float(np.max(np.abs(push))))
         emit(f"case{name}_error_pct", errors[-1])
     emit("worst_settle_error_pct", max(errors))
     emit("vref_final_min", min(finals))
@@ -165,7 +216,7 @@ def off(where):
     emit("vref_off_mv", 1e3 * abs(vref[-1]))
 
 
-BENCHES = {"top": top, "temp": temp, "loop": loop, "psrr": psrr, "mismatch": mismatch, "offset": offset, "startup": startup, "off": off, "hold": hold}
+BENCHES = {"top": top, "temp": temp, "loop": loop, "psrr": psrr, "mismatch": mismatch, "offset": offset, "sign": sign, "startup": startup, "off": off, "hold": hold}
 
 
 def main(argv):

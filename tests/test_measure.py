@@ -32,6 +32,20 @@ def test_dead_reference_counts_as_full_error():
     assert measure.start_error_pct(time, np.array([0.0, 1.2, 1.2]), 60e-6) == 0.0
 
 
+def test_final_mean_weights_by_time():
+    # The dense steps at the end must not outweigh the wide step before them (a plain mean gives 2.5).
+    time = np.array([0.0, 80e-6, 90e-6, 99e-6, 99.5e-6, 100e-6])
+    current = np.array([5.0, 1.0, 1.0, 3.0, 3.0, 3.0])
+    assert measure.final_mean(time, current, 10e-6) == pytest.approx(2.1)
+    assert measure.final_mean(time, current, 20e-6) == pytest.approx(1.55)
+    assert measure.final_mean(time, current, 1e-6) == pytest.approx(3.0)
+
+
+def test_final_mean_longer_than_the_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.final_mean([0.0, 5e-6], [1.0, 1.0], 10e-6)
+
+
 def test_box_tc_known_answer():
     temperature = np.array([-40.0, 40.0, 125.0])
     vref = np.array([1.199, 1.201, 1.2])
@@ -108,11 +122,120 @@ def test_offset_estimate_rejects_a_signed_gain():
         measure.offset_estimate(1.2, 1.19, -7.75)
 
 
-def test_crossing_known_answer():
-    assert measure.crossing([0.0, 1.0, 2.0], [0.0, 10.0, 20.0], 15.0) == pytest.approx(1.5)
-    assert measure.crossing([0.0, 1.0, 2.0], [20.0, 10.0, 0.0], 15.0) == pytest.approx(0.5)
+def test_crossover_rejects_positive_feedback():
+    # The same one-pole loop with its sign turned would otherwise read a 270 degree margin.
+    frequency = np.logspace(1, 8, 2000)
+    with pytest.raises(measure.MeasureError, match="not negative feedback"):
+        measure.crossover(frequency, -1000 / (1 + 1j * frequency / 1e3))
+    with pytest.raises(measure.MeasureError, match="not negative feedback"):
+        measure.crossover(frequency, -1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6)))
+
+
+def test_single_crossing_known_answer():
+    assert measure.single_crossing([0.0, 1.0, 2.0], [0.0, 10.0, 20.0], 15.0) == pytest.approx(1.5)
+    assert measure.single_crossing([0.0, 1.0, 2.0], [20.0, 10.0, 0.0], 15.0, rising=False) == pytest.approx(0.5)
+    assert measure.single_crossing([0.0, 1.0, 2.0, 3.0], [0.0, 15.0, 15.0, 20.0], 15.0) == pytest.approx(1.0)
+
+
+def test_single_crossing_against_the_sign_fails():
+    with pytest.raises(measure.MeasureError, match="downward"):
+        measure.single_crossing([0.0, 1.0, 2.0], [20.0, 10.0, 0.0], 15.0)
+    with pytest.raises(measure.MeasureError, match="upward"):
+        measure.single_crossing([0.0, 1.0, 2.0], [0.0, 10.0, 20.0], 15.0, rising=False)
+
+
+def test_single_crossing_twice_fails():
+    with pytest.raises(measure.MeasureError, match="2 times"):
+        measure.single_crossing([0.0, 1.0, 2.0, 3.0], [0.0, 20.0, 10.0, 0.0], 15.0)
+    with pytest.raises(measure.MeasureError, match="3 times"):
+        measure.single_crossing([0.0, 1.0, 2.0, 3.0], [0.0, 20.0, 10.0, 20.0], 15.0)
+
+
+def test_single_crossing_never_or_touching_fails():
+    with pytest.raises(measure.MeasureError, match="never"):
+        measure.single_crossing([0.0, 1.0], [0.0, 1.0], 5.0)
+    with pytest.raises(measure.MeasureError, match="never"):
+        measure.single_crossing([0.0, 1.0, 2.0], [0.0, 5.0, 0.0], 5.0)
+
+
+def open_sweep(offset, center=0.72, gain=1000.0):
+    """VREF of an open-loop sweep that meets 1.2 V where X - Y = offset, Y held at center."""
+    drive = center + np.linspace(-4e-3, 4e-3, 401)
+    vref = np.clip(1.2 + gain * (drive - center - offset), 0.03, 1.73)
+    return drive, vref, np.full_like(drive, center)
+
+
+def test_open_loop_offset_known_answer():
+    for offset in (0.4e-3, -0.4e-3):
+        drive, vref, held = open_sweep(offset)
+        found, walk = measure.open_loop_offset(drive, vref, held, np.full_like(drive, 1e-6), 1.2, 1e-6)
+        assert found == pytest.approx(offset, abs=1e-9)
+        assert walk == 0
+
+
+def test_open_loop_bias_walk_fails():
+    drive, vref, held = open_sweep(0.4e-3)
+    for step in (1.02, 0.98):
+        bias = np.where(drive > 0.721, step * 1e-6, 1e-6)
+        with pytest.raises(measure.MeasureError, match="bias current"):
+            measure.open_loop_offset(drive, vref, held, bias, 1.2, 1e-6)
+    bias = np.where(drive > 0.721, 1.005e-6, 1e-6)
+    _, walk = measure.open_loop_offset(drive, vref, held, bias, 1.2, 1e-6)
+    assert walk == pytest.approx(0.005)
+
+
+def test_open_loop_crossing_twice_fails():
+    drive, vref, held = open_sweep(0.4e-3)
+    vref = np.where(drive > 0.7225, 1.0, vref)
+    with pytest.raises(measure.MeasureError, match="2 times"):
+        measure.open_loop_offset(drive, vref, held, np.full_like(drive, 1e-6), 1.2, 1e-6)
+
+
+def test_open_loop_positive_feedback_fails():
+    drive, vref, held = open_sweep(0.4e-3, gain=-1000.0)
+    with pytest.raises(measure.MeasureError, match="downward"):
+        measure.open_loop_offset(drive, vref, held, np.full_like(drive, 1e-6), 1.2, 1e-6)
+
+
+def test_walk_needs_a_reference():
+    assert measure.walk([1.0, 1.1, 0.8], 1.0) == pytest.approx(0.2)
+    assert measure.walk([1.0, 0.9, 1.2], 1.0) == pytest.approx(0.2)
+    assert measure.walk([-1.0, -0.9, -1.2], -1.0) == pytest.approx(0.2)
     with pytest.raises(measure.MeasureError):
-        measure.crossing([0.0, 1.0], [0.0, 1.0], 5.0)
+        measure.walk([1.0], 0.0)
+
+
+def test_headroom_bottom_takes_the_higher_drain():
+    margin = 4 * measure.thermal_voltage(27)
+    assert measure.headroom_bottom(1.25, 0.70, 0.66, 27) == pytest.approx(1.25 - 0.70 - margin)
+    assert measure.headroom_bottom(1.25, 0.66, 0.70, 27) == pytest.approx(1.25 - 0.70 - margin)
+    assert measure.headroom_bottom(1.25, 0.70, 0.66, 125) == pytest.approx(1.25 - 0.70 - 4 * 8.617333e-5 * 398.15)
+
+
+def test_drain_swap_drop_takes_the_larger_side():
+    assert measure.drain_swap_drop(0.700, 0.692, 0.690, 0.687) == pytest.approx(0.008)
+    assert measure.drain_swap_drop(0.690, 0.687, 0.700, 0.692) == pytest.approx(0.008)
+    assert measure.drain_swap_drop(0.684, 0.692, 0.690, 0.687) == pytest.approx(0.008)
+
+
+def test_read_values_known_answer(tmp_path):
+    path = tmp_path / "closed.txt"
+    path.write_text("vref_tm0 = 1.231441e+00\nbias_tm0 = -1.02e-06\n\n")
+    assert measure.read_values(path, ["bias_tm0", "vref_tm0"]) == {"bias_tm0": -1.02e-06, "vref_tm0": 1.231441}
+
+
+@pytest.mark.parametrize("text", ["vref_tm0 = 1.2\n", "vref_tm0 = 1.2\nbias_tm0 = x\n", "vref_tm0 = 1.2\nbias_tm0 = nan\n",
+                                  "vref_tm0 1.2\nbias_tm0 = 1e-6\n", "vref_tm0 = 1.2\nvref_tm0 = 1.3\nbias_tm0 = 1e-6\n"])
+def test_read_values_bad_input(tmp_path, text):
+    path = tmp_path / "closed.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_values(path, ["vref_tm0", "bias_tm0"])
+
+
+def test_read_values_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_values(tmp_path / "absent.txt", ["vref_tm0"])
 
 
 def test_read_wrdata_garbled(tmp_path):

@@ -15,12 +15,13 @@ def write_wrdata(path, x, columns):
     np.savetxt(path, np.array(rows))
 
 
-def top_files(folder, final):
+def top_files(folder, final, drain_a=0.70, drain_b=0.68):
     time = np.linspace(0, 200e-6, 401)
     vref = np.where(time < 60e-6, final * 1.005, final)
     vref = np.where(time < 10e-6, 0.0, vref)
     flat = np.ones_like(time)
-    columns = [vref, -33e-6 * flat, -1e-6 * flat, 1.8 * flat, 1.25 * flat, 0.7 * flat, 0.68 * flat, -0.1 * flat]
+    columns = [vref, -33e-6 * flat, -1e-6 * flat, 1.8 * flat, 1.25 * flat, 0.692 * flat, 0.677 * flat, -0.1 * flat,
+               drain_a * flat, drain_b * flat, 0.02 * flat, 3e-12 * flat]
     write_wrdata(folder / "top.txt", time, columns)
 
 
@@ -37,7 +38,32 @@ def test_top_known_answer(tmp_path, capsys, monkeypatch):
     assert found["settle_error_pct"] == pytest.approx(0.5)
     assert found["idd_ua"] == pytest.approx(33)
     assert found["headroom_top_v"] == pytest.approx(1.8 - 1.25 - 0.1)
-    assert found["headroom_bottom_v"] == pytest.approx(1.25 - 0.7 - 4 * measure.thermal_voltage(27))
+    assert found["headroom_bottom_v"] == pytest.approx(1.25 - 0.70 - 4 * measure.thermal_voltage(27))
+    assert found["drain_swap_drop_mv"] == pytest.approx(8)
+    assert found["kick_gate_v"] == pytest.approx(0.02)
+    assert found["kick_current_na"] == pytest.approx(0.003)
+
+
+def test_top_headroom_at_either_drain(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    top_files(tmp_path, 1.2, drain_a=0.66, drain_b=0.71)
+    post.top(tmp_path)
+    found = figures(capsys)
+    assert found["headroom_bottom_v"] == pytest.approx(1.25 - 0.71 - 4 * measure.thermal_voltage(125))
+    assert found["drain_swap_drop_mv"] == pytest.approx(33)
+    top_files(tmp_path, 1.2, drain_a=0.71, drain_b=0.66)
+    post.top(tmp_path)
+    found = figures(capsys)
+    assert found["headroom_bottom_v"] == pytest.approx(1.25 - 0.71 - 4 * measure.thermal_voltage(125))
+    assert found["drain_swap_drop_mv"] == pytest.approx(18)
+
+
+def test_top_with_eight_columns_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 200e-6, 401)
+    write_wrdata(tmp_path / "top.txt", time, [np.ones_like(time)] * 8)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(measure.MeasureError):
+        post.top(tmp_path)
 
 
 def test_top_dead_reference(tmp_path, capsys, monkeypatch):
@@ -62,12 +88,12 @@ def test_main_fails_without_folder(monkeypatch):
     assert post.main(["post", "nosuchbench"]) == 2
 
 
-def startup_files(folder, finals):
+def startup_files(folder, finals, left=1e-12):
     names = [f"{scenario}{tm}{polarity}" for scenario in (1, 2, 3) for tm in (0, 1) for polarity in (1, 2)]
     time = np.linspace(0, 1.25e-3, 2001)
     for name, final in zip(names, finals):
         flat = np.ones_like(time)
-        write_wrdata(folder / f"startup_{name}", time, [final * flat, -33e-6 * flat, 1e-12 * flat])
+        write_wrdata(folder / f"startup_{name}", time, [final * flat, -33e-6 * flat, left * flat])
 
 
 def test_startup_worst_in_both_orders(tmp_path, capsys):
@@ -106,3 +132,202 @@ def test_startup_push_peak(tmp_path, capsys):
     startup_files(tmp_path, [1.2] * 12)
     post.startup(tmp_path)
     assert figures(capsys)["push_peak_na"] == pytest.approx(1e-3)
+
+
+def test_startup_current_left_averages_the_ringing(tmp_path, capsys):
+    startup_files(tmp_path, [1.2] * 12)
+    time = np.linspace(0, 1.25e-3, 2001)
+    ringing = 2e-12 + 40e-12 * np.where(np.arange(len(time)) % 2, 1.0, -1.0)
+    flat = np.ones_like(time)
+    write_wrdata(tmp_path / "startup_312", time, [1.2 * flat, -33e-6 * flat, ringing])
+    post.startup(tmp_path)
+    assert figures(capsys)["startup_current_na"] == pytest.approx(0.002)
+
+
+def test_startup_current_left_worst_in_both_orders(tmp_path, capsys):
+    for worst in ("101", "312"):
+        startup_files(tmp_path, [1.2] * 12)
+        time = np.linspace(0, 1.25e-3, 2001)
+        flat = np.ones_like(time)
+        write_wrdata(tmp_path / f"startup_{worst}", time, [1.2 * flat, -33e-6 * flat, 5e-12 * flat])
+        post.startup(tmp_path)
+        assert figures(capsys)["startup_current_na"] == pytest.approx(0.005)
+
+
+def test_startup_current_left_in_either_direction(tmp_path, capsys):
+    startup_files(tmp_path, [1.2] * 12, left=-3e-12)
+    post.startup(tmp_path)
+    assert figures(capsys)["startup_current_na"] == pytest.approx(0.003)
+
+
+def return_ratio_files(folder, suffix, gain):
+    """Double-injection files of a loop with equal output and core impedances, whose return ratio is gain.
+
+    Both injections then see 2 T + 1, and i(vinject) = -(2 T + 1) / (2 T + 2) gives that current ratio.
+    """
+    frequency = np.logspace(1, 8, 561)
+    core = np.ones_like(frequency, dtype=complex)
+    ratio = 2 * gain + 1
+    branch = -ratio / (1 + ratio)
+    rows_voltage = np.column_stack([frequency, (-ratio).real, (-ratio).imag, frequency, core.real, core.imag, frequency, 0 * frequency, 0 * frequency])
+    rows_current = np.column_stack([frequency, 0 * frequency, 0 * frequency, frequency, 0 * frequency, 0 * frequency, frequency, branch.real, branch.imag])
+    np.savetxt(folder / f"loop_voltage{suffix}.txt", rows_voltage)
+    np.savetxt(folder / f"loop_current{suffix}.txt", rows_current)
+    return frequency
+
+
+def loop_files(folder, gain_tm0, gain_tm1):
+    frequency = return_ratio_files(folder, "", gain_tm0(np.logspace(1, 8, 561)))
+    return_ratio_files(folder, "_tm1", gain_tm1(frequency))
+    y = 1 / (1 + 1j * frequency / 5e6)
+    np.savetxt(folder / "loop_y.txt", np.column_stack([frequency, y.real, y.imag, frequency, np.ones_like(frequency), 0 * frequency]))
+
+
+def two_pole(frequency, sign=1.0):
+    return sign * 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
+
+
+def test_loop_margins_at_both_tm_levels(tmp_path, capsys):
+    loop_files(tmp_path, two_pole, lambda frequency: 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 3e5)))
+    post.loop(tmp_path)
+    found = figures(capsys)
+    unity = found["crossover_hz"]
+    assert unity == pytest.approx(786e3, rel=0.02)
+    assert found["pm_deg"] == pytest.approx(180 - np.degrees(np.arctan(unity / 1e3) + np.arctan(unity / 1e6)), abs=0.3)
+    unity = found["crossover_hz_tm1"]
+    assert found["pm_deg_tm1"] == pytest.approx(180 - np.degrees(np.arctan(unity / 1e3) + np.arctan(unity / 3e5)), abs=0.3)
+    assert found["pm_deg_tm1"] < found["pm_deg"] - 10
+
+
+def test_loop_positive_feedback_at_tm_high_fails(tmp_path, capsys):
+    loop_files(tmp_path, two_pole, lambda frequency: two_pole(frequency, -1.0))
+    with pytest.raises(measure.MeasureError, match="with TM high.*not negative feedback"):
+        post.loop(tmp_path)
+
+
+def test_loop_missing_tm_high_fails(tmp_path):
+    loop_files(tmp_path, two_pole, two_pole)
+    (tmp_path / "loop_current_tm1.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.loop(tmp_path)
+
+
+def sweep_file(path, offset, center_x=0.72, center_y=0.7201, target=1.2, gain=1000.0, bias=-1.02e-6):
+    """Open-loop sweep about center_x, Y held at center_y, meeting target where X - Y = offset."""
+    drive = center_x + np.linspace(-4e-3, 4e-3, 401)
+    vref = np.clip(target + gain * (drive - center_y - offset), 0.03, 1.73)
+    write_wrdata(path, drive, [vref, drive, np.full_like(drive, center_y), np.full_like(drive, bias)])
+
+
+def closed_file(path, **values):
+    path.write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
+
+
+def offset_files(folder, vos, estimate, vref_tm0=1.2314):
+    gain = measure.OFFSET_GAIN
+    closed_file(folder / "offset_closed.txt", vref_tm0=vref_tm0, x_tm0=0.7202, y_tm0=0.7201, supply_tm0=-34e-6,
+                bias_tm0=-1.02e-6, vref_tm1=vref_tm0 + 2 * gain * estimate)
+    sweep_file(folder / "offset_open.txt", vos, target=vref_tm0)
+
+
+def test_offset_known_answer(tmp_path, capsys):
+    offset_files(tmp_path, vos=0.3e-3, estimate=0.2e-3)
+    post.offset(tmp_path)
+    found = figures(capsys)
+    assert found["vos_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert found["estimate_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert found["estimate_error_mv"] == pytest.approx(-0.1, abs=1e-6)
+    assert found["mirror_share_mv"] == pytest.approx(0.1, abs=1e-6)
+    assert found["idd_ua"] == pytest.approx(34)
+    assert found["bias_ua"] == pytest.approx(1.02)
+    assert found["bias_walk_pct"] == 0
+    offset_files(tmp_path, vos=-0.3e-3, estimate=-0.2e-3)
+    post.offset(tmp_path)
+    found = figures(capsys)
+    assert found["vos_mv"] == pytest.approx(-0.3, abs=1e-6)
+    assert found["estimate_error_mv"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_offset_unstarted_loop_fails(tmp_path):
+    offset_files(tmp_path, vos=0.3e-3, estimate=0.2e-3, vref_tm0=0.02)
+    with pytest.raises(measure.MeasureError, match="started"):
+        post.offset(tmp_path)
+
+
+def test_offset_bias_walk_fails(tmp_path):
+    offset_files(tmp_path, vos=0.3e-3, estimate=0.2e-3)
+    sweep_file(tmp_path / "offset_open.txt", 0.3e-3, target=1.2314, bias=-1.04e-6)
+    with pytest.raises(measure.MeasureError, match="bias current"):
+        post.offset(tmp_path)
+
+
+def test_offset_missing_closed_loop_fails(tmp_path):
+    offset_files(tmp_path, vos=0.3e-3, estimate=0.2e-3)
+    (tmp_path / "offset_closed.txt").write_text("vref_tm0 = 1.2314\n")
+    with pytest.raises(measure.MeasureError, match="missing"):
+        post.offset(tmp_path)
+
+
+def sign_files(folder, shift_tm0=1e-3, shift_tm1=-1e-3, applied=1e-3, gain_tm1=1000.0, walk_tm0=0.0, walk_tm1=0.0):
+    """Sign-check results of a pair whose offset moves by shift_tm0 at TM low and shift_tm1 at TM high."""
+    gain = 7.8
+    for step, scale in enumerate((0.0, 1.0)):
+        vos_tm0, vos_tm1 = 0.1e-3 + scale * shift_tm0, -0.1e-3 + scale * shift_tm1
+        vref_tm0, vref_tm1 = 1.2314 - gain * vos_tm0, 1.2314 - gain * vos_tm1
+        closed_file(folder / f"sign_closed{step}", vref_tm0=vref_tm0, x_tm0=0.7202, y_tm0=0.7201, bias_tm0=-1.02e-6,
+                    applied=scale * applied, vref_tm1=vref_tm1, bias_tm1=-1.02e-6)
+        sweep_file(folder / f"sign_open_tm0_{step}", vos_tm0, target=vref_tm0, bias=-1.02e-6 * (1 + walk_tm0))
+        sweep_file(folder / f"sign_open_tm1_{step}", vos_tm1, target=vref_tm1, gain=gain_tm1, bias=-1.02e-6 * (1 + walk_tm1))
+
+
+def test_sign_known_answer(tmp_path, capsys):
+    sign_files(tmp_path)
+    post.sign(tmp_path)
+    found = figures(capsys)
+    assert found["estimate_shift_mv"] == pytest.approx(7.8 / measure.OFFSET_GAIN, rel=1e-5)
+    assert found["vos_shift_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert found["vos_shift_tm1_mv"] == pytest.approx(-1.0, abs=1e-6)
+    assert found["offset_gain"] == pytest.approx(7.8)
+    assert found["bias_walk_pct"] == 0
+
+
+def test_sign_bias_walk_worst_in_both_orders(tmp_path, capsys):
+    sign_files(tmp_path, walk_tm0=0.005, walk_tm1=0.002)
+    post.sign(tmp_path)
+    assert figures(capsys)["bias_walk_pct"] == pytest.approx(0.5)
+    sign_files(tmp_path, walk_tm0=-0.002, walk_tm1=-0.005)
+    post.sign(tmp_path)
+    assert figures(capsys)["bias_walk_pct"] == pytest.approx(0.5)
+    sign_files(tmp_path, walk_tm1=0.015)
+    with pytest.raises(measure.MeasureError, match="sign_open_tm1_0.*bias current"):
+        post.sign(tmp_path)
+
+
+def test_sign_without_swap_reads_far_out(tmp_path, capsys):
+    sign_files(tmp_path, shift_tm1=1e-3)
+    post.sign(tmp_path)
+    found = figures(capsys)
+    assert found["estimate_shift_mv"] == pytest.approx(0, abs=1e-6)
+    assert found["vos_shift_tm1_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_sign_positive_feedback_at_tm_high_fails(tmp_path):
+    sign_files(tmp_path, gain_tm1=-1000.0)
+    with pytest.raises(measure.MeasureError, match="sign_open_tm1_0.*downward"):
+        post.sign(tmp_path)
+
+
+def test_sign_source_not_applied_fails(tmp_path):
+    sign_files(tmp_path, applied=0.0)
+    with pytest.raises(measure.MeasureError, match="gate source"):
+        post.sign(tmp_path)
+    sign_files(tmp_path, applied=-1e-3)
+    with pytest.raises(measure.MeasureError, match="gate source"):
+        post.sign(tmp_path)
+
+
+def test_sign_missing_sweep_fails(tmp_path):
+    sign_files(tmp_path)
+    (tmp_path / "sign_open_tm1_1").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.sign(tmp_path)
