@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and the cases below were found by working it by hand. Each finding is covered by a row of ``signoff/eggref.toml`` or by a recorded run, named in the last column. Rows marked *own* are the project's, beside the specification's.
+The plan was reviewed before design work began, and DR-1 to DR-8 were found by working it by hand. The first cut was then run at the two crossings that its three corners left out (fs_hot and sf_cold, now corners of their own) and at both supply ends, which found DR-9 to DR-18, and the plan for the five corners and the drawn cells was read once more, which found DR-19 to DR-22. Each finding is covered by a row of ``signoff/eggref.toml`` or by a recorded run, named in the last column. Rows marked *own* are the project's, beside the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -57,5 +57,75 @@ The plan was reviewed before design work began, and the cases below were found b
      - A settling error taken against the run's own final value reads 0% on a reference that never started, in the start-up cases and over the mismatch samples.
      - A final VREF outside 1.1 to 1.3 V counts as 100% error in ``start_error_pct`` and ``worst_settle_error_pct``, and the final VREF of every case and sample is held to that window.
      - Own rows ``startup_window``, ``startup_hold``, ``startup_samples``, ``startup_cases``, their window rows and ``mismatch_started``. The run in ``runs/review-startup-window.md`` shows a dead reference reading 2.6e-6 % against its own final value and 100% by the new rule. The planted faults ``kick_gate_grounded`` and ``push_gate_on_vdd`` leave the reference dead and must fail ``startup_window`` and ``startup_hold``.
+   * - DR-9
+     - high
+     - The bias kick never released at ss_cold and 1.9 V. Its pull-up carried about as much as the single sense unit, so the kick kept pulling PBIAS down and PSRR at 1 kHz fell to 43.5 dB.
+     - The pull-up is five W=1 L=10 PMOS in series and the sense is four NBIAS units, about six times the pull-up's 0.50 uA at ss_cold and 1.9 V (schematic, top bench). The top bench prints the kick's gate voltage and drain current once started.
+     - Row ``psrr`` at 1.7 and 1.9 V at every corner. Own row ``kick_released`` (kick current at most 10 nA) at 1.7 and 1.9 V at every corner.
+   * - DR-10
+     - high
+     - At fs_hot the LVT pair's threshold is lowest, so TAIL sat at 0.83 V against a mirror diode near 0.65 V. The pair's drains had 0.044 V beyond 4 kT/q, and PSRR fell to 37.0 dB at 1.7 V.
+     - The mirror is an nfet_01v8 at W/L = 6 (W=72 L=12), for a lower VGS at the same area. An LVT mirror was tried and rejected (DR-19).
+     - Own row ``headroom_bottom`` at five corners. Rows ``psrr``, ``tc`` and ``tm_estimate`` at fs_hot.
+   * - DR-11
+     - medium
+     - At sf_cold the pair's threshold is highest and TAIL sat at 1.54 V at VDD = 1.7 V, so the top margin read 0.081 V.
+     - The tail's VDSAT is lowered with its own diode (DR-20).
+     - Own row ``headroom_top`` at five corners.
+   * - DR-12
+     - medium
+     - The second stage's driver (W=36 L=4) matched D2 to D1 only at tt. At ff_hot they differed by 11 mV and the offset that does not reverse was +0.149 mV.
+     - The driver is four copies of a mirror device (W=72 L=12) carrying the 12 uA beyond the core at the mirror's current density, so D2 follows D1 over process and temperature.
+     - Row ``tm_estimate`` on 30 samples at five corners. The offset bench prints ``mirror_share_mv``, the part that does not reverse.
+   * - DR-13
+     - medium
+     - The sign rows could not fail on a swap that does not happen, because the bench put its +1 mV in the X line at TM low and in the Y line at TM high.
+     - The command bench ``sign`` inserts a +1 mV source at the gates of every device on GATE_A in a copy of the netlist, so only the transmission gates can move it to the other input. With TM low GATE_A carries Y, so the shift moves VOS = V(X) - V(Y) by +1 mV.
+     - Own rows ``offset_sign_estimate`` and ``offset_sign_open_loop`` at every corner and ``offset_sign_samples`` over 30 samples at tt. The planted fault ``gate_swap_removed`` must fail both sign rows.
+   * - DR-14
+     - medium
+     - The loop figures accepted positive feedback. With the drains unswapped and TM high, the loop bench reported a phase margin of 256 degrees. The loop ran at TM low only.
+     - The crossover measurement fails where the return ratio at the lowest frequency is not negative feedback, and the loop bench runs at TM high too.
+     - Rows ``phase_margin`` and own ``phase_margin_tm_high``. Unit tests ``test_crossover_rejects_positive_feedback`` and ``test_loop_positive_feedback_at_tm_high_fails``.
+   * - DR-15
+     - medium
+     - ``headroom_bottom`` read D1 and D2, not the pair's drains. The drain-swap gates dropped up to 25 mV at fs_hot, so the figure overstated the margin.
+     - The margin is read at DRAIN_A and DRAIN_B. The NMOS half of each drain-swap gate is W=8, and the top bench prints the drop as ``drain_swap_drop_mv``.
+     - Own row ``headroom_bottom``.
+   * - DR-16
+     - low
+     - The start-up's current left into X was read from the push switch's channel alone, not from the whole cell.
+     - The startup and hold benches read it with a 0 V ammeter in the start-up cell's X pin, averaged over the last 10 us.
+     - Own row ``startup_current_left``.
+   * - DR-17
+     - medium
+     - ``tm_estimate`` missed at fs_hot, where the part that does not reverse was -0.361 mV on the nominal sample.
+     - As DR-12, and DR-10 restores the first stage's gain at fs_hot.
+     - Row ``tm_estimate`` on 30 samples at five corners.
+   * - DR-18
+     - medium
+     - At sf_cold, sample 1, the open-loop sweep topped out below its target, so the open-loop offset moved by 2.1 mV for 1 mV. The sweep carried a different bias state from the closed loop.
+     - The open-loop read saves the bias diode's current at every point and fails where it leaves the closed-loop value by more than 1%, or where VREF does not cross its target exactly once, rising.
+     - Offset and sign benches. Unit tests ``test_open_loop_bias_walk_fails``, ``test_open_loop_crossing_twice_fails`` and ``test_single_crossing_twice_fails``.
+   * - DR-19
+     - high
+     - An nfet_01v8_lvt mirror for the bottom margin raises the offset that does not reverse, because its gm/ID nears the pair's. The part that does not reverse reached 0.250 mV sigma at tt.
+     - A plain nfet_01v8 at W/L = 6 and 864 um2 a side. LVT stacks were tried and made the bottom margin worse (``doc/failures.md``). The driver copies the mirror, and the phase margin is held at every corner in both TM states.
+     - Row ``tm_estimate`` at five corners, row ``phase_margin`` and own rows ``phase_margin_tm_high`` and ``headroom_bottom``.
+   * - DR-20
+     - medium
+     - A larger tail W/L cannot lower the tail's VDSAT while the tail shares PBIAS with the bias diode, and a wider unit on PBIAS raises the supply current to about 57 uA.
+     - The tail has its own diode at W/L = 25 per uA (W=100 L=4), fed by one NBIAS unit, and six units of it. This adds 1 uA to the supply current.
+     - Own row ``headroom_top`` at five corners. Row ``supply_current``.
+   * - DR-21
+     - medium
+     - Once the pair is drawn, every bench simulates its extracted netlist, so a fault patched into its schematic changes nothing that is simulated, and a probe by a schematic device name fails.
+     - Faults on the pair are patches of the layout script, rebuilt by ``make layout``. The sign check edits a copy of the netlist by net name (GATE_A), and benches probe only nets labelled in the layout.
+     - Own sign rows, and the faults check of ``signoff/eggref.toml``, ``signoff/eggref_core.toml`` and ``signoff/eggref_pair.toml``.
+   * - DR-22
+     - medium
+     - The kit's pnp cell (6.7 um square) does not tile at its own size: the tap rings come 0.26 um apart and the PSDM rings 0.27 um apart.
+     - The pnp cells are placed at a 6.44 um pitch, so the tap and PSDM rings merge.
+     - DRC of eggref_core, with the kit's KLayout deck and Magic's full rules (``signoff/eggref_core.toml``).
 
 The reviewers found these points sound: loop polarity in both TM states, the VREF level once R2/R3 is set, the range of the swap gates, supply current, Miller capacitor area, resistor area and CI time.

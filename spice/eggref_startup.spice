@@ -9,7 +9,7 @@ XMENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.121
 * bias kick
 * KICK rests high while NBIAS carries no current, so MKICK pulls PBIAS down until the bias conducts.
 * The pull-up is five W=1 L=10 devices in series (one long device stops ngspice at ss, -40 C),
-* and four sense units sink over three times its current at ss_cold and 1.9 V.
+* and four sense units sink about six times its current at ss_cold and 1.9 V.
 XMPULL1 PULL1 EN_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPULL2 PULL2 EN_B PULL1 VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPULL3 PULL3 EN_B PULL2 VDD sky130_fd_pr__pfet_01v8 W=1 L=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

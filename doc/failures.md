@@ -52,7 +52,7 @@ An nfet_01v8_lvt mirror was tried first, as stacks of four L = 10 devices (W=40 
 
 ## The bias kick stayed on at ss_cold and 1.9 V
 
-The kick pull-up (three W=1 L=10 PMOS in series) carried about as much as the single sense unit, which gives only 0.75 uA at ss_cold, so KICK stayed high and the kick kept pulling PBIAS down. PSRR at 1 kHz fell to 43.5 dB there (63.0 dB at 1.7 V). The pull-up is now five devices in series and the sense four units, and the kick current left once started reads under 0.1 nA at every corner and both supply ends.
+The kick pull-up (three W=1 L=10 PMOS in series) carried about as much as the single sense unit, which gives only 0.75 uA at ss_cold, so KICK stayed high and the kick kept pulling PBIAS down. PSRR at 1 kHz fell to 43.5 dB there (63.0 dB at 1.7 V). The pull-up is now five devices in series (0.50 uA at ss_cold and 1.9 V) and the sense four units (3.0 uA there), and the kick current left once started reads under 0.1 nA at every corner and both supply ends.
 
 ## The drain-swap gates dropped 25 mV
 
