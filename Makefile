@@ -10,7 +10,7 @@ setup:
 	bash scripts/setup.sh
 
 # whole reference at 27 C and 1.8 V
-typ:
+typ: layout
 	signoff sim signoff/eggref.toml top --corner tt
 
 # every bench at the five corners and the crossings, recorded in runs/corners.md

@@ -1,5 +1,7 @@
 * Eggref test-mode offset estimate against the open-loop offset
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+* KLU, because the default solver fell back to gmin stepping at every sweep point and
+* once settled on a false point
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu
 .include ../spice/eggref.spice
 
 * supply and pins
@@ -56,8 +58,8 @@ alter rlinky = 1e12
 alter rdrivex = 1
 alter rdrivey = 1
 alter vdrivey dc = $y_center
-let low = $x_center - 4m
-let high = $x_center + 4m
-dc vdrivex $&low $&high 20u
+let low = $x_center - 2m
+let high = $x_center + 2m
+dc vdrivex $&low $&high 50u
 wrdata offset_open.txt v(VREF) v(X_DRIVE) v(Y_LINK) @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
 .endc

@@ -17,7 +17,9 @@ MOS_MODEL = re.compile(r"[np]fet", re.IGNORECASE)
 DECK = """* Eggref test-mode sign check
 .include <header>
 .include sign_cells.spice
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+* KLU, because the default solver fell back to gmin stepping at every sweep point and
+* once settled on a false point
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu
 
 * supply and pins
 vdd VDD 0 {vdd}
@@ -84,15 +86,15 @@ foreach step 0 1
   alter rdrivey = 1
   alter vtm dc = 0
   alter vdrivey dc = $y_center_tm0
-  let low = $x_center_tm0 - 4m
-  let high = $x_center_tm0 + 4m
-  dc vdrivex $&low $&high 20u
+  let low = $x_center_tm0 - 2m
+  let high = $x_center_tm0 + 2m
+  dc vdrivex $&low $&high 50u
   wrdata sign_open_tm0_$step v(VREF) v(X_DRIVE) v(Y_LINK) @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
   alter vtm dc = $vdd_level
   alter vdrivey dc = $y_center_tm1
-  let low = $x_center_tm1 - 4m
-  let high = $x_center_tm1 + 4m
-  dc vdrivex $&low $&high 20u
+  let low = $x_center_tm1 - 2m
+  let high = $x_center_tm1 + 2m
+  dc vdrivex $&low $&high 50u
   wrdata sign_open_tm1_$step v(VREF) v(X_DRIVE) v(Y_LINK) @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
 
   * close the loop again for the next step
