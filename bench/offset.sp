@@ -58,8 +58,10 @@ alter rlinky = 1e12
 alter rdrivex = 1
 alter rdrivey = 1
 alter vdrivey dc = $y_center
-let low = $x_center - 2m
-let high = $x_center + 2m
-dc vdrivex $&low $&high 50u
+* Keep the window within 0.2 mV, so that VREF stays above 1 V: near 0.8 V the start-up
+* comparator trips and the DC solution can jump to its other state.
+let low = $x_center - 0.2m
+let high = $x_center + 0.2m
+dc vdrivex $&low $&high 5u
 wrdata offset_open.txt v(VREF) v(X_DRIVE) v(Y_LINK) @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
 .endc

@@ -129,3 +129,5 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - DRC of eggref_core, with the kit's KLayout deck and Magic's full rules (``signoff/eggref_core.toml``).
 
 The reviewers found these points sound: loop polarity in both TM states, the VREF level once R2/R3 is set, the range of the swap gates, supply current, Miller capacitor area, resistor area and CI time.
+
+One budget of the plan is not met. DR-7 asked for an open-loop gain of at least 70 dB, and the pair's own bench reads 59.6 dB at tt and 57.6 dB at fs_hot with the core as the load (``signoff/eggref_pair.toml``, extracted pair, amplifier schematic). The first stage's gain is set by the L = 2 pair's output resistance. PSRR at 1 kHz still holds with over 14 dB to spare at every corner and both supply ends, because the open-loop attenuation from VDD to VREF is near 25 dB, so no row depends on the missing gain.

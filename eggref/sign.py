@@ -86,15 +86,17 @@ foreach step 0 1
   alter rdrivey = 1
   alter vtm dc = 0
   alter vdrivey dc = $y_center_tm0
-  let low = $x_center_tm0 - 2m
-  let high = $x_center_tm0 + 2m
-  dc vdrivex $&low $&high 50u
+  * Keep the window within 0.2 mV, so that VREF stays above 1 V: near 0.8 V the start-up
+  * comparator trips and the DC solution can jump to its other state.
+  let low = $x_center_tm0 - 0.2m
+  let high = $x_center_tm0 + 0.2m
+  dc vdrivex $&low $&high 5u
   wrdata sign_open_tm0_$step v(VREF) v(X_DRIVE) v(Y_LINK) @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
   alter vtm dc = $vdd_level
   alter vdrivey dc = $y_center_tm1
-  let low = $x_center_tm1 - 2m
-  let high = $x_center_tm1 + 2m
-  dc vdrivex $&low $&high 50u
+  let low = $x_center_tm1 - 0.2m
+  let high = $x_center_tm1 + 0.2m
+  dc vdrivex $&low $&high 5u
   wrdata sign_open_tm1_$step v(VREF) v(X_DRIVE) v(Y_LINK) @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
 
   * close the loop again for the next step

@@ -21,7 +21,14 @@ Eggref is a 1.2 V bandgap reference hard macro for the SKY130 process (sky130A P
       EN                        TM                   VSS to every block
 ```
 
-VREF = VBE2 + (1 + R2/R3)(VT ln 24 - VOS), where VOS is V(X) - V(Y) at which the amplifier balances. R1 = R2 = 55 and R3 = 9 units of a 2 um by 10 um res_high_po, so R2/R3 = 6.11 sets zero slope near 40 C. The amplifier is a two-stage Miller op-amp with a pfet_01v8_lvt input pair of 600 um2 a side. With TM high, transmission gates swap the pair's gates and its drains at the mirror, so the loop keeps its polarity while the pair's offset changes sign.
+VREF = VBE2 + (1 + R2/R3)(VT ln 24 - VOS), where VOS is V(X) - V(Y) at which the amplifier balances. R1 = R2 = 55 and R3 = 9 units of a 2 um by 10 um res_high_po, so R2/R3 = 6.11 sets zero slope near 40 C. The amplifier is a two-stage Miller op-amp with a pfet_01v8_lvt input pair of 600 um2 a side. Its NMOS mirror load runs at W/L = 6 for a low VGS at fs_hot, its second-stage driver is four copies of a mirror device so that D2 follows D1 at every corner, and its tail has its own low-density diode for room at the top of the input range at sf_cold. With TM high, transmission gates swap the pair's gates and its drains at the mirror, so the loop keeps its polarity while the pair's offset changes sign.
+
+The core (eggref_core) and the input pair with its swap gates (eggref_pair) are drawn by `layout/eggref_core.py`. The amplifier, bias and start-up stay schematics with estimated wiring capacitance. Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow.
+
+| Drawn cell | Size | Picture |
+|---|---|---|
+| eggref_core | 53.3 um by 184.1 um, 9804 um2 | `doc/eggref_core.png` |
+| eggref_pair | 50.4 um by 62.9 um, 3169 um2 | `doc/eggref_pair.png` |
 
 ## Pins
 
@@ -60,9 +67,9 @@ The model of VREF(T) and the layout of the core are not built yet. `signoff/pend
 
 ## Getting started
 
-The project needs the `signoff` command, which judges the benches against the specification's limits, and ngspice with the sky130A PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything failing is on the pending list.
+The project needs the `signoff` command, which judges the benches against the specification's limits, ngspice with the sky130A PDK under `$PDK_ROOT`, Magic and netgen for DRC, LVS and extraction, and the klayout Python module for the layout script. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything failing is on the pending list.
 
-On a fresh machine, run the reference at 27 C and 1.8 V (this installs the packages first):
+On a fresh machine, run the reference at 27 C and 1.8 V (this installs the packages first and draws the layout):
 
 ```
 make setup typ
@@ -74,14 +81,26 @@ Run the tests, which are pytest on the measurement code and then `signoff run` o
 make setup test
 ```
 
+The other targets are run by hand and recorded in `runs/`.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws eggref_core and eggref_pair into `build/layout/` and their pictures into `doc/` |
+| `make lvs` | DRC, LVS and extraction of both drawn cells |
+| `make corners` | every bench at the five corners and at three crossings, recorded in `runs/corners.md` |
+| `make mc` | 200 mismatch samples of VREF at tt and 100 of the test-mode estimate at ff_hot and fs_hot, recorded in `runs/mc.md` and `doc/mc_histogram.png` |
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top cell `eggref.spice` |
+| layout/ | the klayout.db script that draws the core and the pair |
 | bench/ | ngspice testbenches, one a file |
-| eggref/ | measurement code that turns bench results into figures |
-| signoff/ | sign-off configuration, the specification's limits and the pending list |
-| tests/ | tests of the measurement code, test inputs and planted faults |
-| doc/ | design review and design failures |
-| runs/ | recorded sign-off runs |
+| eggref/ | measurement code that turns bench results into figures, and the sign check |
+| signoff/ | sign-off configurations (the whole reference, and each drawn cell), the specification's limits and the pending list |
+| corners/ | the configuration that `make corners` runs, kept out of `signoff/` so that CI does not run it |
+| scripts/ | set-up, and the scripts behind `make corners` and `make mc` |
+| tests/ | tests of the measurement and record code, test inputs and planted faults |
+| doc/ | design review, design failures and layout pictures |
+| runs/ | recorded runs |
