@@ -11,7 +11,7 @@ from samples import RecordError
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 ROW_LINE = re.compile(r"row (?P<name>[A-Za-z0-9_]+), (?P<status>[^:]+): (?P<text>.*)")
-SCHEMATIC_NOTE = re.compile(r"Schematic of [^;]*")
+SCHEMATIC_NOTE = re.compile(r"Schematic of [^;]*|[A-Za-z0-9_, ]+: simulated from the SPICE netlist")
 
 
 def out_folder(command):
@@ -114,7 +114,8 @@ def cells(line):
 
 
 def missed(rows):
-    return [row for row in rows if not row["Status"].startswith("met")]
+    # a row with no limit reads "measured" and has nothing to miss
+    return [row for row in rows if not row["Status"].startswith(("met", "measured"))]
 
 
 def load(path):

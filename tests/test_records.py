@@ -99,3 +99,15 @@ def test_signoff_row_line_and_limit():
     assert mc.bounds(mc.limit_of(text)) == {"least": -0.5, "most": 0.5}
     with pytest.raises(RecordError):
         mc.limit_of("3.58 mV at tt")
+
+
+def test_schematic_note_of_a_whole_run():
+    lines = ["PASS  lock", "        note: eggref_amp, eggref_bias: simulated from the SPICE netlist, with no layout extracted"]
+    assert record.schematic_note(lines) == "eggref_amp, eggref_bias: simulated from the SPICE netlist"
+    assert record.schematic_note(["Not a sign-off. Schematic of eggref_amp; runs in build"]) == "Schematic of eggref_amp"
+    assert record.schematic_note(["PASS  lock"]) is None
+
+
+def test_a_row_with_no_limit_is_not_missed():
+    rows = [{"Status": "measured (stretch)"}, {"Status": "missed on the schematic (stretch)"}, {"Status": "met on the schematic"}]
+    assert record.missed(rows) == [{"Status": "missed on the schematic (stretch)"}]

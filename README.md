@@ -46,24 +46,36 @@ Read VREF with TM low and with TM high. The input pair's offset, as it acts with
 
 VOS = (VREF(TM=1) - VREF(TM=0)) / (2 G), with G = 7.75.
 
-G was measured by the offset bench at tt on the schematic. A positive VOS lowers VREF with TM low. The estimate does not include offset arising after the drain swap (the mirror and the output stage), which the specification bounds at 0.5 mV against the open-loop offset.
+G was measured on the first cut by the offset bench at tt on the schematic. The sign bench now prints it at every corner as offset_gain. `signoff sim signoff/eggref.toml sign --corner tt`, with the core and pair extracted, reads 7.78, within 0.4% of the constant. A positive VOS lowers VREF with TM low. The estimate does not include offset arising after the drain swap (the mirror and the output stage), which the specification bounds at 0.5 mV against the open-loop offset.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/eggref.toml`, recorded in `runs/first-cut.md`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff, 1.9 V, 125 C, low R and C).
+Every figure below is from `make corners` (`signoff run corners/eggref_corners.toml --only spec`), recorded in `runs/corners.md`. In that run the core and the pair are their extracted layouts (capacitance only) and the amplifier, bias and start-up are schematics, which signoff's table marks as "on the schematic". The worst figure is given over the five corners of the specification, with the crossings beside it where one is worse.
 
-| Figure | Limit | Worst | Where |
-|---|---|---|---|
-| VREF | 1.17 to 1.27 V | 1.2261 to 1.2314 V | all corners |
-| Box temperature coefficient, -40 to 125 C | at most 60 ppm/C | 24.2 ppm/C | ss_cold |
-| VREF mismatch sigma, 30 samples | at most 7 mV | 3.83 mV | tt |
-| Test-mode estimate against open-loop offset | at most 0.5 mV | 0.374 mV | tt, worst of 30 samples |
-| PSRR at 1 kHz | at least 50 dB | 58.2 dB | ff_hot |
-| Phase margin into 10 pF | at least 50 deg | 72.4 deg | ff_hot |
-| VREF error from final, 50 us after a 10 us ramp | at most 1% | under 1e-7 % | all corners |
-| Supply current | at most 40 uA | 33.2 uA | tt |
+| Corner | Process | VDD | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.7 V | -40 C | high |
+| ff_hot | ff | 1.9 V | 125 C | low |
+| fs_hot | fs (lower PMOS, higher NMOS threshold) | 1.7 V | 125 C | low |
+| sf_cold | sf (higher PMOS, lower NMOS threshold) | 1.7 V | -40 C | low |
 
-The model of VREF(T) and the layout of the core are not built yet. `signoff/pending` lists them with every other open item.
+| Figure | Limit | Worst, five corners | Where | Worst, crossings |
+|---|---|---|---|---|
+| VREF | 1.17 to 1.27 V | 1.2249 to 1.2313 V | sf_cold, tt | |
+| Box temperature coefficient, -40 to 125 C | at most 60 ppm/C (stretch 30) | 22.0 ppm/C | ss_cold | 22.9 ppm/C (ff, passives high) |
+| VREF mismatch sigma, 30 samples | at most 7 mV (stretch 4) | 4.27 mV | tt | |
+| Test-mode estimate against open-loop offset, 30 samples a corner | within 0.5 mV | 0.389 mV | sf_cold, sample 14 | |
+| PSRR at 1 kHz, 1.7 and 1.9 V | at least 50 dB | 64.4 dB | ss_cold, 1.7 V | 62.9 dB (ff, passives high, 1.7 V) |
+| Phase margin into 10 pF, TM low and high | at least 50 deg | 62.7 deg | fs_hot | 61.0 deg (ss, passives low) |
+| VREF error from final, 50 us after a 10 us ramp | at most 1% | under 1e-7 % | every corner | |
+| Supply current | at most 40 uA | 34.0 uA | tt | |
+| Pair margin at the top of the input range | at least 0.1 V | 0.116 V | sf_cold | |
+| Pair margin at its drains, bottom of the input range | at least 0.1 V | 0.131 V | fs_hot | |
+| Bias kick current once started, 1.7 and 1.9 V | at most 10 nA | 0.012 nA | ff_hot, 1.9 V | |
+| Core area | reported | 9804 um2 | drawn | |
+
+The stretch row for VREF sigma (4 mV) is missed at 4.27 mV. Over 200 samples (`make mc`, `runs/mc.md`) the sigma is 5.12 mV against the 7 mV limit, and the worst of 100 estimate errors is -0.419 mV at ff_hot and 0.412 mV at fs_hot. The model of VREF(T) and the datasheet are not built yet, and `signoff/pending` lists them with every other open item.
 
 ## Getting started
 

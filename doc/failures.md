@@ -57,3 +57,11 @@ The kick pull-up (three W=1 L=10 PMOS in series) carried about as much as the si
 ## The drain-swap gates dropped 25 mV
 
 The drain-swap transmission gates (W=2) carry 3 to 5 uA at drains near 0.5 V, where their PMOS half barely conducts, so they dropped up to 25 mV at fs_hot and the bottom margin read at D1 and D2 overstated the pair's own. Their NMOS half is now W=8, and the margin is read at the pair's drains.
+
+## A false point in the open-loop sweep
+
+On one mismatch sample at tt, the open-loop sweep of the offset and sign benches read VREF = 1.238 V at one point between neighbours near 0.74 and 0.80 V, so VREF crossed its target three times and the read failed. The sweep spanned 4 mV, which drove VREF down to about 0.7 V, where the start-up comparator trips and the circuit has a second DC state. The window is now 0.2 mV about the closed-loop point, which keeps VREF above 1 V, and the read still fails where VREF does not cross its target exactly once.
+
+## Slow open-loop sweeps after extraction
+
+With the pair extracted, each point of the 400-point open-loop sweep fell back to gmin stepping in ngspice's default solver, and the offset and sign benches took 40 to 110 s a run, so the whole sign-off ran over 25 minutes. The sweeps now use KLU, which converges without gmin stepping, and 81 points. The open-loop offset agrees with the old sweep to 6 nV.
