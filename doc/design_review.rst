@@ -81,12 +81,12 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - medium
      - The sign rows could not fail on a swap that does not happen, because the bench put its +1 mV in the X line at TM low and in the Y line at TM high.
      - The command bench ``sign`` inserts a +1 mV source at the gates of every device on GATE_A in a copy of the netlist, so only the transmission gates can move it to the other input. With TM low GATE_A carries Y, so the shift moves VOS = V(X) - V(Y) by +1 mV.
-     - Own rows ``offset_sign_estimate`` and ``offset_sign_open_loop`` at every corner and ``offset_sign_samples`` over 30 samples at tt. The planted fault ``gate_swap_removed`` must fail both sign rows.
+     - Own rows ``offset_sign_estimate`` and ``offset_sign_open_loop`` at every corner, ``offset_sign_samples`` over 30 samples at tt, and ``sign_loop_tm_high``, the TM-high loop's sign. The planted fault ``gate_swap_removed`` turns that loop positive and must fail ``sign_loop_tm_high`` (it reads -1 at every corner).
    * - DR-14
      - medium
      - The loop figures accepted positive feedback. With the drains unswapped and TM high, the loop bench reported a phase margin of 256 degrees. The loop ran at TM low only.
      - The crossover measurement fails where the return ratio at the lowest frequency is not negative feedback, and the loop bench runs at TM high too.
-     - Rows ``phase_margin`` and own ``phase_margin_tm_high``. Unit tests ``test_crossover_rejects_positive_feedback`` and ``test_loop_positive_feedback_at_tm_high_fails``.
+     - Rows ``phase_margin`` and own ``phase_margin_tm_high``, with own rows ``loop_started`` and ``loop_started_tm_high`` holding the operating point of each to the started window. Unit tests ``test_crossover_rejects_positive_feedback`` and ``test_loop_positive_feedback_at_tm_high_fails``.
    * - DR-15
      - medium
      - ``headroom_bottom`` read D1 and D2, not the pair's drains. The drain-swap gates dropped up to 25 mV at fs_hot, so the figure overstated the margin.

@@ -214,6 +214,16 @@ def single_crossing(x, y, level, rising=True):
     return float(x[before] + (level - y[before]) * (x[after] - x[before]) / (y[after] - y[before]))
 
 
+def crossing_sign(y, level):
+    """+1 where y passes level once upward, -1 where once downward."""
+    side = np.sign(np.asarray(y, float) - level)
+    sided = side[np.nonzero(side)[0]]
+    changes = np.nonzero(sided[:-1] != sided[1:])[0]
+    if len(changes) != 1:
+        raise MeasureError(f"the sweep passes {level:g} {len(changes)} times, not once")
+    return int(sided[changes[0] + 1])
+
+
 def walk(values, reference):
     """Largest departure of values from reference, as a fraction of reference."""
     if reference == 0:

@@ -125,13 +125,19 @@ def _closed_loop(path, names):
     return values
 
 
-def _open_loop(path, target, bias_closed):
-    """Open-loop offset of one sweep, and the bias current's walk over it."""
+def _open_loop(path, target, bias_closed, signed=False):
+    """Open-loop offset of one sweep and the bias current's walk over it; with signed, also the loop's sign.
+
+    Unsigned, the sweep must pass its target rising, as negative feedback does. Signed, a falling
+    pass is read too and reported as -1, so that a loop turned positive gives a failing figure.
+    """
     _, (vref, drive, held, bias) = measure.read_wrdata(path, 4)
     try:
-        return measure.open_loop_offset(drive, vref, held, bias, target, bias_closed)
+        loop_sign = measure.crossing_sign(vref, target) if signed else 1
+        offset, bias_walk = measure.open_loop_offset(drive, vref, held, bias, target, bias_closed, rising=loop_sign > 0)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{path}: {error}") from None
+    return (offset, bias_walk, loop_sign) if signed else (offset, bias_walk)
 
 
 def offset(where):
@@ -154,25 +160,39 @@ SIGN_SHIFT = 1e-3
 
 def sign(where):
     names = ["vref_tm0", "x_tm0", "y_tm0", "bias_tm0", "applied", "vref_tm1", "bias_tm1"]
-    reads, walks = [], []
+    reads, walks, loop_signs = [], [], []
     for step, shift in enumerate((0.0, SIGN_SHIFT)):
         path = where / f"sign_closed{step}"
-        closed = _closed_loop(path, names)
+        closed = _closed_loop(path, names[:-2])
+        closed.update(measure.read_values(path, names[-2:]))
         if abs(closed["applied"] - shift) > 1e-3 * SIGN_SHIFT:
             raise measure.MeasureError(f"{path}: the gate source holds {1e3 * closed['applied']:g} mV, not {1e3 * shift:g} mV")
         open_tm0, walk_tm0 = _open_loop(where / f"sign_open_tm0_{step}", closed["vref_tm0"], closed["bias_tm0"])
-        open_tm1, walk_tm1 = _open_loop(where / f"sign_open_tm1_{step}", closed["vref_tm1"], closed["bias_tm1"])
-        walks += [walk_tm0, walk_tm1]
-        estimate = measure.offset_estimate(closed["vref_tm1"], closed["vref_tm0"], measure.OFFSET_GAIN)
-        reads.append({"estimate": estimate, "open_tm0": open_tm0, "open_tm1": open_tm1, **closed})
+        walks.append(walk_tm0)
+
+        # A TM-high loop turned positive latches out of the started window, or balances on an
+        # unstable point whose open-loop sweep passes downward. Either reads as sign -1.
+        open_tm1, loop_sign_tm1 = None, -1
+        if measure.started(closed["vref_tm1"]):
+            open_tm1, walk_tm1, loop_sign_tm1 = _open_loop(where / f"sign_open_tm1_{step}", closed["vref_tm1"], closed["bias_tm1"], signed=True)
+            walks.append(walk_tm1)
+        loop_signs.append(loop_sign_tm1)
+        reads.append({"open_tm0": open_tm0, "open_tm1": open_tm1, **closed})
+
     plain, shifted = reads
-    emit("estimate_shift_mv", 1e3 * (shifted["estimate"] - plain["estimate"]))
+    emit("loop_sign_tm1", min(loop_signs))
     emit("vos_shift_mv", 1e3 * (shifted["open_tm0"] - plain["open_tm0"]))
-    emit("vos_shift_tm1_mv", 1e3 * (shifted["open_tm1"] - plain["open_tm1"]))
     emit("offset_gain", -(shifted["vref_tm0"] - plain["vref_tm0"]) / SIGN_SHIFT)
     emit("vref_tm0", plain["vref_tm0"])
     emit("vref_tm1", plain["vref_tm1"])
     emit("bias_walk_pct", 100 * max(walks))
+
+    # estimate only from TM-high reads that settled in the started window
+    if plain["open_tm1"] is None or shifted["open_tm1"] is None:
+        return
+    estimates = [measure.offset_estimate(read["vref_tm1"], read["vref_tm0"], measure.OFFSET_GAIN) for read in reads]
+    emit("estimate_shift_mv", 1e3 * (estimates[1] - estimates[0]))
+    emit("vos_shift_tm1_mv", 1e3 * (shifted["open_tm1"] - plain["open_tm1"]))
 
 
 # start-up cases: (scenario, settling point), 50 us after the last event of each

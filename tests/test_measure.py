@@ -266,3 +266,16 @@ def test_read_wrdata_complex(tmp_path):
     assert second[0] == 2 + 1j
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, 3, complex_values=True)
+
+
+def test_crossing_sign_both_directions():
+    assert measure.crossing_sign([0.0, 1.0, 2.0], 1.5) == 1
+    assert measure.crossing_sign([2.0, 1.0, 0.0], 1.5) == -1
+    assert measure.crossing_sign([0.0, 1.5, 2.0], 1.5) == 1
+
+
+def test_crossing_sign_needs_one_pass():
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_sign([0.0, 2.0, 0.0], 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_sign([0.0, 1.0], 1.5)

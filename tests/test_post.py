@@ -268,15 +268,17 @@ def test_offset_missing_closed_loop_fails(tmp_path):
         post.offset(tmp_path)
 
 
-def sign_files(folder, shift_tm0=1e-3, shift_tm1=-1e-3, applied=1e-3, gain_tm1=1000.0, walk_tm0=0.0, walk_tm1=0.0):
+def sign_files(folder, shift_tm0=1e-3, shift_tm1=-1e-3, applied=1e-3, gain_tm0=1000.0, gain_tm1=1000.0, walk_tm0=0.0, walk_tm1=0.0, latched_tm1=None):
     """Sign-check results of a pair whose offset moves by shift_tm0 at TM low and shift_tm1 at TM high."""
     gain = 7.8
     for step, scale in enumerate((0.0, 1.0)):
         vos_tm0, vos_tm1 = 0.1e-3 + scale * shift_tm0, -0.1e-3 + scale * shift_tm1
         vref_tm0, vref_tm1 = 1.2314 - gain * vos_tm0, 1.2314 - gain * vos_tm1
+        if latched_tm1 is not None:
+            vref_tm1 = latched_tm1
         closed_file(folder / f"sign_closed{step}", vref_tm0=vref_tm0, x_tm0=0.7202, y_tm0=0.7201, bias_tm0=-1.02e-6,
                     applied=scale * applied, vref_tm1=vref_tm1, bias_tm1=-1.02e-6)
-        sweep_file(folder / f"sign_open_tm0_{step}", vos_tm0, target=vref_tm0, bias=-1.02e-6 * (1 + walk_tm0))
+        sweep_file(folder / f"sign_open_tm0_{step}", vos_tm0, target=vref_tm0, gain=gain_tm0, bias=-1.02e-6 * (1 + walk_tm0))
         sweep_file(folder / f"sign_open_tm1_{step}", vos_tm1, target=vref_tm1, gain=gain_tm1, bias=-1.02e-6 * (1 + walk_tm1))
 
 
@@ -311,9 +313,28 @@ def test_sign_without_swap_reads_far_out(tmp_path, capsys):
     assert found["vos_shift_tm1_mv"] == pytest.approx(1.0, abs=1e-6)
 
 
-def test_sign_positive_feedback_at_tm_high_fails(tmp_path):
+def test_sign_positive_feedback_at_tm_high_reads_minus_one(tmp_path, capsys):
     sign_files(tmp_path, gain_tm1=-1000.0)
-    with pytest.raises(measure.MeasureError, match="sign_open_tm1_0.*downward"):
+    post.sign(tmp_path)
+    assert figures(capsys)["loop_sign_tm1"] == -1
+    sign_files(tmp_path)
+    post.sign(tmp_path)
+    assert figures(capsys)["loop_sign_tm1"] == 1
+
+
+def test_sign_latched_at_tm_high_reads_minus_one(tmp_path, capsys):
+    for level in (1.64, 0.01):
+        sign_files(tmp_path, latched_tm1=level)
+        post.sign(tmp_path)
+        found = figures(capsys)
+        assert found["loop_sign_tm1"] == -1
+        assert "estimate_shift_mv" not in found
+        assert found["vos_shift_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_sign_positive_feedback_at_tm_low_fails(tmp_path):
+    sign_files(tmp_path, gain_tm0=-1000.0)
+    with pytest.raises(measure.MeasureError, match="sign_open_tm0_0.*downward"):
         post.sign(tmp_path)
 
 

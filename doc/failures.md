@@ -65,3 +65,7 @@ On one mismatch sample at tt, the open-loop sweep of the offset and sign benches
 ## Slow open-loop sweeps after extraction
 
 With the pair extracted, each point of the 400-point open-loop sweep fell back to gmin stepping in ngspice's default solver, and the offset and sign benches took 40 to 110 s a run, so the whole sign-off ran over 25 minutes. The sweeps now use KLU, which converges without gmin stepping, and 81 points. The open-loop offset agrees with the old sweep to 6 nV.
+
+## A planted fault that stopped its bench
+
+With the gate swap left out of the drawn pair, the TM-high loop turns positive, and the sign bench stopped with an error where its open-loop sweep passed the target downward. A bench that stops gives no figure, so the rows read "not measured" and the fault did not count as caught. The sign bench now reads a downward pass as the loop's sign, prints it as loop_sign_tm1 (-1 for positive feedback), and the estimate shift reads -0.008 mV at tt under that fault, against 0.9 to 1.1 mV.
