@@ -23,7 +23,7 @@ Eggref is a 1.2 V bandgap reference hard macro for the SKY130 process (sky130A P
 
 VREF = VBE2 + (1 + R2/R3)(VT ln 24 - VOS), where VOS is V(X) - V(Y) at which the amplifier balances. R1 = R2 = 55 and R3 = 9 units of a 2 um by 10 um res_high_po, so R2/R3 = 6.11 sets zero slope near 40 C. The amplifier is a two-stage Miller op-amp with a pfet_01v8_lvt input pair of 600 um2 a side. Its NMOS mirror load runs at W/L = 6 for a low VGS at fs_hot, its second-stage driver is four copies of a mirror device so that D2 follows D1 at every corner, and its tail has its own low-density diode for room at the top of the input range at sf_cold. With TM high, transmission gates swap the pair's gates and its drains at the mirror, so the loop keeps its polarity while the pair's offset changes sign.
 
-The core (eggref_core) and the input pair with its swap gates (eggref_pair) are drawn by `layout/eggref_core.py`. The amplifier, bias and start-up stay schematics with estimated wiring capacitance. Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow.
+The core (eggref_core) and the input pair with its swap gates (eggref_pair) are drawn by `layout/eggref_core.py`. The amplifier, bias and start-up stay schematics with estimated wiring capacitance. Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow. The areas below are the area_um2 figures of `signoff run` on each drawn cell's configuration.
 
 | Drawn cell | Size | Picture |
 |---|---|---|
