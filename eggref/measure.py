@@ -192,16 +192,23 @@ def offset_estimate(vref_tm1, vref_tm0, gain):
     return (vref_tm1 - vref_tm0) / (2 * gain)
 
 
+def _passes(y, level):
+    """Side of level at each point (-1, 0, +1), and each pair of points on either side of it.
+
+    A point that touches level without passing it does not count as a pass.
+    """
+    side = np.sign(np.asarray(y, float) - level)
+    sided = np.nonzero(side)[0]
+    return side, [(a, b) for a, b in zip(sided[:-1], sided[1:]) if side[a] != side[b]]
+
+
 def single_crossing(x, y, level, rising=True):
     """The x at which y passes level, by linear interpolation.
 
-    y must pass level exactly once over the sweep, upward if rising, else downward. A point that
-    touches level without passing it does not count.
+    y must pass level exactly once over the sweep, upward if rising, else downward.
     """
     x, y = np.asarray(x, float), np.asarray(y, float)
-    side = np.sign(y - level)
-    sided = np.nonzero(side)[0]
-    changes = [(a, b) for a, b in zip(sided[:-1], sided[1:]) if side[a] != side[b]]
+    side, changes = _passes(y, level)
     if len(changes) == 0:
         raise MeasureError(f"the sweep never passes {level:g} (it spans {y.min():g} to {y.max():g})")
     if len(changes) > 1:
@@ -216,12 +223,10 @@ def single_crossing(x, y, level, rising=True):
 
 def crossing_sign(y, level):
     """+1 where y passes level once upward, -1 where once downward."""
-    side = np.sign(np.asarray(y, float) - level)
-    sided = side[np.nonzero(side)[0]]
-    changes = np.nonzero(sided[:-1] != sided[1:])[0]
+    side, changes = _passes(y, level)
     if len(changes) != 1:
         raise MeasureError(f"the sweep passes {level:g} {len(changes)} times, not once")
-    return int(sided[changes[0] + 1])
+    return int(side[changes[0][1]])
 
 
 def walk(values, reference):

@@ -125,24 +125,25 @@ def _closed_loop(path, names):
     return values
 
 
-def _open_loop(path, target, bias_closed, signed=False):
-    """Open-loop offset of one sweep and the bias current's walk over it; with signed, also the loop's sign.
+def _open_loop(path, target, bias_closed, either_sign=False):
+    """Open-loop offset of one sweep, the bias current's walk over it, and the loop's sign.
 
-    Unsigned, the sweep must pass its target rising, as negative feedback does. Signed, a falling
-    pass is read too and reported as -1, so that a loop turned positive gives a failing figure.
+    The sweep must pass its target rising, as negative feedback does, unless either_sign is set:
+    then a falling pass is read too and its sign is -1, so that a loop turned positive gives a
+    failing figure.
     """
     _, (vref, drive, held, bias) = measure.read_wrdata(path, 4)
     try:
-        loop_sign = measure.crossing_sign(vref, target) if signed else 1
+        loop_sign = measure.crossing_sign(vref, target) if either_sign else 1
         offset, bias_walk = measure.open_loop_offset(drive, vref, held, bias, target, bias_closed, rising=loop_sign > 0)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{path}: {error}") from None
-    return (offset, bias_walk, loop_sign) if signed else (offset, bias_walk)
+    return offset, bias_walk, loop_sign
 
 
 def offset(where):
     closed = _closed_loop(where / "offset_closed.txt", ["vref_tm0", "x_tm0", "y_tm0", "supply_tm0", "bias_tm0", "vref_tm1"])
-    open_loop, bias_walk = _open_loop(where / "offset_open.txt", closed["vref_tm0"], closed["bias_tm0"])
+    open_loop, bias_walk, _ = _open_loop(where / "offset_open.txt", closed["vref_tm0"], closed["bias_tm0"])
     estimate = measure.offset_estimate(closed["vref_tm1"], closed["vref_tm0"], measure.OFFSET_GAIN)
     emit("vos_mv", 1e3 * open_loop)
     emit("estimate_mv", 1e3 * estimate)
@@ -167,14 +168,14 @@ def sign(where):
         closed.update(measure.read_values(path, names[-2:]))
         if abs(closed["applied"] - shift) > 1e-3 * SIGN_SHIFT:
             raise measure.MeasureError(f"{path}: the gate source holds {1e3 * closed['applied']:g} mV, not {1e3 * shift:g} mV")
-        open_tm0, walk_tm0 = _open_loop(where / f"sign_open_tm0_{step}", closed["vref_tm0"], closed["bias_tm0"])
+        open_tm0, walk_tm0, _ = _open_loop(where / f"sign_open_tm0_{step}", closed["vref_tm0"], closed["bias_tm0"])
         walks.append(walk_tm0)
 
         # A TM-high loop turned positive latches out of the started window, or balances on an
         # unstable point whose open-loop sweep passes downward. Either reads as sign -1.
         open_tm1, loop_sign_tm1 = None, -1
         if measure.started(closed["vref_tm1"]):
-            open_tm1, walk_tm1, loop_sign_tm1 = _open_loop(where / f"sign_open_tm1_{step}", closed["vref_tm1"], closed["bias_tm1"], signed=True)
+            open_tm1, walk_tm1, loop_sign_tm1 = _open_loop(where / f"sign_open_tm1_{step}", closed["vref_tm1"], closed["bias_tm1"], either_sign=True)
             walks.append(walk_tm1)
         loop_signs.append(loop_sign_tm1)
         reads.append({"open_tm0": open_tm0, "open_tm1": open_tm1, **closed})
