@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. The runs are schematic simulations at the corner named.
+Each entry gives what failed, its cause and the fix. The runs are schematic simulations at the corner named, unless an entry names another source. From the entry on the pair's common-mode window on, figures after a fix come from `make corners` (`runs/corners.md`), where the core and pair are extracted and the other cells are schematics.
 
 ## The pnp array carried one unit's current
 
@@ -44,15 +44,15 @@ A DC operating point from VREF = 0 with the push disabled lands at VREF = 0.18 V
 
 ## The pair's common-mode window at the skewed corners
 
-At fs_hot (fs, 1.7 V, 125 C, passives low) the LVT pair's threshold is lowest, so TAIL sat at 0.83 V while the mirror diode, a plain nfet at W/L = 2 carrying 4.6 uA there, held D1 near 0.65 V. The pair's drains had 0.04 V beyond 4 kT/q, the first stage lost its gain, and PSRR fell to 37.0 dB at 1.7 V. At sf_cold the pair's threshold is highest and the tail's VDSAT, set by the PBIAS units' W/L = 4, left 0.08 V at the top. The mirror is now an nfet_01v8 at W/L = 6 (W=72 L=12), which brings the bottom margin to 0.13 V at fs_hot, and the tail has its own diode at W/L = 25 per uA, which brings the top margin to 0.12 V at sf_cold.
+At fs_hot (fs, 1.7 V, 125 C, passives low) the LVT pair's threshold is lowest, so TAIL sat at 0.83 V while the mirror diode, a plain nfet at W/L = 2 carrying 4.6 uA there, held D1 near 0.65 V. The pair's drains had 0.04 V beyond 4 kT/q, the first stage lost its gain, and PSRR fell to 37.0 dB at 1.7 V. At sf_cold the pair's threshold is highest and the tail's VDSAT, set by the PBIAS units' W/L = 4, left 0.08 V at the top. The mirror is now an nfet_01v8 at W/L = 6 (W=72 L=12), which brings the bottom margin to 0.131 V at fs_hot, and the tail has its own diode at W/L = 25 per uA, which brings the top margin to 0.116 V at sf_cold.
 
 ## An LVT mirror made the bottom worse, not better
 
-An nfet_01v8_lvt mirror was tried first, as stacks of four L = 10 devices (W=40 and W=24) for offset. The upper devices of a stack sit with their sources well above VSS, so body effect raised their threshold, and the bottom margin at fs_hot fell to 0.075 V and 0.002 V. The LVT devices also match about half as well as plain nfets of the same area (0.32 mV against 0.17 mV for 800 um2 in a 40-sample run at tt). A single plain nfet at a higher W/L gives the low VGS without the stack.
+An nfet_01v8_lvt mirror was tried first, as stacks of four L = 10 devices (W=40 and W=24) for offset. The upper devices of a stack sit with their sources well above VSS, so body effect raised their threshold, and the bottom margin at fs_hot fell to 0.075 V and 0.002 V in trial runs of the top bench on the schematic, which were not recorded. The LVT devices also match about half as well as plain nfets of the same area (0.32 mV against 0.17 mV for 800 um2, in an unrecorded 40-sample trial of the two devices alone at tt). A single plain nfet at a higher W/L gives the low VGS without the stack.
 
 ## The bias kick stayed on at ss_cold and 1.9 V
 
-The kick pull-up (three W=1 L=10 PMOS in series) carried about as much as the single sense unit, which gives only 0.75 uA at ss_cold, so KICK stayed high and the kick kept pulling PBIAS down. PSRR at 1 kHz fell to 43.5 dB there (63.0 dB at 1.7 V). The pull-up is now five devices in series (0.50 uA at ss_cold and 1.9 V) and the sense four units (3.0 uA there), and the kick current left once started reads under 0.1 nA at every corner and both supply ends.
+The kick pull-up (three W=1 L=10 PMOS in series) carried about as much as the single sense unit, which gives only 0.75 uA at ss_cold, so KICK stayed high and the kick kept pulling PBIAS down. PSRR at 1 kHz fell to 43.5 dB there (63.0 dB at 1.7 V). The pull-up is now five devices in series (0.50 uA at ss_cold and 1.9 V) and the sense four units (3.0 uA there), and the kick current left once started reads at most 0.013 nA at every corner and both supply ends.
 
 ## The drain-swap gates dropped 25 mV
 
@@ -60,11 +60,11 @@ The drain-swap transmission gates (W=2) carry 3 to 5 uA at drains near 0.5 V, wh
 
 ## A false point in the open-loop sweep
 
-On one mismatch sample at tt, the open-loop sweep of the offset and sign benches read VREF = 1.238 V at one point between neighbours near 0.74 and 0.80 V, so VREF crossed its target three times and the read failed. The sweep spanned 4 mV, which drove VREF down to about 0.7 V, where the start-up comparator trips and the circuit has a second DC state. The window is now 0.2 mV about the closed-loop point, which keeps VREF above 1 V, and the read still fails where VREF does not cross its target exactly once.
+On one mismatch sample at tt (sample 8, in a whole sign-off run with the core and pair extracted), the open-loop sweep of the offset and sign benches read VREF = 1.238 V at one point between neighbours near 0.74 and 0.80 V, so VREF crossed its target three times and the read failed. The sweep spanned 4 mV, which drove VREF down to about 0.7 V, where the start-up comparator trips and the circuit has a second DC state. The window is now 0.2 mV about the closed-loop point, which keeps VREF above 1 V, and the read still fails where VREF does not cross its target exactly once.
 
 ## Slow open-loop sweeps after extraction
 
-With the pair extracted, each point of the 400-point open-loop sweep fell back to gmin stepping in ngspice's default solver, and the offset and sign benches took 40 to 110 s a run, so the whole sign-off ran over 25 minutes. The sweeps now use KLU, which converges without gmin stepping, and 81 points. The open-loop offset agrees with the old sweep to 6 nV.
+With the pair extracted, each point of the 400-point open-loop sweep fell back to gmin stepping in ngspice's default solver, and the offset and sign benches took 40 to 110 s a run, so the whole sign-off ran over 25 minutes. The sweeps now use KLU, which converges without gmin stepping, and 81 points. On one sample at ff_hot, a KLU sweep of 81 points over 4 mV gave the same open-loop offset as the old sweep to 6 nV. The present 0.2 mV window was not compared with the old sweep in the same way.
 
 ## A planted fault that stopped its bench
 
