@@ -26,6 +26,11 @@ MC_ARGS ?= --vref-samples 200 --estimate-samples 100
 mc:
 	$(PYTHON) scripts/mc.py $(MC_ARGS)
 
+# model of VREF(T) at every corner, with the noise at tt, recorded in runs/model.md
+.PHONY: model
+model: layout
+	$(PYTHON) scripts/model.py
+
 # core and pair drawn into build/layout, pictures into doc
 layout:
 	$(PYTHON) layout/eggref_core.py
@@ -35,7 +40,18 @@ lvs: layout
 	signoff run signoff/eggref_core.toml --only drc,lvs,pex
 	signoff run signoff/eggref_pair.toml --only drc,lvs,pex
 
-test: pytest signoff
+# datasheet and its curves in doc, from the last sign-off runs and the records in runs
+# A report that is missing is made first, so that a clean clone can write the datasheet. signoff
+# exits 1 when a row fails, and the datasheet then lists the failure, so only exit 2 stops here.
+.PHONY: datasheet
+datasheet: build/signoff/eggref/report.json build/signoff/eggref_core/report.json build/signoff/eggref_pair/report.json
+	$(PYTHON) scripts/datasheet.py
+
+build/signoff/%/report.json:
+	$(MAKE) layout
+	signoff run signoff/$*.toml || test $$? -eq 1
+
+test: pytest signoff datasheet
 
 pytest:
 	$(PYTHON) -m pytest -v tests

@@ -23,9 +23,9 @@ iinject 0 CORE_VREF dc 0 ac 0
 save v(VREF) v(CORE_VREF) v(VDD) i(vinject) i(vdd)
 op
 echo vref_op = $&v(VREF)
-ac lin 1 1k 1k
-wrdata psrr_supply.txt v(VREF) v(VDD)
-* loop gain at the same frequency, supply quiet
+ac dec 10 10 10meg
+wrdata psrr_sweep.txt v(VREF) v(VDD)
+* loop gain at 1 kHz, supply quiet
 alter @vdd[acmag] = 0
 alter @vinject[acmag] = 1
 ac lin 1 1k 1k

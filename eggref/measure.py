@@ -17,13 +17,15 @@ class MeasureError(ValueError):
     """A bench result that cannot give the figure asked for."""
 
 
-def read_wrdata(path, count, complex_values=False):
+def read_wrdata(path, count, complex_values=False, least=None):
     """Read an ngspice wrdata file of count vectors into (x, [y1, y2, ...]).
 
     An AC file writes each vector as real and imaginary columns and may hold a single frequency;
-    a transient or DC file needs two or more rows.
+    a transient or DC file needs two or more rows, unless least says otherwise.
     """
-    width, least = (3, 1) if complex_values else (2, 2)
+    width = 3 if complex_values else 2
+    if least is None:
+        least = 1 if complex_values else 2
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -104,6 +106,13 @@ def start_error_pct(x, y, point, window=STARTED_WINDOW_V):
     if not started(float(y[-1]), window):
         return 100.0
     return settle_error_pct(x, y, point)
+
+
+def line_regulation(supply, vref, low, high):
+    """Magnitude of the end-point slope of VREF against the supply from low to high, in V/V."""
+    if not low < high:
+        raise MeasureError(f"the supply range {low:g} to {high:g} V is empty")
+    return abs(value_at(supply, vref, high) - value_at(supply, vref, low)) / (high - low)
 
 
 def thermal_voltage(celsius):
@@ -257,3 +266,227 @@ def headroom_bottom(tail, drain_a, drain_b, celsius):
 def drain_swap_drop(drain_a, mirror_1, drain_b, mirror_2):
     """Larger drop across the drain-swap gates, from each pair drain to its mirror node."""
     return max(abs(drain_a - mirror_1), abs(drain_b - mirror_2))
+
+
+def settle_time(x, y, start, tolerance):
+    """Time from start until y stays within tolerance (a fraction) of its last value.
+
+    Zero where y already lies in the band at start. The start may precede the first sample,
+    because a transient run with uic writes no row at time zero.
+    """
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    final = float(y[-1])
+    if final == 0:
+        raise MeasureError("the final value is zero, so a relative band has no meaning")
+    if start > x[-1]:
+        raise MeasureError(f"{start:g} lies after the run's end at {x[-1]:g}")
+    band = tolerance * abs(final)
+    outside = np.nonzero(np.abs(y - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    k = outside[-1]
+    level = final + band if y[k] > final else final - band
+    leave = x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+    return max(float(leave) - start, 0.0)
+
+
+def start_time(x, y, start, tolerance, window=STARTED_WINDOW_V):
+    """Settling time that counts a reference stuck outside the started window as the whole run after start."""
+    if not started(float(y[-1]), window):
+        return float(x[-1]) - start
+    return settle_time(x, y, start, tolerance)
+
+
+def read_named_columns(path):
+    """Read a wrdata file written with wr_vecnames and wr_singlescale into {name: column}.
+
+    A name given twice (the scale written again as a vector) must hold the same column both times.
+    """
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            if not names:
+                raise MeasureError("no line of names")
+            data = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names over columns of shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not a number")
+    columns = {}
+    for name, column in zip(names, data.T):
+        if name in columns and not np.array_equal(columns[name], column):
+            raise MeasureError(f"{path}: {name} is given twice with different values")
+        columns[name] = column
+    return columns
+
+
+def log_interpolate(x, y, point):
+    """Interpolation of y at point along straight lines on log-log axes; x and y must be positive."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if np.any(x <= 0) or np.any(y <= 0):
+        raise MeasureError("a log-log interpolation needs positive values")
+    if not x[0] <= point <= x[-1]:
+        raise MeasureError(f"{point:g} lies outside the run ({x[0]:g} to {x[-1]:g})")
+    return float(np.exp(np.interp(math.log(point), np.log(x), np.log(y))))
+
+
+def _power_law_area(f1, f2, s1, s2):
+    """Area under a power density that runs as a power of frequency from (f1, s1) to (f2, s2)."""
+    if s1 <= 0 or s2 <= 0:
+        return 0.5 * (s1 + s2) * (f2 - f1)
+    ratio = math.log(f2 / f1)
+    slope = math.log(s2 / s1) / ratio
+    if abs(slope + 1) < 1e-9:
+        return s1 * f1 * ratio
+    return s1 * f1 * (math.exp((slope + 1) * ratio) - 1) / (slope + 1)
+
+
+def band_power(frequency, density, low, high):
+    """Integral of density squared from low to high, each segment taken as a power law in frequency.
+
+    The density is an amplitude (V/rtHz), so the result is in V^2. Both white and 1/f noise
+    integrate exactly.
+    """
+    frequency, power = np.asarray(frequency, float), np.asarray(density, float) ** 2
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("a noise spectrum needs two or more positive, rising frequencies")
+    if not np.all(np.isfinite(power)):
+        raise MeasureError("the noise spectrum holds a value that is not a number")
+    if not 0 < low < high:
+        raise MeasureError(f"the band {low:g} to {high:g} Hz is empty")
+
+    # Take a band edge within rounding of the sweep's end as that end, because ngspice steps a decade sweep by products.
+    edge = 1e-9
+    if low < frequency[0] * (1 - edge) or high > frequency[-1] * (1 + edge):
+        raise MeasureError(f"the band {low:g} to {high:g} Hz leaves the spectrum ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    low, high = max(low, frequency[0]), min(high, frequency[-1])
+
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate([[low], frequency[inside], [high]])
+    values = [_power_at(frequency, power, point) for point in points]
+    return sum(_power_law_area(points[k], points[k + 1], values[k], values[k + 1]) for k in range(len(points) - 1))
+
+
+def _power_at(frequency, power, point):
+    """Power density at point, on the power law between its neighbours."""
+    k = int(np.searchsorted(frequency, point))
+    if k < len(frequency) and frequency[k] == point:
+        return float(power[k])
+    f1, f2, s1, s2 = frequency[k - 1], frequency[k], power[k - 1], power[k]
+    if s1 <= 0 or s2 <= 0:
+        return float(s1 + (s2 - s1) * (point - f1) / (f2 - f1))
+    return float(s1 * math.exp(math.log(s2 / s1) * math.log(point / f1) / math.log(f2 / f1)))
+
+
+def band_rms(frequency, density, low, high):
+    """Root of the band power: rms noise from low to high."""
+    return math.sqrt(band_power(frequency, density, low, high))
+
+
+def device_totals(names):
+    """Per-device noise vectors of an ngspice noise1 plot, without each device's own generators.
+
+    A generator's name is its device's name with a suffix after '_' or '.' (rbody_thermal,
+    msky130_fd_pr__nfet_01v8.id), so a name that extends another noise vector's name that way is dropped.
+    """
+    vectors = {name for name in names if name.startswith("onoise") and name != "onoise_spectrum"}
+    totals = []
+    for name in sorted(vectors):
+        extends = any(name[k] in "._" and name[:k] in vectors for k in range(len("onoise") + 1, len(name)))
+        if not extends:
+            totals.append(name)
+    return totals
+
+
+def _logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped, in lower case."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split("$")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError(f"a continuation line {raw.strip()!r} has nothing to continue")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def model_instances(top_text, library_texts, model):
+    """Hierarchical names (xdut.xcore.x0) of every instance of the subcircuit model below the top deck.
+
+    Subcircuits are defined in the top deck and the library texts; an instance of one that is not
+    defined there (a kit device) ends its branch.
+    """
+    model = model.lower()
+    subcircuits, top = {}, []
+    for text, is_top in [(top_text, True)] + [(text, False) for text in library_texts]:
+        current, in_control = None, False
+        for line in _logical_lines(text):
+            tokens = line.replace(" = ", "=").split()
+            keyword = tokens[0]
+            if keyword == ".control":
+                in_control = True
+            elif keyword == ".endc":
+                in_control = False
+            elif in_control:
+                continue
+            elif keyword == ".subckt":
+                current = tokens[1]
+                subcircuits[current] = []
+            elif keyword == ".ends":
+                current = None
+            elif keyword.startswith("x"):
+                cells = [token for token in tokens[1:] if "=" not in token]
+                if not cells:
+                    raise MeasureError(f"cannot read the instance {line!r}")
+                instance = (keyword, cells[-1])
+                if current is not None:
+                    subcircuits[current].append(instance)
+                elif is_top:
+                    top.append(instance)
+
+    found = []
+
+    def walk(instances, prefix, depth):
+        if depth > 50:
+            raise MeasureError("the netlist nests deeper than 50 levels, so a subcircuit includes itself")
+        for name, cell in instances:
+            path = f"{prefix}{name}"
+            if cell == model:
+                found.append(path)
+            elif cell in subcircuits:
+                walk(subcircuits[cell], path + ".", depth + 1)
+
+    walk(top, "", 0)
+    return found
+
+
+def noise_share(columns, instances, low, high):
+    """Share of the output noise power from low to high made by the devices inside the given instances.
+
+    columns is the noise1 plot ({name: column}, frequency and onoise_spectrum among them). The
+    device totals must add up, in power, to onoise_spectrum, so that no device is counted twice
+    or missed. Returns (share, number of device vectors matched).
+    """
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in columns:
+            raise MeasureError(f"the noise plot has no {name}")
+    frequency, total = columns["frequency"], columns["onoise_spectrum"]
+    totals = device_totals(columns)
+    if not totals:
+        raise MeasureError("the noise plot has no per-device contributions")
+    summed = np.sqrt(sum(columns[name] ** 2 for name in totals))
+    if not np.allclose(summed, total, rtol=1e-3, atol=0):
+        raise MeasureError("the per-device contributions do not add up to the total output noise")
+
+    marks = [f".{path}." for path in instances]
+    chosen = [name for name in totals if any(mark in name for mark in marks)]
+    if not chosen:
+        raise MeasureError(f"no noise vector belongs to the {len(instances)} instances given")
+    part = np.sqrt(sum(columns[name] ** 2 for name in chosen))
+    return band_power(frequency, part, low, high) / band_power(frequency, total, low, high), len(chosen)

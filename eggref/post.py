@@ -10,6 +10,7 @@ from eggref import measure
 
 SETTLE_TIME = 60e-6
 FINAL_WINDOW = 10e-6
+START_TOLERANCE = 0.01
 
 
 def folder():
@@ -32,6 +33,7 @@ def top(where):
     emit("vref", vref[-1])
     emit("settle_error_pct", measure.settle_error_pct(time, vref, SETTLE_TIME))
     emit("start_error_pct", measure.start_error_pct(time, vref, SETTLE_TIME))
+    emit("start_time_us", 1e6 * measure.start_time(time, vref, 0.0, START_TOLERANCE))
     emit("bias_settle_error_pct", measure.settle_error_pct(time, bias, SETTLE_TIME))
     emit("bias_ua", 1e6 * abs(bias[-1]))
     late = time >= end - FINAL_WINDOW
@@ -99,14 +101,21 @@ def loop(where):
     emit("dc_gain_db_tm1", 20 * np.log10(abs(gain[0])))
 
 
+PSRR_FREQUENCIES = {"psrr_db": 1e3, "psrr_10k_db": 1e4, "psrr_100k_db": 1e5}
+
+
 def psrr(where):
-    _, (vref, supply) = measure.read_wrdata(where / "psrr_supply.txt", 2, complex_values=True)
+    frequency, (vref, supply) = measure.read_wrdata(where / "psrr_sweep.txt", 2, complex_values=True)
+    transfer = np.abs(vref / supply)
+    rejection = {name: -20 * np.log10(measure.log_interpolate(frequency, transfer, point)) for name, point in PSRR_FREQUENCIES.items()}
+    for name, value in rejection.items():
+        emit(name, value)
+
+    # loop gain at 1 kHz
     _, gain = _return_ratio(where, "psrr_voltage.txt", "psrr_current.txt")
-    rejection = -20 * np.log10(abs(vref[0] / supply[0]))
     loop_db = 20 * np.log10(abs(1 + gain[0]))
-    emit("psrr_db", rejection)
     emit("loop_gain_db", 20 * np.log10(abs(gain[0])))
-    emit("open_loop_attenuation_db", rejection - loop_db)
+    emit("open_loop_attenuation_db", rejection["psrr_db"] - loop_db)
 
 
 def mismatch(where):
@@ -237,7 +246,78 @@ def off(where):
     emit("vref_off_mv", 1e3 * abs(vref[-1]))
 
 
-BENCHES = {"top": top, "temp": temp, "loop": loop, "psrr": psrr, "mismatch": mismatch, "offset": offset, "sign": sign, "startup": startup, "off": off, "hold": hold}
+RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
+NOISE_BANDS = {"rms_01_10_uv": (0.1, 10.0), "rms_10_100k_uv": (10.0, 1e5)}
+SHARE_BAND = (10.0, 1e5)
+
+
+def _read_text(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+
+
+def noise(where):
+    frequency, (density,) = measure.read_wrdata(where / "noise_spectrum.txt", 1)
+    emit("spot_1k_nv", 1e9 * measure.log_interpolate(frequency, density, 1e3))
+    for name, (low, high) in NOISE_BANDS.items():
+        emit(name, 1e6 * measure.band_rms(frequency, density, low, high))
+
+    # resistor share, the resistors found by model because the drawn core's devices are renumbered
+    columns = measure.read_named_columns(where / "noise_devices.txt")
+    if "frequency" not in columns or not np.allclose(columns["frequency"], frequency, rtol=1e-9, atol=0):
+        raise measure.MeasureError("the spectrum and the per-device contributions have different frequencies")
+    resistors = measure.model_instances(_read_text(where / "run.sp"), [_read_text(where / "cells.spice")], RESISTOR_MODEL)
+    if not resistors:
+        raise measure.MeasureError(f"the netlist holds no {RESISTOR_MODEL}")
+    share, matched = measure.noise_share(columns, resistors, *SHARE_BAND)
+    print(f"{len(resistors)} {RESISTOR_MODEL} instances, {matched} noise vectors", file=sys.stderr)
+    if share <= 0:
+        print(f"warning: the {RESISTOR_MODEL} resistors make no noise in this ngspice", file=sys.stderr)
+    emit("resistor_share_pct", 100 * share)
+
+
+LINE_RANGE = (1.7, 1.9)
+
+
+def line(where):
+    supply, vref = [], []
+    for name in ("line_up.txt", "line_down.txt"):
+        sweep, (values,) = measure.read_wrdata(where / name, 1, least=1)
+        supply.append(sweep)
+        vref.append(values)
+    supply, first = np.unique(np.concatenate(supply), return_index=True)
+    vref = np.concatenate(vref)[first]
+    low, high = LINE_RANGE
+    if supply[0] > low + 1e-9 or supply[-1] < high - 1e-9:
+        raise measure.MeasureError(f"the sweep covers {supply[0]:g} to {supply[-1]:g} V, not {low:g} to {high:g} V")
+    for level, value in zip(supply, vref):
+        if not measure.started(value):
+            raise measure.MeasureError(f"VREF is {value:g} V at a supply of {level:g} V, so the reference did not start")
+    emit("regulation_uv_per_v", 1e6 * measure.line_regulation(supply, vref, low, high))
+    emit("vref_span_uv", 1e6 * (vref.max() - vref.min()))
+
+
+# EN edge from 5 us to 5.1 us
+ENABLE_EDGE = (5e-6, 5.1e-6)
+ENABLE_SETTLE = 50e-6
+
+
+def enable(where):
+    time, (vref, supply) = measure.read_wrdata(where / "enable.txt", 2)
+    point = ENABLE_EDGE[1] + ENABLE_SETTLE
+    if time[-1] < point + FINAL_WINDOW:
+        raise measure.MeasureError(f"the run ends at {time[-1]:g} s, before the settling point")
+    emit("vref", vref[-1])
+    emit("vref_peak", vref.max())
+    emit("settle_error_pct", measure.start_error_pct(time, vref, point))
+    emit("start_time_us", 1e6 * measure.start_time(time, vref, sum(ENABLE_EDGE) / 2, START_TOLERANCE))
+    emit("idd_ua", -1e6 * measure.final_mean(time, supply, FINAL_WINDOW))
+
+
+BENCHES = {"top": top, "temp": temp, "loop": loop, "psrr": psrr, "mismatch": mismatch, "offset": offset, "sign": sign, "startup": startup, "off": off, "hold": hold,
+           "noise": noise, "line": line, "enable": enable}
 
 
 def main(argv):

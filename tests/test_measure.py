@@ -279,3 +279,201 @@ def test_crossing_sign_needs_one_pass():
         measure.crossing_sign([0.0, 2.0, 0.0], 1.5)
     with pytest.raises(measure.MeasureError):
         measure.crossing_sign([0.0, 1.0], 1.5)
+
+
+def ramp_and_overshoot():
+    """Rises to 1.0 by 10 us, or overshoots to 1.1 at 5 us and falls back to 1.0 at 15 us."""
+    time = np.linspace(0, 50e-6, 101)
+    rising = np.clip(time / 10e-6, 0, 1)
+    overshoot = np.where(time < 5e-6, 1.1 * time / 5e-6, np.maximum(1.1 - 0.1 * (time - 5e-6) / 10e-6, 1.0))
+    return time, rising, overshoot
+
+
+def test_settle_time_known_answer():
+    time, rising, overshoot = ramp_and_overshoot()
+    assert measure.settle_time(time, rising, 0.0, 0.01) == pytest.approx(9.9e-6)
+    assert measure.settle_time(time, rising, 2e-6, 0.01) == pytest.approx(7.9e-6)
+    assert measure.settle_time(time, rising, 0.0, 0.02) == pytest.approx(9.8e-6)
+    assert measure.settle_time(time, overshoot, 0.0, 0.01) == pytest.approx(14e-6)
+    assert measure.settle_time(time, rising, 20e-6, 0.01) == 0.0
+
+
+def test_settle_time_bad_input_fails():
+    time, rising, _ = ramp_and_overshoot()
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, rising, 60e-6, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, 0 * rising, 0.0, 0.01)
+
+
+def test_start_time_of_a_dead_reference_is_the_whole_run():
+    time, rising, _ = ramp_and_overshoot()
+    assert measure.start_time(time, 1.2 * rising, 5e-6, 0.01) == pytest.approx(4.9e-6)
+    assert measure.start_time(time, 0.004 * rising, 5e-6, 0.01) == pytest.approx(45e-6)
+    assert measure.start_time(time, 1.8 * rising, 5e-6, 0.01) == pytest.approx(45e-6)
+
+
+def test_line_regulation_is_a_magnitude():
+    supply = np.array([1.7, 1.8, 1.9])
+    assert measure.line_regulation(supply, np.array([1.2300, 1.2301, 1.2302]), 1.7, 1.9) == pytest.approx(1e-3)
+    assert measure.line_regulation(supply, np.array([1.2302, 1.2301, 1.2300]), 1.7, 1.9) == pytest.approx(1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.line_regulation(supply, np.array([1.23, 1.23, 1.23]), 1.6, 1.9)
+
+
+def test_log_interpolate_follows_a_power_law():
+    frequency = np.array([100.0, 10e3])
+    assert measure.log_interpolate(frequency, 1 / np.sqrt(frequency), 1e3) == pytest.approx(1 / np.sqrt(1e3))
+    assert measure.log_interpolate(frequency, np.sqrt(frequency), 1e3) == pytest.approx(np.sqrt(1e3))
+    with pytest.raises(measure.MeasureError):
+        measure.log_interpolate(frequency, np.sqrt(frequency), 20e3)
+    with pytest.raises(measure.MeasureError):
+        measure.log_interpolate(frequency, np.array([1.0, 0.0]), 1e3)
+
+
+def decade_sweep():
+    """Frequencies as ngspice steps them: 10 a decade from 0.1 Hz to 1 MHz, by repeated products."""
+    return 0.1 * 10 ** (np.arange(71) / 10)
+
+
+def test_white_noise_integrates_to_density_times_root_bandwidth():
+    frequency = decade_sweep()
+    density = np.full_like(frequency, 100e-9)
+    assert measure.band_rms(frequency, density, 10, 1e5) == pytest.approx(100e-9 * math.sqrt(1e5 - 10), rel=1e-9)
+    assert measure.band_rms(frequency, density, 15, 3.3e3) == pytest.approx(100e-9 * math.sqrt(3.3e3 - 15), rel=1e-9)
+    assert measure.band_power(frequency, 2 * density, 10, 1e5) == pytest.approx(4e-14 * (1e5 - 10), rel=1e-9)
+
+
+def test_flicker_noise_integrates_to_coefficient_times_root_log_ratio():
+    frequency = decade_sweep()
+    coefficient = 1e-6
+    density = coefficient / np.sqrt(frequency)
+    assert measure.band_rms(frequency, density, 0.1, 10) == pytest.approx(coefficient * math.sqrt(math.log(100)), rel=1e-9)
+    assert measure.band_rms(frequency, density, 0.37, 720) == pytest.approx(coefficient * math.sqrt(math.log(720 / 0.37)), rel=1e-9)
+
+
+def test_noise_band_outside_the_spectrum_fails():
+    frequency = decade_sweep()
+    density = np.full_like(frequency, 100e-9)
+    for low, high in ((0.05, 10), (10, 2e6), (10, 10), (100, 10)):
+        with pytest.raises(measure.MeasureError):
+            measure.band_rms(frequency, density, low, high)
+
+
+def test_noise_spectrum_garbled_fails():
+    frequency = decade_sweep()
+    density = np.full_like(frequency, 100e-9)
+    density[30] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.band_rms(frequency, density, 10, 1e5)
+    with pytest.raises(measure.MeasureError):
+        measure.band_rms(frequency[::-1], density[::-1], 10, 1e5)
+
+
+def test_read_named_columns(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency frequency onoise_spectrum onoise_r1\n 1 1 2e-9 1e-9\n 10 10 3e-9 2e-9\n")
+    columns = measure.read_named_columns(path)
+    assert list(columns) == ["frequency", "onoise_spectrum", "onoise_r1"]
+    assert columns["onoise_r1"][1] == 2e-9
+
+
+@pytest.mark.parametrize("text", ["", " frequency onoise_spectrum\n 1 2e-9\n", " frequency onoise_spectrum\n 1 2e-9\n 10 x\n",
+                                  " frequency onoise_spectrum\n 1 2e-9 3\n 10 1e-9 3\n", " frequency frequency\n 1 1\n 10 11\n"])
+def test_read_named_columns_bad_input(tmp_path, text):
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_named_columns(path)
+
+
+def test_read_named_columns_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_named_columns(tmp_path / "absent.txt")
+
+
+def test_device_totals_drop_the_generators():
+    names = ["frequency", "onoise_spectrum", "inoise_spectrum", "onoise_r.x1.rbody", "onoise_r.x1.rbody_thermal",
+             "onoise_r.x1.rbody_1overf", "onoise.m.x2.mnfet", "onoise.m.x2.mnfet.id", "onoise.m.x2.mnfet.1overf", "onoise_ren"]
+    assert measure.device_totals(names) == ["onoise.m.x2.mnfet", "onoise_r.x1.rbody", "onoise_ren"]
+
+
+TOP_DECK = """* run
+.include cells.spice
+.subckt eggref VDD VSS VREF
+Xcore VREF VSS eggref_core
+Xbias VDD VSS eggref_bias
+.ends eggref
+xdut VDD 0 VREF eggref
+XLOAD VREF 0 sky130_fd_pr__res_high_po w=2 l=10
+.control
+xcore is no instance here
+.endc
+"""
+
+CELLS = """.subckt eggref_core VREF VSS
+X1 VREF A VSS sky130_fd_pr__res_high_po w=2 l=10
+X10 A VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+* X11 A VSS VSS sky130_fd_pr__res_high_po w=2 l=10
+.ends eggref_core
+.subckt eggref_bias VDD VSS
+XR1 VDD B VSS sky130_fd_pr__res_high_po
++ w=0.35 l=15.5
+XM1 B B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 $ XR9 B VSS VSS sky130_fd_pr__res_high_po
+.ends eggref_bias
+.subckt eggref_unused A B
+XR2 A B B sky130_fd_pr__res_high_po w=2 l=10
+.ends eggref_unused
+"""
+
+
+def test_model_instances_walks_the_hierarchy():
+    found = measure.model_instances(TOP_DECK, [CELLS], "sky130_fd_pr__res_high_po")
+    assert sorted(found) == ["xdut.xbias.xr1", "xdut.xcore.x1", "xload"]
+    assert measure.model_instances(TOP_DECK, [CELLS], "sky130_fd_pr__pnp_05v5_W3p40L3p40") == ["xdut.xcore.x10"]
+    assert measure.model_instances(TOP_DECK, [], "sky130_fd_pr__res_high_po") == ["xload"]
+
+
+def test_model_instances_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.model_instances("+ w=2\n", [], "sky130_fd_pr__res_high_po")
+    with pytest.raises(measure.MeasureError):
+        measure.model_instances("xdut w=2\n", [], "sky130_fd_pr__res_high_po")
+
+
+def noise_columns(resistor=3e-9, pnp=4e-9):
+    """A noise plot of one resistor (x1) beside a pnp (x10), each white, with their generators."""
+    frequency = decade_sweep()
+    flat = np.ones_like(frequency)
+    columns = {"frequency": frequency,
+               "onoise_r.xdut.xcore.x1.rbody": resistor * flat, "onoise_r.xdut.xcore.x1.rbody_thermal": resistor * flat,
+               "onoise_r.xdut.xcore.x1.rbody_1overf": 0 * flat,
+               "onoise_q.xdut.xcore.x10.qpnp": pnp * flat, "onoise_q.xdut.xcore.x10.qpnp_ic": pnp * flat}
+    columns["onoise_spectrum"] = math.hypot(resistor, pnp) * flat
+    return columns
+
+
+def test_noise_share_known_answer():
+    share, matched = measure.noise_share(noise_columns(), ["xdut.xcore.x1"], 10, 1e5)
+    assert share == pytest.approx(9 / 25)
+    assert matched == 1
+    share, _ = measure.noise_share(noise_columns(), ["xdut.xcore.x10"], 10, 1e5)
+    assert share == pytest.approx(16 / 25)
+    share, _ = measure.noise_share(noise_columns(resistor=0.0), ["xdut.xcore.x1"], 10, 1e5)
+    assert share == 0
+
+
+def test_noise_share_that_does_not_add_up_fails():
+    columns = noise_columns()
+    columns["onoise_spectrum"] = columns["onoise_spectrum"] * 1.01
+    with pytest.raises(measure.MeasureError, match="add up"):
+        measure.noise_share(columns, ["xdut.xcore.x1"], 10, 1e5)
+
+
+def test_noise_share_of_nothing_fails():
+    with pytest.raises(measure.MeasureError, match="no noise vector"):
+        measure.noise_share(noise_columns(), ["xdut.xcore.x2"], 10, 1e5)
+    columns = noise_columns()
+    del columns["onoise_spectrum"]
+    with pytest.raises(measure.MeasureError):
+        measure.noise_share(columns, ["xdut.xcore.x1"], 10, 1e5)

@@ -352,3 +352,225 @@ def test_sign_missing_sweep_fails(tmp_path):
     (tmp_path / "sign_open_tm1_1").unlink()
     with pytest.raises(measure.MeasureError):
         post.sign(tmp_path)
+
+
+def test_top_start_time(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    top_files(tmp_path, 1.2)
+    post.top(tmp_path)
+    # VREF steps from 0 to 1.206 V over one 0.5 us step near 10 us, and enters the 1% band at 1.188 V
+    time = np.linspace(0, 200e-6, 401)
+    last_zero = 1e6 * time[time < 10e-6][-1]
+    assert figures(capsys)["start_time_us"] == pytest.approx(last_zero + 0.5 * 1.188 / 1.206, rel=1e-5)
+    top_files(tmp_path, 0.01)
+    post.top(tmp_path)
+    assert figures(capsys)["start_time_us"] == pytest.approx(200)
+
+
+def psrr_files(folder, transfer, frequency=None):
+    """Supply sweep with VREF/VDD = transfer(f), and a 1 kHz loop of return ratio 100 (equal impedances)."""
+    if frequency is None:
+        frequency = 10 * 10 ** (np.arange(61) / 10)
+    vref = transfer(frequency)
+    np.savetxt(folder / "psrr_sweep.txt", np.column_stack([frequency, vref.real, vref.imag, frequency, np.ones_like(frequency), 0 * frequency]))
+    ratio = 2 * 100 + 1
+    branch = -ratio / (1 + ratio)
+    np.savetxt(folder / "psrr_voltage.txt", [[1e3, -ratio, 0, 1e3, 1, 0, 1e3, 0, 0]])
+    np.savetxt(folder / "psrr_current.txt", [[1e3, 0, 0, 1e3, 0, 0, 1e3, branch, 0]])
+
+
+def test_psrr_known_answer(tmp_path, capsys):
+    # a zero at 2 kHz above a 1e-3 floor
+    psrr_files(tmp_path, lambda frequency: 1e-3 * (1 + 1j * frequency / 2e3))
+    post.psrr(tmp_path)
+    found = figures(capsys)
+    assert found["psrr_db"] == pytest.approx(-20 * np.log10(1e-3 * abs(1 + 0.5j)), rel=1e-5)
+    assert found["psrr_10k_db"] == pytest.approx(-20 * np.log10(1e-3 * abs(1 + 5j)), rel=1e-5)
+    assert found["psrr_100k_db"] == pytest.approx(-20 * np.log10(1e-3 * abs(1 + 50j)), rel=1e-5)
+    assert found["loop_gain_db"] == pytest.approx(40)
+    assert found["open_loop_attenuation_db"] == pytest.approx(found["psrr_db"] - 20 * np.log10(101), rel=1e-5)
+
+
+def test_psrr_between_sweep_points(tmp_path, capsys):
+    # a power law reads exactly at 1 kHz from points that straddle it
+    psrr_files(tmp_path, lambda frequency: 1e-4 * (frequency / 1e3) ** 0.7 + 0j, frequency=np.logspace(1, 7, 37) * 1.07)
+    post.psrr(tmp_path)
+    found = figures(capsys)
+    assert found["psrr_db"] == pytest.approx(80, rel=1e-5)
+    assert found["psrr_100k_db"] == pytest.approx(80 - 20 * 0.7 * 2, rel=1e-5)
+
+
+def test_psrr_sweep_short_of_100k_fails(tmp_path):
+    psrr_files(tmp_path, lambda frequency: 1e-3 + 0 * frequency, frequency=np.logspace(1, 4.5, 30))
+    with pytest.raises(measure.MeasureError):
+        post.psrr(tmp_path)
+
+
+def test_psrr_missing_sweep_fails(tmp_path):
+    psrr_files(tmp_path, lambda frequency: 1e-3 + 0 * frequency)
+    (tmp_path / "psrr_sweep.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.psrr(tmp_path)
+
+
+NOISE_DECK = """* run at tt
+.include cells.spice
+.subckt eggref VDD VSS VREF
+Xcore VREF VSS eggref_core
+.ends eggref
+xdut VDD 0 VREF eggref
+ren EN VDD 1k
+"""
+
+NOISE_CELLS = """.subckt eggref_core VREF VSS
+X1 VREF A VSS sky130_fd_pr__res_high_po w=2 l=10
+X10 A VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+.ends eggref_core
+"""
+
+
+def noise_files(folder, resistor=300e-9, pnp=400e-9, cells=NOISE_CELLS):
+    """White noise of one res_high_po (x1), one pnp (x10) and a 1 kohm EN resistor outside the cells."""
+    frequency = 0.1 * 10 ** (np.arange(71) / 10)
+    flat = np.ones_like(frequency)
+    enable = 1e-9
+    total = np.sqrt(resistor ** 2 + pnp ** 2 + enable ** 2) * flat
+    columns = {"frequency": frequency, "inoise_spectrum": flat,
+               "onoise_r.xdut.xcore.x1.rbody": resistor * flat, "onoise_r.xdut.xcore.x1.rbody_thermal": resistor * flat,
+               "onoise_q.xdut.xcore.x10.qpnp": pnp * flat, "onoise_q.xdut.xcore.x10.qpnp_ic": pnp * flat,
+               "onoise_ren": enable * flat, "onoise_ren_thermal": enable * flat, "onoise_spectrum": total}
+    header = " frequency " + " ".join(columns)
+    np.savetxt(folder / "noise_devices.txt", np.column_stack([frequency] + list(columns.values())), header=header, comments="")
+    write_wrdata(folder / "noise_spectrum.txt", frequency, [total])
+    (folder / "run.sp").write_text(NOISE_DECK)
+    (folder / "cells.spice").write_text(cells)
+    return total[0]
+
+
+def test_noise_known_answer(tmp_path, capsys):
+    density = noise_files(tmp_path)
+    post.noise(tmp_path)
+    found = figures(capsys)
+    assert found["spot_1k_nv"] == pytest.approx(1e9 * density, rel=1e-5)
+    assert found["rms_01_10_uv"] == pytest.approx(1e6 * density * np.sqrt(9.9), rel=1e-5)
+    assert found["rms_10_100k_uv"] == pytest.approx(1e6 * density * np.sqrt(1e5 - 10), rel=1e-5)
+    assert found["resistor_share_pct"] == pytest.approx(100 * 0.09 / (0.25 + 1e-6), rel=1e-5)
+
+
+def test_noise_silent_resistors_read_zero(tmp_path, capsys):
+    noise_files(tmp_path, resistor=0.0)
+    post.noise(tmp_path)
+    captured = capsys.readouterr()
+    assert "resistor_share_pct = 0\n" in captured.out
+    assert "no noise" in captured.err
+
+
+def test_noise_without_poly_resistors_fails(tmp_path):
+    noise_files(tmp_path, cells=NOISE_CELLS.replace("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po"))
+    with pytest.raises(measure.MeasureError, match="no sky130_fd_pr__res_high_po"):
+        post.noise(tmp_path)
+
+
+def test_noise_missing_netlist_fails(tmp_path):
+    noise_files(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.noise(tmp_path)
+
+
+def test_noise_garbled_devices_fails(tmp_path):
+    noise_files(tmp_path)
+    path = tmp_path / "noise_devices.txt"
+    path.write_text(path.read_text().replace("e-07", "e-07x", 1))
+    with pytest.raises(measure.MeasureError):
+        post.noise(tmp_path)
+
+
+def line_files(folder, slope, start=1.8, dip=None):
+    up = np.arange(start, 1.9 + 1e-9, 0.01)
+    down = np.arange(start, 1.7 - 1e-9, -0.01)
+    for name, supply in (("line_up.txt", up), ("line_down.txt", down)):
+        vref = 1.2313 + slope * (supply - 1.8)
+        if dip is not None:
+            vref = np.where(np.isclose(supply, dip), 0.02, vref)
+        write_wrdata(folder / name, supply, [vref])
+
+
+def test_line_known_answer_either_slope(tmp_path, capsys):
+    for slope in (107e-6, -107e-6):
+        line_files(tmp_path, slope)
+        post.line(tmp_path)
+        found = figures(capsys)
+        assert found["regulation_uv_per_v"] == pytest.approx(107)
+        assert found["vref_span_uv"] == pytest.approx(21.4)
+
+
+def test_line_from_either_end(tmp_path, capsys):
+    for start in (1.7, 1.9):
+        line_files(tmp_path, 107e-6, start=start)
+        post.line(tmp_path)
+        assert figures(capsys)["regulation_uv_per_v"] == pytest.approx(107)
+
+
+def test_line_unstarted_point_fails(tmp_path):
+    line_files(tmp_path, 107e-6, dip=1.75)
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        post.line(tmp_path)
+
+
+def test_line_short_sweep_fails(tmp_path):
+    line_files(tmp_path, 107e-6)
+    write_wrdata(tmp_path / "line_down.txt", np.array([1.8, 1.75]), [np.array([1.2313, 1.2313])])
+    with pytest.raises(measure.MeasureError, match="covers"):
+        post.line(tmp_path)
+
+
+def enable_files(folder, final, delay=3e-6, peak=None):
+    """VREF rising linearly over 2 us, delay after the EN edge's midpoint at 5.05 us, with an optional spike at 7 us."""
+    time = np.linspace(0, 160e-6, 3201)
+    vref = final * np.clip((time - 5.05e-6 - delay) / 2e-6, 0, 1)
+    if peak is not None:
+        vref[np.argmin(np.abs(time - 7e-6))] = peak
+    write_wrdata(folder / "enable.txt", time, [vref, np.full_like(time, -34e-6)])
+
+
+def test_enable_known_answer(tmp_path, capsys):
+    enable_files(tmp_path, 1.2313)
+    post.enable(tmp_path)
+    found = figures(capsys)
+    assert found["start_time_us"] == pytest.approx(3 + 2 * 0.99, rel=1e-5)
+    assert found["settle_error_pct"] == 0
+    assert found["vref"] == pytest.approx(1.2313)
+    assert found["idd_ua"] == pytest.approx(34)
+
+
+def test_enable_overshoot(tmp_path, capsys):
+    enable_files(tmp_path, 1.2313, peak=1.74)
+    post.enable(tmp_path)
+    found = figures(capsys)
+    assert found["vref_peak"] == pytest.approx(1.74)
+    assert found["start_time_us"] == pytest.approx(3 + 2 * 0.99, rel=1e-5)
+
+
+def test_enable_late_start(tmp_path, capsys):
+    # the ramp runs from 54.05 to 56.05 us, so it is 1.05 us in at the settling point of 55.1 us
+    enable_files(tmp_path, 1.2313, delay=49e-6)
+    post.enable(tmp_path)
+    found = figures(capsys)
+    assert found["settle_error_pct"] == pytest.approx(100 * (1 - 1.05e-6 / 2e-6), rel=1e-5)
+    assert found["start_time_us"] == pytest.approx(49 + 2 * 0.99, rel=1e-5)
+
+
+def test_enable_dead_reference(tmp_path, capsys):
+    enable_files(tmp_path, 0.004)
+    post.enable(tmp_path)
+    found = figures(capsys)
+    assert found["settle_error_pct"] == 100
+    assert found["start_time_us"] == pytest.approx(160 - 5.05)
+
+
+def test_enable_short_run_fails(tmp_path):
+    time = np.linspace(0, 60e-6, 601)
+    write_wrdata(tmp_path / "enable.txt", time, [np.full_like(time, 1.2), np.full_like(time, -34e-6)])
+    with pytest.raises(measure.MeasureError, match="before the settling point"):
+        post.enable(tmp_path)

@@ -111,3 +111,67 @@ def test_schematic_note_of_a_whole_run():
 def test_a_row_with_no_limit_is_not_missed():
     rows = [{"Status": "measured (stretch)"}, {"Status": "missed on the schematic (stretch)"}, {"Status": "met on the schematic"}]
     assert record.missed(rows) == [{"Status": "missed on the schematic (stretch)"}]
+
+
+# model record
+
+import model as model_record  # noqa: E402
+
+
+def test_model_printed_reads_name_value_lines(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("model: core sweep\nvref_error_mv = 0.0028791\ngain = 7.7721\ntc_ppm = -3.5e-2\n")
+    assert model_record.printed(log) == {"vref_error_mv": 0.0028791, "gain": 7.7721, "tc_ppm": -0.035}
+
+
+def test_model_printed_refuses_garbled_empty_and_missing(tmp_path):
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text("gain = seven\n")
+    with pytest.raises(RecordError):
+        model_record.printed(garbled)
+    empty = tmp_path / "empty.log"
+    empty.write_text("error: ngspice failed\n")
+    with pytest.raises(RecordError):
+        model_record.printed(empty)
+    with pytest.raises(RecordError):
+        model_record.printed(tmp_path / "missing.log")
+
+
+def test_model_curves_need_their_columns(tmp_path):
+    good = tmp_path / "good.csv"
+    good.write_text(",".join(model_record.CURVE_COLUMNS) + "\n-40,1.23,1.2301,0.8,0.7,6.11,2e-05,7.77\n")
+    assert model_record.read_curves(good) == [[-40.0, 1.23, 1.2301, 0.8, 0.7, 6.11, 2e-05, 7.77]]
+    bad = tmp_path / "bad.csv"
+    bad.write_text("temp_c,vref_v\n-40,1.23\n")
+    with pytest.raises(RecordError):
+        model_record.read_curves(bad)
+    with pytest.raises(RecordError):
+        model_record.read_curves(tmp_path / "missing.csv")
+
+
+def test_model_table_refuses_missing_figure():
+    figures = {name: 1.0 for name, _, _ in model_record.TABLE}
+    assert len(model_record.table({"tt": {"figures": figures}})) == 2 + len(model_record.TABLE)
+    del figures["gain"]
+    with pytest.raises(RecordError):
+        model_record.table({"tt": {"figures": figures}})
+
+
+def test_model_mismatch_comparison_signs_and_corners():
+    rows = [samples_row("VREF", "tt", 5.0), samples_row("Estimate error", "ff_hot", 0.2)]
+    results = {"tt": {"figures": {"sigma_vref_mv": 5.5}}, "ff_hot": {"figures": {"sigma_estimate_uv": 150.0}}}
+    compared = model_record.mismatch_comparison(rows, results)
+    assert [round(difference, 6) for _, _, difference in compared] == [10.0, -25.0]
+    assert compared[1][1] == pytest.approx(0.15)
+
+
+def test_model_mismatch_comparison_refuses_missing_corner():
+    with pytest.raises(RecordError):
+        model_record.mismatch_comparison([samples_row("VREF", "tt", 5.0)], {"ff_hot": {"figures": {}}})
+    with pytest.raises(RecordError):
+        model_record.mismatch_comparison([samples_row("VREF", "tt", 5.0)], {"tt": {"figures": {}}})
+
+
+def samples_row(figure, corner, sigma_mv):
+    from eggref import matching
+    return matching.RecordRow(figure, corner, 200, 0.0, sigma_mv)
