@@ -31,12 +31,12 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - medium
      - The W0p68L0p68 pnp unit runs near its knee with 219 ohm of emitter resistance, so delta VBE is 90 mV instead of 82 mV and VREF passes 1.27 V.
      - pnp_05v5_W3p40L3p40 units (delta VBE 83.3 mV at 5 uA, 27 C). R2/R3 became 55/9 = 6.11 for zero slope near 40 C.
-     - Rows ``vref``, ``vref_typ`` and ``tc`` at every corner.
+     - Rows ``vref``, ``vref_typ`` and ``tc`` at every corner. The model bench's block run of the extracted core reads delta VBE at the branch current, 83.35 mV at 27 C at tt (``make model``, ``runs/model.md``).
    * - DR-5
      - medium
      - The 6.4 mV sigma budget left out the BF and mirror terms and used G = 7. Recomputed near 6.7 mV, a 30-sample sigma fails the 7 mV limit in a third of designs.
      - Budget a true sigma of 5.5 mV, with large pnp units and 600 um2 pair devices.
-     - Row ``sigma`` (30 samples) and the stretch row ``sigma_stretch``.
+     - Row ``sigma`` (30 samples) and the stretch row ``sigma_stretch``. The model's mismatch terms (``make model``, ``runs/model.md``) give 4.67 mV at tt, of which 4.51 mV is the offset through G, against 5.12 mV over 200 samples (``runs/mc.md``).
    * - DR-6
      - medium
      - The mirror's offset, referred to the input, does not reverse with TM. At 200 um2 and 0.25 V overdrive it reaches about 0.41 mV over 30 samples, and a smaller mirror fails.

@@ -34,6 +34,7 @@ def top(where):
     emit("settle_error_pct", measure.settle_error_pct(time, vref, SETTLE_TIME))
     emit("start_error_pct", measure.start_error_pct(time, vref, SETTLE_TIME))
     emit("start_time_us", 1e6 * measure.start_time(time, vref, 0.0, START_TOLERANCE))
+    emit("vref_peak", vref.max())
     emit("bias_settle_error_pct", measure.settle_error_pct(time, bias, SETTLE_TIME))
     emit("bias_ua", 1e6 * abs(bias[-1]))
     late = time >= end - FINAL_WINDOW

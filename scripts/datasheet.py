@@ -43,14 +43,23 @@ STATISTIC_WHERE = re.compile(r"(?P<corner>\S+), (?P<statistic>\S+) of (?P<count>
 CORNERS_HEADER = ["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors", "Defined in"]
 SCHEMATIC_QUOTE = re.compile(r'"(?:Schematic of (?P<listed>[^"]+)|(?P<named>[^"]+): simulated from the SPICE netlist[^"]*)"')
 
-MODEL_LABELS = {
-    "vref_27c_v": "VREF at 27 C (V)",
-    "tc_ppm": "Box temperature coefficient (ppm/C)",
-    "gain": "Test-mode gain G",
-    "vref_error_mv": "Largest difference from the transistors, -40 to 125 C (mV)",
-    "sigma_vref_mv": "VREF mismatch sigma (mV)",
-    "sigma_estimate_uv": "Test-mode estimate error sigma (uV)",
-}
+# Model terms listed at every corner
+MODEL_TERMS = [
+    ("vref_error_mv", "Largest difference from the transistors, -40 to 125 C (mV)", ".4f"),
+    ("vbe2_27c_v", "VBE2 at 27 C (V)", ".4f"),
+    ("delta_vbe_27c_mv", "Delta VBE at 27 C (mV)", ".2f"),
+    ("base_term_27c_uv", "Base-current term of delta VBE at 27 C (uV)", ".0f"),
+    ("ratio_27c", "R2/R3", ".4f"),
+    ("resistor_tc1_ppm", "Resistor unit TC1 (ppm/C)", ".0f"),
+    ("vos_27c_uv", "Amplifier VOS at 27 C (uV)", ".1f"),
+    ("open_loop_gain_27c_db", "Amplifier open-loop gain (dB)", ".1f"),
+    ("gain", "Test-mode gain G", ".3f"),
+    ("sigma_offset_mv", "Mismatch sigma, offset through G (mV)", ".2f"),
+    ("sigma_pnp_mv", "Mismatch sigma, pnp units (mV)", ".2f"),
+    ("sigma_resistor_mv", "Mismatch sigma, resistor strings (mV)", ".2f"),
+    ("sigma_vref_mv", "Mismatch sigma, VREF (mV)", ".2f"),
+    ("sigma_estimate_uv", "Test-mode estimate error sigma (uV)", ".0f"),
+]
 
 
 @dataclass
@@ -77,6 +86,8 @@ BENCH_ROWS = [
     Row("Phase margin into 10 pF, TM high", "loop.pm_deg_tm1", "deg", ".1f", ("phase_margin_tm_high",)),
     Row("Start-up time from the supply ramp", "top.start_time_us", "us", ".1f"),
     Row("Start-up time from EN", "enable.start_time_us", "us", ".1f"),
+    Row("VREF peak during start-up from the supply ramp", "top.vref_peak", "V", ".3f"),
+    Row("VREF peak during start-up from EN", "enable.vref_peak", "V", ".3f"),
     Row("VREF error from final, 50 us after a 10 us supply ramp", "top.settle_error_pct", "%", ".1e", ("startup",)),
     Row("Test-mode gain G", "sign.offset_gain", "", ".3f"),
     Row("Pair margin at the top of the input range", "top.headroom_top_v", "V", ".3f", ("headroom_top",)),
@@ -84,7 +95,7 @@ BENCH_ROWS = [
     Row("Output noise density at 1 kHz", "noise.spot_1k_nv", "nV/rtHz", ".0f", corners="typical"),
     Row("Output noise, 0.1 to 10 Hz", "noise.rms_01_10_uv", "uV rms", ".2f", corners="typical"),
     Row("Output noise, 10 Hz to 100 kHz", "noise.rms_10_100k_uv", "uV rms", ".1f", corners="typical"),
-    Row("Share of the output noise from the resistors", "noise.resistor_share_pct", "%", ".0f", corners="typical"),
+    Row("Share of the output noise from the resistors", "noise.resistor_share_pct", "%", ".1f", corners="typical"),
 ]
 
 # Rows of the electrical table, from the model
@@ -92,7 +103,7 @@ MODEL_ROWS = [
     Row("VREF at 27 C, model", "vref_27c_v", "V", ".4f"),
     Row("Box temperature coefficient, model", "tc_ppm", "ppm/C", ".1f"),
     Row("Test-mode gain G, model", "gain", "", ".3f"),
-    Row("Model against the transistors, VREF over -40 to 125 C", "vref_error_mv", "mV", ".2f", ("model_vref",), "typical"),
+    Row("Model against the transistors, VREF over -40 to 125 C", "vref_error_mv", "mV", ".4f", ("model_vref",), "typical"),
     Row("VREF mismatch sigma, model", "sigma_vref_mv", "mV", ".2f", (), "typical"),
     Row("Test-mode estimate error sigma, model", "sigma_estimate_uv", "uV", ".0f", (), "typical"),
 ]
@@ -987,18 +998,19 @@ class Datasheet:
                 "",
             ]
 
-        # every figure of the model
-        names = list(dict.fromkeys(name for _, name in model_figures))
+        # the model's main terms
+        missing = [(corner, name) for name, _, _ in MODEL_TERMS for corner in run.corners if (corner, name) not in model_figures]
+        if missing:
+            raise RecordError(f"{inputs.runs / 'model-figures.csv'}: no {missing[0][1]} at {missing[0][0]}")
         lines += [
             "### Model",
             "",
-            "The model of VREF(T), offset through G and mismatch is built by `make model` and "
-            f"recorded in {(inputs.runs / 'model.md').as_posix()}. Every figure that it writes is listed here.",
+            "The model of VREF(T), offset through G and mismatch is built by `make model`, which runs it at "
+            f"every corner and records it in {(inputs.runs / 'model.md').as_posix()} with every term. Its main terms are:",
             "",
             *table(["Figure", *run.corners],
-                   [[MODEL_LABELS.get(name, name),
-                     *(f"{model_figures[(corner, name)]:.6g}" if (corner, name) in model_figures else "" for corner in run.corners)]
-                    for name in names]),
+                   [[label, *(format(model_figures[(corner, name)], places) for corner in run.corners)]
+                    for name, label, places in MODEL_TERMS]),
             "",
         ]
 
@@ -1035,7 +1047,7 @@ class Datasheet:
         picture(lines, paths["vref_temperature"], out, "VREF against temperature at each corner, with the model",
                 f"VREF against temperature at each corner (solid, `signoff run {run.config}`, bench temp, "
                 f"{loop_netlist}) and the model (dashed, `make model`). The model's own transistor run lies within "
-                f"{1e3 * difference:.2f} mV of the sign-off run.")
+                f"{1e6 * difference:.1f} uV of the sign-off run.")
         picture(lines, existing["mc_histogram.png"], out, "VREF at tt and the estimate error at ff_hot and fs_hot",
                 "VREF over the mismatch samples at tt and the test-mode estimate error at ff_hot and fs_hot "
                 "(`make mc`, runs/mc.md). The dashed lines are the limits.")

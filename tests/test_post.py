@@ -42,6 +42,7 @@ def test_top_known_answer(tmp_path, capsys, monkeypatch):
     assert found["drain_swap_drop_mv"] == pytest.approx(8)
     assert found["kick_gate_v"] == pytest.approx(0.02)
     assert found["kick_current_na"] == pytest.approx(0.003)
+    assert found["vref_peak"] == pytest.approx(1.2 * 1.005)
 
 
 def test_top_headroom_at_either_drain(tmp_path, capsys, monkeypatch):

@@ -75,7 +75,23 @@ Every figure below is from `make corners` (`signoff run corners/eggref_corners.t
 | Bias kick current once started, 1.7 and 1.9 V | at most 10 nA | 0.012 nA | ff_hot, 1.9 V | |
 | Core area | reported | 9804 um2 | drawn | |
 
-The stretch row for VREF sigma (4 mV) is missed at 4.27 mV. Over 200 samples (`make mc`, `runs/mc.md`) the sigma is 5.12 mV against the 7 mV limit, and the worst of 100 estimate errors is -0.419 mV at ff_hot and 0.412 mV at fs_hot. The model of VREF(T) and the datasheet are not built yet, and `signoff/pending` lists them with every other open item.
+The stretch row for VREF sigma (4 mV) is missed at 4.27 mV. Over 200 samples (`make mc`, `runs/mc.md`) the sigma is 5.12 mV against the 7 mV limit, and the worst of 100 estimate errors is -0.419 mV at ff_hot and 0.412 mV at fs_hot. `signoff/pending` lists every open item.
+
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the five corners with line regulation, start-up times, supply current with EN high and low, noise, PSRR against frequency, G at each corner and the drawn area, and its curves. `make datasheet` writes it from the last sign-off run and the records in `runs/`. Note that VREF follows the supply during start-up and peaks between 1.6 and 1.85 V, over about 2 us, before the loop takes hold (the top and enable benches print the peak), so a load on VREF must tolerate the supply level while the reference starts.
+
+## Model
+
+`eggref/model.py` computes VREF(T) = VBE2 + (1 + R2/R3) delta VBE - G VOS from block runs that its bench makes at the corner, with the core and pair extracted:
+
+- the core alone, with VREF swept by a source at every temperature and read where V(X) = V(Y), for VBE1, VBE2, R2/R3, the branch current, the pnp units' beta and the core's own offset gain;
+- the amplifier with its loop opened at the pair's inputs, for VOS and the open-loop gain, which lowers the core's offset gain to the G of the closed loop;
+- the whole reference over the same temperatures, which the model is compared with.
+
+Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. `make model` runs the bench at the five corners and records `runs/model.md`. In that run (commit 71b7cc4) the model follows the transistors within 0.0035 mV at every corner, against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.49 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
+
+The same bench carries 200 copies of each matching element, at the corner's currents and with the kit's mismatch on, to a predicted VREF sigma. At tt it predicts 4.67 mV against the 5.12 mV of `make mc`, 9% low. The test-mode estimate error is predicted from the load mirror alone, at 0.134 mV at ff_hot and 0.135 mV at fs_hot against 0.137 mV recorded at both. The open-loop offset that the offset runs of `make mc` read at ff_hot and fs_hot has a sigma of 0.70 mV over 100 samples (their `vos_mv`, in `build/mc`), above the 0.57 mV of the pair and mirror terms, while the estimate errors agree. The part that the model misses therefore reverses with TM and lies in the pair's path, and it has not been traced yet.
+
+The output noise comes from a .noise analysis of the whole reference at tt (the noise bench, without KLU). It is 778 nV/rtHz at 1 kHz, 42.6 uV rms from 0.1 to 10 Hz and 131 uV rms from 10 Hz to 100 kHz. The res_high_po resistors make 9.5% of the noise power from 10 Hz to 100 kHz, which the own row `noise_resistors` holds above 1%. The kit's poly resistor model in ngspice has thermal noise only, so no resistor 1/f noise is in the low band.
 
 ## Getting started
 
@@ -87,7 +103,7 @@ On a fresh machine, run the reference at 27 C and 1.8 V (this installs the packa
 make setup typ
 ```
 
-Run the tests, which are pytest on the measurement code and then `signoff run` on each configuration in `signoff/`:
+Run the tests, which are pytest on the measurement code, then `signoff run` on each configuration in `signoff/`, then `make datasheet` on that run:
 
 ```
 make setup test
@@ -101,6 +117,8 @@ The other targets are run by hand and recorded in `runs/`.
 | `make lvs` | DRC, LVS and extraction of both drawn cells |
 | `make corners` | every bench at the five corners and at three crossings, recorded in `runs/corners.md` |
 | `make mc` | 200 mismatch samples of VREF at tt and 100 of the test-mode estimate at ff_hot and fs_hot, recorded in `runs/mc.md` and `doc/mc_histogram.png` |
+| `make model` | the model bench at the five corners and the noise bench at tt, recorded in `runs/model.md`, `runs/model-curves.csv` and `runs/model-figures.csv` |
+| `make datasheet` | `doc/datasheet.md` and its curves, from the last `signoff run` (run first where its report is missing) and the records in `runs/` |
 
 ## Files
 
@@ -109,10 +127,10 @@ The other targets are run by hand and recorded in `runs/`.
 | spice/ | one hand-written subcircuit a block, and the top cell `eggref.spice` |
 | layout/ | the klayout.db script that draws the core and the pair |
 | bench/ | ngspice testbenches, one a file |
-| eggref/ | measurement code that turns bench results into figures, and the sign check |
+| eggref/ | measurement code that turns bench results into figures, the sign check, and the model with its mismatch terms |
 | signoff/ | sign-off configurations (the whole reference, and each drawn cell), the specification's limits and the pending list |
 | corners/ | the configuration that `make corners` runs, kept out of `signoff/` so that CI does not run it |
-| scripts/ | set-up, and the scripts behind `make corners` and `make mc` |
+| scripts/ | set-up, and the scripts behind `make corners`, `make mc`, `make model` and `make datasheet` |
 | tests/ | tests of the measurement and record code, test inputs and planted faults |
-| doc/ | design review, design failures and layout pictures |
+| doc/ | datasheet and its curves, design review, design failures and layout pictures |
 | runs/ | recorded runs |
