@@ -20,13 +20,14 @@ iinject 0 CORE_VREF dc 0 ac 0
 .nodeset v(VREF)=1.23 v(CORE_VREF)=1.23 v(X)=0.72 v(Y)=0.72
 
 .control
-save v(VREF) v(CORE_VREF) v(Y) v(VDD) i(vinject) i(vdd)
+save v(VREF) v(CORE_VREF) v(X) v(Y) v(D1) v(VDD) i(vinject) i(vdd)
 op
 echo vref_op = $&v(VREF)
 set vdd_level = "$&v(VDD)"
 ac dec 40 10 100meg
 wrdata loop_voltage.txt v(VREF) v(CORE_VREF) i(vinject)
 wrdata loop_y.txt v(Y) v(CORE_VREF)
+wrdata loop_mirror.txt v(D1) v(X) v(Y)
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
 ac dec 40 10 100meg

@@ -21,7 +21,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - high
      - With 5 uA beyond the core in the second stage, and with the mirror doublet left out, the phase margin falls to about 48 degrees at tt and 41 at ff_hot.
      - The second stage runs 12 uA beyond the core, the Miller capacitor has a nulling resistor, and the loop is measured by double injection with every pole included.
-     - Row ``phase_margin`` at every corner. The loop bench prints crossover, DC loop gain, the dominant pole, the single second pole that stands for the rest, the excess lag at crossover and the pole at Y. The mirror doublet and the output pole are not yet separated (listed in ``signoff/pending``).
+     - Row ``phase_margin`` at every corner. The loop bench prints crossover, DC loop gain, the dominant pole, the single second pole that stands for the rest, the excess lag at crossover and the pole at Y. It also prints the mirror pole, read where the phase at D1 against the input difference reaches -45 degrees, with its doublet zero at twice that frequency, and the output pole as the single pole left for the excess lag at crossover once the doublet and the Y pole are taken out (the nulling zero's lead stays in it). At tt the mirror pole is at 1.36 MHz and the output pole at 683 kHz, against a crossover at 197 kHz (``signoff sim signoff/eggref.toml loop --corner tt``, core and pair extracted).
    * - DR-3
      - high
      - With the pair's well at its tail, the pair has no drain-source voltage left at ff_hot, where X falls to 0.55 V. At ss_cold the top of the pair had 0.13 V with the small pnp unit.
@@ -36,7 +36,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - medium
      - The 6.4 mV sigma budget left out the BF and mirror terms and used G = 7. Recomputed near 6.7 mV, a 30-sample sigma fails the 7 mV limit in a third of designs.
      - Budget a true sigma of 5.5 mV, with large pnp units and 600 um2 pair devices.
-     - Row ``sigma`` (30 samples) and the stretch row ``sigma_stretch``. The model's mismatch terms (``make model``, ``runs/model.md``) give 4.67 mV at tt, of which 4.51 mV is the offset through G, against 5.12 mV over 200 samples (``runs/mc.md``).
+     - Row ``sigma`` (30 samples) and the stretch row ``sigma_stretch``. The model's mismatch terms put most of the sigma in the pair's offset through G, so the pair later grew to 1187 um2 a side (``runs/sigma-stretch.md``), for 3.81 mV over 200 samples (``runs/mc.md``) and a predicted 3.52 mV (``runs/model.md``).
    * - DR-6
      - medium
      - The mirror's offset, referred to the input, does not reverse with TM. At 200 um2 and 0.25 V overdrive it reaches about 0.41 mV over 30 samples, and a smaller mirror fails.

@@ -194,6 +194,30 @@ def second_pole(frequency, gain, dominant):
     return float(np.exp(np.interp(45, lag[[k - 1, k]], np.log(frequency[[k - 1, k]]))))
 
 
+def phase_crossing(frequency, response, degrees):
+    """Lowest frequency at which the unwrapped phase of response falls through degrees, in log frequency."""
+    frequency = np.asarray(frequency, float)
+    phase = np.degrees(np.unwrap(np.angle(np.asarray(response))))
+    below = np.nonzero(phase <= degrees)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError(f"the phase does not fall through {degrees:g} degrees inside the sweep")
+    k = below[0]
+    return float(np.exp(np.interp(degrees, phase[[k, k - 1]], np.log(frequency[[k, k - 1]]))))
+
+
+def doublet_lag(frequency, pole):
+    """Phase lag in degrees of a mirror doublet, a pole with its zero at twice its frequency."""
+    frequency = np.asarray(frequency, float)
+    return np.degrees(np.arctan(frequency / pole) - np.arctan(frequency / (2 * pole)))
+
+
+def pole_for_lag(frequency, lag):
+    """The single pole that gives lag degrees at frequency."""
+    if not 0 < lag < 90:
+        raise MeasureError(f"a single pole cannot give {lag:.3g} degrees of lag")
+    return float(frequency / math.tan(math.radians(lag)))
+
+
 def offset_estimate(vref_tm1, vref_tm0, gain):
     """VOS = (VREF(TM=1) - VREF(TM=0)) / (2 G), with G the gain magnitude from VOS to VREF."""
     if gain <= 0:

@@ -1,5 +1,6 @@
 """Figures from the Eggref benches, printed as name = value for the sign-off."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -87,9 +88,22 @@ def loop(where):
     dominant = measure.corner_frequency(frequency, gain)
     emit("dominant_pole_hz", dominant)
     emit("second_pole_hz", measure.second_pole(frequency, gain, dominant))
-    emit("excess_lag_deg", float(np.interp(np.log(unity), np.log(frequency), measure.excess_lag(frequency, gain, dominant))))
+    excess = float(np.interp(np.log(unity), np.log(frequency), measure.excess_lag(frequency, gain, dominant)))
+    emit("excess_lag_deg", excess)
     frequency_y, (y, core) = measure.read_wrdata(where / "loop_y.txt", 2, complex_values=True)
-    emit("y_pole_hz", measure.corner_frequency(frequency_y, y / core))
+    y_pole = measure.corner_frequency(frequency_y, y / core)
+    emit("y_pole_hz", y_pole)
+
+    # Read the mirror pole from the phase at D1, because its magnitude at low frequency carries the
+    # pair's common-mode path while the loop holds the difference small.
+    frequency_m, (d1, x, y_m) = measure.read_wrdata(where / "loop_mirror.txt", 3, complex_values=True)
+    mirror = measure.phase_crossing(frequency_m, d1 / (x - y_m), -45)
+    emit("mirror_pole_hz", mirror)
+    emit("mirror_zero_hz", 2 * mirror)
+
+    # output pole: what is left of the excess lag at crossover, the nulling zero's lead included
+    rest = excess - float(measure.doublet_lag(unity, mirror)) - math.degrees(math.atan(unity / y_pole))
+    emit("output_pole_hz", measure.pole_for_lag(unity, rest))
 
     # test mode
     frequency, gain = _return_ratio(where, "loop_voltage_tm1.txt", "loop_current_tm1.txt")

@@ -414,9 +414,10 @@ def draw_core(layout):
 # Input pair
 
 # Device dimensions (um)
-PAIR_L = 2.0
-PAIR_W = 18.75
+PAIR_L = 2.8
+PAIR_W = 26.5
 PAIR_SD = 0.6
+PAIR_PITCH = PAIR_SD + PAIR_L
 UNIT_FINGERS = 4
 SWITCH_L = 0.5
 SWITCH_SD = 0.6
@@ -457,7 +458,8 @@ RING_TOP = AXIS_Y + PAIR_NEAR + PAIR_W + 0.8 + 0.5 + TAP
 CELL_TOP = RING_TOP + 0.3
 
 # trunks over the array, on gate centres and mirrored about CENTRE_X
-TRUNKS = [("TAIL", -1.3), ("TAIL", 1.3), ("GATE_A", -3.9), ("GATE_B", 3.9), ("DRAIN_A", -6.5), ("DRAIN_B", 6.5)]
+TRUNKS = [(net, gates * PAIR_PITCH) for net, gates in
+          (("TAIL", -0.5), ("TAIL", 0.5), ("GATE_A", -1.5), ("GATE_B", 1.5), ("DRAIN_A", -2.5), ("DRAIN_B", 2.5))]
 
 # Swap gates, from the centre out: (name, fingers, outer net, inner net, on with TM high)
 # The right half mirrors the left with A and B, X and Y, D1 and D2 exchanged.
@@ -528,7 +530,7 @@ def draw_row(cell, sign, order):
     """One row of four units, drawn on the side of the axis given by sign."""
     near = AXIS_Y + sign * PAIR_NEAR
     far = AXIS_Y + sign * (PAIR_NEAR + PAIR_W)
-    pitch = PAIR_SD + PAIR_L
+    pitch = PAIR_PITCH
 
     def y(offset):
         return AXIS_Y + sign * offset

@@ -1082,12 +1082,15 @@ class Datasheet:
         ]
         if failed:
             lines += [*table(["Check", "Item", "Status", "signoff's text"], failed), ""]
-        lines += [
-            "The pending list (signoff/pending) holds these rows, and no release is cut while one stands.",
-            "",
-            *table(["Key", "Reason"], pending),
-            "",
-        ]
+        if pending:
+            lines += [
+                "The pending list (signoff/pending) holds these rows, and no release is cut while one stands.",
+                "",
+                *table(["Key", "Reason"], pending),
+                "",
+            ]
+        else:
+            lines += ["The pending list (signoff/pending) is empty.", ""]
         return "\n".join(lines)
 
 

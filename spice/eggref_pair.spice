@@ -6,15 +6,15 @@ XMTMP TM_B TM VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.
 XMTMN TM_B TM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pair, four units a side
-* 600 um2 a side for 0.56 mV sigma of offset, L=2 for first-stage gain, wells on VDD
-XMA1 DRAIN_A GATE_A TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=75 L=2 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XMA2 DRAIN_A GATE_A TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=75 L=2 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XMA3 DRAIN_A GATE_A TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=75 L=2 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XMA4 DRAIN_A GATE_A TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=75 L=2 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XMB1 DRAIN_B GATE_B TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=75 L=2 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XMB2 DRAIN_B GATE_B TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=75 L=2 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XMB3 DRAIN_B GATE_B TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=75 L=2 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XMB4 DRAIN_B GATE_B TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=75 L=2 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+* 1187 um2 a side for 0.40 mV sigma of offset, W/L kept near 38 for the headroom at both ends, wells on VDD
+XMA1 DRAIN_A GATE_A TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=106 L=2.8 nf=1 ad=30.74 as=30.74 pd=212.6 ps=212.6
+XMA2 DRAIN_A GATE_A TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=106 L=2.8 nf=1 ad=30.74 as=30.74 pd=212.6 ps=212.6
+XMA3 DRAIN_A GATE_A TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=106 L=2.8 nf=1 ad=30.74 as=30.74 pd=212.6 ps=212.6
+XMA4 DRAIN_A GATE_A TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=106 L=2.8 nf=1 ad=30.74 as=30.74 pd=212.6 ps=212.6
+XMB1 DRAIN_B GATE_B TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=106 L=2.8 nf=1 ad=30.74 as=30.74 pd=212.6 ps=212.6
+XMB2 DRAIN_B GATE_B TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=106 L=2.8 nf=1 ad=30.74 as=30.74 pd=212.6 ps=212.6
+XMB3 DRAIN_B GATE_B TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=106 L=2.8 nf=1 ad=30.74 as=30.74 pd=212.6 ps=212.6
+XMB4 DRAIN_B GATE_B TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=106 L=2.8 nf=1 ad=30.74 as=30.74 pd=212.6 ps=212.6
 
 * gate swap
 * TM low puts Y on pair A and X on pair B, TM high the reverse. No DC current, so L=0.5 for low leakage.

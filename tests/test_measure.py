@@ -477,3 +477,31 @@ def test_noise_share_of_nothing_fails():
     del columns["onoise_spectrum"]
     with pytest.raises(measure.MeasureError):
         measure.noise_share(columns, ["xdut.xcore.x1"], 10, 1e5)
+
+
+def test_phase_crossing_of_a_single_pole():
+    frequency = np.logspace(3, 8, 201)
+    response = 2 / (1 + 1j * frequency / 1e6)
+    assert measure.phase_crossing(frequency, response, -45) == pytest.approx(1e6, rel=0.01)
+    # three poles pass -180 degrees, where the wrapped phase jumps, before -225
+    assert measure.phase_crossing(frequency, response ** 3, -225) == pytest.approx(1e6 * np.tan(np.radians(75)), rel=0.01)
+
+
+def test_phase_crossing_refuses_a_sweep_that_never_reaches_it():
+    frequency = np.logspace(3, 5, 41)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_crossing(frequency, 1 / (1 + 1j * frequency / 1e7), -45)
+
+
+def test_doublet_lag_known_answer():
+    assert measure.doublet_lag(1e6, 1e6) == pytest.approx(45 - np.degrees(np.arctan(0.5)))
+    assert measure.doublet_lag(1e3, 1e6) == pytest.approx(0, abs=0.05)
+
+
+def test_pole_for_lag_known_answer_and_range():
+    assert measure.pole_for_lag(2e5, 45) == pytest.approx(2e5)
+    assert measure.pole_for_lag(2e5, np.degrees(np.arctan(0.25))) == pytest.approx(8e5)
+    with pytest.raises(measure.MeasureError):
+        measure.pole_for_lag(2e5, -3)
+    with pytest.raises(measure.MeasureError):
+        measure.pole_for_lag(2e5, 95)

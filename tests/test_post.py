@@ -182,6 +182,18 @@ def loop_files(folder, gain_tm0, gain_tm1):
     return_ratio_files(folder, "_tm1", gain_tm1(frequency))
     y = 1 / (1 + 1j * frequency / 5e6)
     np.savetxt(folder / "loop_y.txt", np.column_stack([frequency, y.real, y.imag, frequency, np.ones_like(frequency), 0 * frequency]))
+    mirror_files(folder, frequency, 3e6)
+
+
+def mirror_files(folder, frequency, pole):
+    """D1, X and Y of the voltage injection, with D1 a single pole at pole from X - Y."""
+    x = 0.02 * np.ones_like(frequency) + 0j
+    y = -0.11 * np.ones_like(frequency) + 0j
+    d1 = 0.4 * (x - y) / (1 + 1j * frequency / pole)
+    columns = []
+    for vector in (d1, x, y):
+        columns += [frequency, vector.real, vector.imag]
+    np.savetxt(folder / "loop_mirror.txt", np.column_stack(columns))
 
 
 def two_pole(frequency, sign=1.0):
@@ -198,6 +210,38 @@ def test_loop_margins_at_both_tm_levels(tmp_path, capsys):
     unity = found["crossover_hz_tm1"]
     assert found["pm_deg_tm1"] == pytest.approx(180 - np.degrees(np.arctan(unity / 1e3) + np.arctan(unity / 3e5)), abs=0.3)
     assert found["pm_deg_tm1"] < found["pm_deg"] - 10
+
+
+def test_loop_separates_mirror_doublet_and_output_pole(tmp_path, capsys):
+    def gain(frequency):
+        doublet = (1 + 1j * frequency / 6e6) / (1 + 1j * frequency / 3e6)
+        return 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1.5e6) * (1 + 1j * frequency / 5e6)) * doublet
+
+    loop_files(tmp_path, gain, gain)
+    post.loop(tmp_path)
+    found = figures(capsys)
+    assert found["mirror_pole_hz"] == pytest.approx(3e6, rel=0.01)
+    assert found["mirror_zero_hz"] == pytest.approx(6e6, rel=0.01)
+    assert found["y_pole_hz"] == pytest.approx(5e6, rel=0.01)
+    assert found["output_pole_hz"] == pytest.approx(1.5e6, rel=0.03)
+
+
+def test_loop_output_pole_moves_with_mirror_pole(tmp_path, capsys):
+    # a mirror pole read too high leaves more lag to the output pole, so the output pole reads lower
+    loop_files(tmp_path, two_pole, two_pole)
+    mirror_files(tmp_path, np.logspace(1, 8, 561), 30e6)
+    post.loop(tmp_path)
+    high = figures(capsys)["output_pole_hz"]
+    mirror_files(tmp_path, np.logspace(1, 8, 561), 3e6)
+    post.loop(tmp_path)
+    assert figures(capsys)["output_pole_hz"] > high
+
+
+def test_loop_missing_mirror_file_fails(tmp_path):
+    loop_files(tmp_path, two_pole, two_pole)
+    (tmp_path / "loop_mirror.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.loop(tmp_path)
 
 
 def test_loop_positive_feedback_at_tm_high_fails(tmp_path, capsys):

@@ -21,14 +21,14 @@ Eggref is a 1.2 V bandgap reference hard macro for the SKY130 process (sky130A P
       EN                        TM                   VSS to every block
 ```
 
-VREF = VBE2 + (1 + R2/R3)(VT ln 24 - VOS), where VOS is V(X) - V(Y) at which the amplifier balances. R1 = R2 = 55 and R3 = 9 units of a 2 um by 10 um res_high_po, so R2/R3 = 6.11 sets zero slope near 40 C. The amplifier is a two-stage Miller op-amp with a pfet_01v8_lvt input pair of 600 um2 a side. Its NMOS mirror load runs at W/L = 6 for a low VGS at fs_hot, its second-stage driver is four copies of a mirror device so that D2 follows D1 at every corner, and its tail has its own low-density diode for room at the top of the input range at sf_cold. With TM high, transmission gates swap the pair's gates and its drains at the mirror, so the loop keeps its polarity while the pair's offset changes sign.
+VREF = VBE2 + (1 + R2/R3)(VT ln 24 - VOS), where VOS is V(X) - V(Y) at which the amplifier balances. R1 = R2 = 55 and R3 = 9 units of a 2 um by 10 um res_high_po, so R2/R3 = 6.11 sets zero slope near 40 C. The amplifier is a two-stage Miller op-amp with a pfet_01v8_lvt input pair of 1187 um2 a side. Its NMOS mirror load runs at W/L = 6 for a low VGS at fs_hot, its second-stage driver is four copies of a mirror device so that D2 follows D1 at every corner, and its tail has its own low-density diode for room at the top of the input range at sf_cold. With TM high, transmission gates swap the pair's gates and its drains at the mirror, so the loop keeps its polarity while the pair's offset changes sign.
 
 The core (eggref_core) and the input pair with its swap gates (eggref_pair) are drawn by `layout/eggref_core.py`. The amplifier, bias and start-up stay schematics with estimated wiring capacitance. Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow. The areas below are the area_um2 figures of `signoff run` on each drawn cell's configuration.
 
 | Drawn cell | Size | Picture |
 |---|---|---|
 | eggref_core | 53.3 um by 184.1 um, 9804 um2 | `doc/eggref_core.png` |
-| eggref_pair | 50.4 um by 62.9 um, 3169 um2 | `doc/eggref_pair.png` |
+| eggref_pair | 64.8 um by 78.4 um, 5079 um2 | `doc/eggref_pair.png` |
 
 ## Pins
 
@@ -62,22 +62,22 @@ Every figure below is from `make corners` (`signoff run corners/eggref_corners.t
 
 | Figure | Limit | Worst, five corners | Where | Worst, crossings |
 |---|---|---|---|---|
-| VREF | 1.17 to 1.27 V | 1.2249 to 1.2313 V | sf_cold, tt | |
-| Box temperature coefficient, -40 to 125 C | at most 60 ppm/C (stretch 30) | 22.0 ppm/C | ss_cold | 22.9 ppm/C (ff, passives high) |
-| VREF mismatch sigma, 30 samples | at most 7 mV (stretch 4) | 4.27 mV | tt | |
-| Test-mode estimate against open-loop offset, 30 samples a corner | within 0.5 mV | 0.389 mV | sf_cold, sample 14 | |
-| PSRR at 1 kHz, 1.7 and 1.9 V | at least 50 dB | 64.4 dB | ss_cold, 1.7 V | 62.9 dB (ff, passives high, 1.7 V) |
-| Phase margin into 10 pF, TM low and high | at least 50 deg | 62.7 deg | fs_hot | 61.0 deg (ss, passives low) |
-| VREF error from final, 50 us after a 10 us ramp | at most 1% | under 1e-7 % | every corner | |
+| VREF | 1.17 to 1.27 V | 1.2249 to 1.2314 V | sf_cold, tt | |
+| Box temperature coefficient, -40 to 125 C | at most 60 ppm/C (stretch 30) | 21.8 ppm/C | ss_cold | 22.5 ppm/C (ff, passives high) |
+| VREF mismatch sigma, 30 samples | at most 7 mV (stretch 4) | 3.05 mV | tt | |
+| Test-mode estimate against open-loop offset, 30 samples a corner | within 0.5 mV | 0.381 mV | sf_cold, sample 14 | |
+| PSRR at 1 kHz, 1.7 and 1.9 V | at least 50 dB | 58.0 dB | ss_cold, 1.7 V | |
+| Phase margin into 10 pF, TM low and high | at least 50 deg | 59.3 deg | fs_hot | 53.6 deg (ss, passives low) |
+| VREF error from final, 50 us after a 10 us ramp | at most 1% | under 1e-7 % | every corner | 1.5e-5 % (ss, passives low) |
 | Supply current | at most 40 uA | 34.0 uA | tt | |
-| Pair margin at the top of the input range | at least 0.1 V | 0.116 V | sf_cold | |
-| Pair margin at its drains, bottom of the input range | at least 0.1 V | 0.131 V | fs_hot | |
-| Bias kick current once started, 1.7 and 1.9 V | at most 10 nA | 0.012 nA | ff_hot, 1.9 V | |
+| Pair margin at the top of the input range | at least 0.1 V | 0.120 V | sf_cold | |
+| Pair margin at its drains, bottom of the input range | at least 0.1 V | 0.130 V | fs_hot | |
+| Bias kick current once started, 1.7 and 1.9 V | at most 10 nA | 0.012 nA | ff_hot, 1.9 V | 0.013 nA (ff, passives high, 1.9 V) |
 | Core area | reported | 9804 um2 | drawn | |
 
-The stretch row for VREF sigma (4 mV) is missed at 4.27 mV. Over 200 samples (`make mc`, `runs/mc.md`) the sigma is 5.12 mV against the 7 mV limit, and the worst of 100 estimate errors is -0.419 mV at ff_hot and 0.412 mV at fs_hot. `signoff/pending` lists every open item.
+Over 200 samples (`make mc`, `runs/mc.md`) the VREF sigma is 3.81 mV, inside the stretch row's 4 mV, and the worst of 100 estimate errors is -0.427 mV at ff_hot and 0.415 mV at fs_hot. The pair reached that size in three recorded attempts (`runs/sigma-stretch.md`), at a cost of phase margin and supply rejection that the table above shows. `signoff/pending` is empty.
 
-The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the five corners with line regulation, start-up times, supply current with EN high and low, noise, PSRR against frequency, G at each corner and the drawn area, and its curves. `make datasheet` writes it from the last sign-off run and the records in `runs/`. Note that VREF follows the supply during start-up and peaks between 1.6 and 1.85 V, over about 2 us, before the loop takes hold (the top and enable benches print the peak), so a load on VREF must tolerate the supply level while the reference starts.
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the five corners with line regulation, start-up times, supply current with EN high and low, noise, PSRR against frequency, G at each corner and the drawn area, and its curves. `make datasheet` writes it from the last sign-off run and the records in `runs/`. Note that VREF follows the supply during start-up and peaks between 1.6 and 1.85 V for a few microseconds before the loop takes hold (the top and enable benches print the peak), so a load on VREF must tolerate the supply level while the reference starts.
 
 ## Model
 

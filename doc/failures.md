@@ -69,3 +69,15 @@ With the pair extracted, each point of the 400-point open-loop sweep fell back t
 ## A planted fault that stopped its bench
 
 With the gate swap left out of the drawn pair, the TM-high loop turns positive, and the sign bench stopped with an error where its open-loop sweep passed the target downward. A bench that stops gives no figure, so the rows read "not measured" and the fault did not count as caught. The sign bench now reads a downward pass as the loop's sign, prints it as loop_sign_tm1 (-1 for positive feedback), and the estimate shift reads -0.008 mV at tt under that fault, against 0.9 to 1.1 mV.
+
+## The model stopped on a core with a wrong ratio
+
+The model's check that the whole reference had started used the start-up rows' window of 1.1 to 1.3 V. With R3 drawn with 7 units instead of 9 (the planted fault `r3_seven_units`), VREF sits near 1.41 V, so the model bench stopped with an error and printed no figure. The model now only guards against the zero-current state (any VREF from 1 V to 1.7 V), and under that fault it prints a model TC of 437 ppm/C at tt (a `signoff sim` of the model bench on a patched copy), which fails the row `model_tc`.
+
+## Line regulation read between two converged solutions
+
+At ngspice's default tolerances the line bench's DC points jumped by 0.7 mV between two converged solutions, which made a slope in uV/V meaningless. The line and noise benches now set reltol=1e-6, vntol=1e-9 and abstol=1e-15, as the other DC benches do.
+
+## VREF sigma above the stretch row with a 600 um2 pair
+
+With 600 um2 a side the VREF sigma was 5.12 mV over 200 samples at tt, above the stretch row's 4 mV. The model's mismatch terms put 4.51 mV of it in the pair's offset through G. The pair grew to four W=106 L=2.8 devices a side (1187 um2), which keeps W/L and so the headroom at both ends, and reads 3.81 mV over 200 samples. The larger gates cost 7 deg of phase margin at the ss_cold crossing with passives low and 6 dB of PSRR at 1 kHz, both still inside the specification (`runs/sigma-stretch.md`).
