@@ -76,7 +76,7 @@ def test_schematic_units():
     cells = matching.read_cells(schematic())
     assert cells.pair_model == "sky130_fd_pr__pfet_01v8_lvt"
     assert len(cells.pair_fingers) == 4
-    assert all("W=75" in finger and "L=2" in finger for finger in cells.pair_fingers)
+    assert all("W=106" in finger and "L=2.8" in finger for finger in cells.pair_fingers)
     assert cells.mirror_model == "sky130_fd_pr__nfet_01v8"
     assert "W=72" in cells.mirror_parameters and "L=12" in cells.mirror_parameters
     assert cells.resistor_parameters == "w=2 l=10"
