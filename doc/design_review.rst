@@ -21,7 +21,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - high
      - With 5 uA beyond the core in the second stage, and with the mirror doublet left out, the phase margin falls to about 48 degrees at tt and 41 at ff_hot.
      - The second stage runs 12 uA beyond the core, the Miller capacitor has a nulling resistor, and the loop is measured by double injection with every pole included.
-     - Row ``phase_margin`` at every corner. The loop bench prints crossover, DC loop gain, the dominant pole, the single second pole that stands for the rest, the excess lag at crossover and the pole at Y. It also prints the mirror pole, read where the phase at D1 against the input difference reaches -45 degrees, with its doublet zero at twice that frequency, and the output pole as the single pole left for the excess lag at crossover once the doublet and the Y pole are taken out (the nulling zero's lead stays in it). At tt the mirror pole is at 1.36 MHz and the output pole at 683 kHz, against a crossover at 197 kHz (``signoff sim signoff/eggref.toml loop --corner tt``, core and pair extracted).
+     - Row ``phase_margin`` at every corner. The loop bench prints crossover, DC loop gain, the dominant pole, the single second pole that stands for the rest, the excess lag at crossover and the pole at Y. It also prints the mirror pole, read where the phase at D1 against the input difference reaches -45 degrees, with its doublet zero at twice that frequency, and the output pole as the single pole left for the excess lag at crossover once the doublet and the Y pole are taken out (the nulling zero's lead stays in it). At tt the mirror pole is at 1.26 MHz and the output pole at 657 kHz, against a crossover at 196 kHz (``make corners``, loop bench at tt, core and pair extracted).
    * - DR-3
      - high
      - With the pair's well at its tail, the pair has no drain-source voltage left at ff_hot, where X falls to 0.55 V. At ss_cold the top of the pair had 0.13 V with the small pnp unit.
