@@ -87,11 +87,11 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the
 - the amplifier with its loop opened at the pair's inputs, for VOS and the open-loop gain, which lowers the core's offset gain to the G of the closed loop;
 - the whole reference over the same temperatures, which the model is compared with.
 
-Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. `make model` runs the bench at the five corners and records `runs/model.md`. In that run (commit 71b7cc4) the model follows the transistors within 0.0035 mV at every corner, against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.49 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
+Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. `make model` runs the bench at the five corners and records `runs/model.md`. In that run (commit f47188b) the model follows the transistors within 0.0035 mV at every corner, against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.39 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
 
-The same bench carries 200 copies of each matching element, at the corner's currents and with the kit's mismatch on, to a predicted VREF sigma. At tt it predicts 4.67 mV against the 5.12 mV of `make mc`, 9% low. The test-mode estimate error is predicted from the load mirror alone, at 0.134 mV at ff_hot and 0.135 mV at fs_hot against 0.137 mV recorded at both. The open-loop offset that the offset runs of `make mc` read at ff_hot and fs_hot has a sigma of 0.70 mV over 100 samples (their `vos_mv`, in `build/mc`), above the 0.57 mV of the pair and mirror terms, while the estimate errors agree. The part that the model misses therefore reverses with TM and lies in the pair's path, and it has not been traced yet.
+The same bench carries 200 copies of each matching element, at the corner's currents and with the kit's mismatch on, to a predicted VREF sigma. At tt it predicts 3.52 mV against the 3.81 mV of `make mc`, 8% low. The test-mode estimate error is predicted from the load mirror alone, at 0.134 mV at ff_hot and 0.135 mV at fs_hot against 0.139 mV recorded at both. The open-loop offset that the offset runs of `make mc` read at ff_hot and fs_hot has a sigma of 0.47 mV over 100 samples (their `vos_mv`, in `build/mc`), above the 0.42 mV of the pair and mirror terms, while the estimate errors agree. The part that the model misses therefore reverses with TM and lies in the pair's path, and it has not been traced yet.
 
-The output noise comes from a .noise analysis of the whole reference at tt (the noise bench, without KLU). It is 778 nV/rtHz at 1 kHz, 42.6 uV rms from 0.1 to 10 Hz and 131 uV rms from 10 Hz to 100 kHz. The res_high_po resistors make 9.5% of the noise power from 10 Hz to 100 kHz, which the own row `noise_resistors` holds above 1%. The kit's poly resistor model in ngspice has thermal noise only, so no resistor 1/f noise is in the low band.
+The output noise comes from a .noise analysis of the whole reference at tt (the noise bench, without KLU). It is 770 nV/rtHz at 1 kHz, 42.3 uV rms from 0.1 to 10 Hz and 131 uV rms from 10 Hz to 100 kHz (`make model`, `runs/model.md`). The res_high_po resistors make 9.6% of the noise power from 10 Hz to 100 kHz, which the own row `noise_resistors` holds above 1%. The kit's poly resistor model in ngspice has thermal noise only, so no resistor 1/f noise is in the low band.
 
 ## Getting started
 
