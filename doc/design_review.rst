@@ -130,4 +130,4 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
 
 The reviewers found these points sound: loop polarity in both TM states, the VREF level once R2/R3 is set, the range of the swap gates, supply current, Miller capacitor area, resistor area and CI time.
 
-One budget of the plan is not met. DR-7 asked for an open-loop gain of at least 70 dB, and the pair's own bench reads 59.6 dB at tt and 57.6 dB at fs_hot with the core as the load (``signoff/eggref_pair.toml``, extracted pair, amplifier schematic). The first stage's gain is set by the L = 2 pair's output resistance. PSRR at 1 kHz still holds with over 14 dB to spare at every corner and both supply ends, because the open-loop attenuation from VDD to VREF is near 25 dB, so no row depends on the missing gain.
+One budget of the plan is not met. DR-7 asked for an open-loop gain of at least 70 dB, and the pair's own bench reads 61.5 dB at tt and 59.3 dB at fs_hot with the core as the load (``signoff/eggref_pair.toml``, extracted pair, amplifier schematic). The first stage's gain is set by the L = 2.8 pair's output resistance. PSRR at 1 kHz still holds with 8 dB to spare at every corner and both supply ends (58.0 dB at ss_cold, 1.7 V, ``runs/corners.md``), because the open-loop attenuation from VDD to VREF is near 18 dB, so no row depends on the missing gain.

@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
@@ -354,23 +353,11 @@ def deck(cells, branch_current, tail_current, copies):
 
 
 def simulate(where):
-    """Run the matching deck in where; fail where ngspice fails or reports an error."""
-    log = where / "matching.log"
-
+    """Run the matching deck in where."""
     # Run in ngspice's HSPICE mode, because the default mode expands the kit's subcircuits in a time
     # that grows with the square of their count (about 230 s against 11 s for 200 copies). The device values
     # are the same in both modes, but the draws come in another order.
-    try:
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", "-D", "ngbehavior=hs", "matching.sp"], cwd=where, stdout=output,
-                                    stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise measure.MeasureError(f"cannot run ngspice: {error}") from None
-    errors = [line for line in log.read_text(errors="replace").splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise measure.MeasureError(f"ngspice failed on the matching deck ({first}); see {log}")
-
+    measure.run_ngspice(where, "matching.sp", ["-D", "ngbehavior=hs"])
 
 def read_arrays(path, cells, branch_current, tail_current, copies):
     """Sigma of each element from the printed operating point of the arrays."""

@@ -1,6 +1,8 @@
 """Measurements on Eggref bench results."""
 
 import math
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,21 @@ OFFSET_GAIN = 7.75
 
 class MeasureError(ValueError):
     """A bench result that cannot give the figure asked for."""
+
+
+def run_ngspice(where, deck, options=()):
+    """Run ngspice in batch on where/deck, its log beside it; fail where ngspice fails or reports an error."""
+    where = Path(where)
+    log = where / (Path(deck).stem + ".log")
+    try:
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", *options, deck], cwd=where, stdout=output, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise MeasureError(f"cannot run ngspice: {error}") from None
+    errors = [line for line in log.read_text(errors="replace").splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise MeasureError(f"ngspice failed on {deck} ({first}); see {log}")
 
 
 def read_wrdata(path, count, complex_values=False, least=None):

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -211,20 +210,6 @@ def fill(template, values):
     return template
 
 
-def simulate(where, name):
-    """Run where/name.sp with ngspice; fail where ngspice fails or reports an error."""
-    log = where / f"{name}.log"
-    try:
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, stdout=output, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise measure.MeasureError(f"cannot run ngspice: {error}") from None
-    errors = [line for line in log.read_text(errors="replace").splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise measure.MeasureError(f"ngspice failed on {name}.sp ({first}); see {log}")
-
-
 def top_cell():
     """The top cell's subcircuit from its schematic, without the includes of its blocks."""
     text = TOP_CELL.read_text()
@@ -242,7 +227,7 @@ def core_run(where, header, cells):
         "search": f"{start:g} {stop:g} {step:g}", "half_window": f"{CORE_HALF_WINDOW:g}", "step": f"{CORE_STEP:g}",
         "temp_start": f"{TEMPERATURES[0]:g}", "temp_stop": f"{TEMPERATURES[-1]:g}",
         "temp_step": f"{TEMPERATURES[1] - TEMPERATURES[0]:g}"}))
-    simulate(where, "core")
+    measure.run_ngspice(where, "core.sp")
     _, columns = measure.read_wrdata(where / "core_sweep.txt", 9)
     return core_balance(columns, len(TEMPERATURES))
 
@@ -290,7 +275,7 @@ def reference_run(where, header, cells, corner_temperature):
     start = float(np.clip(5 * round(corner_temperature / 5), TEMPERATURES[0], TEMPERATURES[-1]))
     (where / "reference.sp").write_text(fill(REFERENCE_DECK, {"header": header, "cells": cells, "top_cell": top_cell(),
                                                               "start": f"{start:g}"}))
-    simulate(where, "reference")
+    measure.run_ngspice(where, "reference.sp")
     hot_t, hot = measure.read_wrdata(where / "reference_hot.txt", 3) if start < TEMPERATURES[-1] else (np.empty(0), [np.empty(0)] * 3)
     cold_t, cold = measure.read_wrdata(where / "reference_cold.txt", 3) if start > TEMPERATURES[0] else (np.empty(0), [np.empty(0)] * 3)
     return reference_grid(np.concatenate([cold_t, hot_t]), [np.concatenate(pair) for pair in zip(cold, hot)])
@@ -322,7 +307,7 @@ def amplifier_run(where, header, cells, common, center):
                                              low=middle - AMPLIFIER_HALF_WINDOW, high=middle + AMPLIFIER_HALF_WINDOW * 1.0001,
                                              step=AMPLIFIER_STEP, temp=temperature, index=index))
     (where / "amplifier.sp").write_text(fill(AMPLIFIER_DECK, {"header": header, "cells": cells, "sweeps": "".join(sweeps)}))
-    simulate(where, "amplifier")
+    measure.run_ngspice(where, "amplifier.sp")
     return [measure.read_wrdata(where / f"amplifier_{index}.txt", 2) for index in range(len(AMPLIFIER_TEMPERATURES))]
 
 

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -183,20 +182,6 @@ def deck(header):
     return text
 
 
-def simulate(where):
-    """Run the sign deck in where with ngspice; fail where ngspice fails or reports an error."""
-    log = where / "sign.log"
-    try:
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", "sign.sp"], cwd=where, stdout=output, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise measure.MeasureError(f"cannot run ngspice: {error}") from None
-    errors = [line for line in log.read_text(errors="replace").splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise measure.MeasureError(f"ngspice failed on the sign deck ({first}); see {log}")
-
-
 def main():
     try:
         where = post.folder()
@@ -216,7 +201,7 @@ def main():
 
         # simulate and read the figures
         print(f"sign: running ngspice in {where}", file=sys.stderr)
-        simulate(where)
+        measure.run_ngspice(where, "sign.sp")
         post.sign(where)
         post.emit("shifted_devices", moved)
     except measure.MeasureError as error:

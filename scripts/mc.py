@@ -14,7 +14,6 @@ from samples import RecordError
 CONFIG = "signoff/eggref.toml"
 LIMIT = re.compile(r"\(((?:at least|at most)[^)]*)\)")
 BOUND = re.compile(r"at (?P<side>least|most) (?P<value>\S+?)(?:,|$)")
-FIGURE_LIMIT_BYTES = 100_000
 
 
 def sets(vref_samples, estimate_samples):
@@ -107,13 +106,7 @@ def plot(results, path):
     axes[0].set_ylabel("samples", fontsize=8)
     figure.tight_layout()
 
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, metadata={"Software": None})
-    pyplot.close(figure)
-    size = path.stat().st_size
-    if size > FIGURE_LIMIT_BYTES:
-        raise RecordError(f"{path} is {size} bytes, over {FIGURE_LIMIT_BYTES}")
+    size = record.save_figure(figure, path)
     print(f"record: wrote {path}, {size} bytes", flush=True)
 
 

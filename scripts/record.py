@@ -177,3 +177,20 @@ def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     print(f"record: wrote {path}", flush=True)
+
+
+FIGURE_LIMIT_BYTES = 100_000
+
+
+def save_figure(figure, path):
+    """Write a matplotlib figure as a small PNG; a picture over FIGURE_LIMIT_BYTES fails. Returns its size."""
+    from matplotlib import pyplot
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, metadata={"Software": None})
+    pyplot.close(figure)
+    size = path.stat().st_size
+    if size > FIGURE_LIMIT_BYTES:
+        raise RecordError(f"{path} is {size} bytes, over {FIGURE_LIMIT_BYTES}")
+    return size

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parents[1] / "scripts"))
 
 import datasheet  # noqa: E402
+import record  # noqa: E402
 from samples import RecordError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -203,5 +204,5 @@ def test_temperature_picture_is_small(tmp_path):
     bench = {corner: (np.linspace(-40, 125, 166), np.interp(np.linspace(-40, 125, 166), *model[corner][:2]))
              for corner in model}
     size = datasheet.plot_temperature(bench, model, tmp_path / "vref_temperature.png")
-    assert 0 < size < datasheet.FIGURE_LIMIT_BYTES
+    assert 0 < size < record.FIGURE_LIMIT_BYTES
     assert (tmp_path / "vref_temperature.png").stat().st_size == size

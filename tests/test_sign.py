@@ -1,6 +1,5 @@
 """Sign check: the gate shift in schematic and extracted netlists, and its deck."""
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -119,8 +118,7 @@ def test_main_without_netlist_fails(tmp_path, monkeypatch):
     assert sign.main() == 1
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_simulation_error_fails(tmp_path):
     (tmp_path / "sign.sp").write_text("* broken deck\nr1 a 0 1k\n.control\nop\nlet v = nosuchvector\nprint v\n.endc\n.end\n")
     with pytest.raises(measure.MeasureError, match="ngspice failed"):
-        sign.simulate(tmp_path)
+        measure.run_ngspice(tmp_path, "sign.sp")
