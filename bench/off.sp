@@ -11,7 +11,7 @@ xdut VDD 0 EN TM VREF eggref
 cload VREF 0 10p
 
 .control
-save v(VREF) i(vdd)
+save v(VREF) i(vdd) v(VDD)
 tran 50n 100u uic
-wrdata off.txt v(VREF) i(vdd)
+wrdata off.txt v(VREF) i(vdd) v(VDD)
 .endc

@@ -40,6 +40,7 @@ def top(where):
     emit("bias_ua", 1e6 * abs(bias[-1]))
     late = time >= end - FINAL_WINDOW
     emit("idd_ua", -1e6 * supply[late].mean())
+    emit("power_uw", -1e6 * (supply[late] * vdd[late]).mean())
 
     # Headroom margins: the tail's model VDSAT at the top, four kT/q for the weakly inverted pair at the bottom
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
@@ -255,9 +256,10 @@ def hold(where):
 
 
 def off(where):
-    time, (vref, supply) = measure.read_wrdata(where / "off.txt", 2)
+    time, (vref, supply, vdd) = measure.read_wrdata(where / "off.txt", 3)
     late = time >= time[-1] - FINAL_WINDOW
     emit("idd_off_na", -1e9 * supply[late].mean())
+    emit("power_off_nw", -1e9 * (supply[late] * vdd[late]).mean())
     emit("vref_off_mv", 1e3 * abs(vref[-1]))
 
 

@@ -78,6 +78,8 @@ BENCH_ROWS = [
     Row("Line regulation", "line.regulation_uv_per_v", "uV/V", ".0f"),
     Row("Supply current, EN high", "top.idd_ua", "uA", ".1f", ("supply_current",)),
     Row("Supply current, EN low", "off.idd_off_na", "nA", ".2f", ("off_current",)),
+    Row("Power, EN high", "top.power_uw", "uW", ".1f"),
+    Row("Power, EN low", "off.power_off_nw", "nW", ".2f"),
     Row("PSRR at 1 kHz", "psrr.psrr_db", "dB", ".1f", ("psrr",)),
     Row("PSRR at 10 kHz", "psrr.psrr_10k_db", "dB", ".1f"),
     Row("PSRR at 100 kHz", "psrr.psrr_100k_db", "dB", ".1f"),

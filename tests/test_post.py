@@ -43,6 +43,7 @@ def test_top_known_answer(tmp_path, capsys, monkeypatch):
     assert found["kick_gate_v"] == pytest.approx(0.02)
     assert found["kick_current_na"] == pytest.approx(0.003)
     assert found["vref_peak"] == pytest.approx(1.2 * 1.005)
+    assert found["power_uw"] == pytest.approx(33 * 1.8)
 
 
 def test_top_headroom_at_either_drain(tmp_path, capsys, monkeypatch):
@@ -122,10 +123,11 @@ def test_startup_missing_case(tmp_path):
 def test_off_known_answer(tmp_path, capsys):
     time = np.linspace(0, 100e-6, 201)
     flat = np.ones_like(time)
-    write_wrdata(tmp_path / "off.txt", time, [-2e-6 * flat, -5e-9 * flat])
+    write_wrdata(tmp_path / "off.txt", time, [-2e-6 * flat, -5e-9 * flat, 1.7 * flat])
     post.off(tmp_path)
     found = figures(capsys)
     assert found["idd_off_na"] == pytest.approx(5)
+    assert found["power_off_nw"] == pytest.approx(8.5)
     assert found["vref_off_mv"] == pytest.approx(0.002)
 
 
