@@ -28,57 +28,65 @@ Every figure is from the last `signoff run signoff/eggref.toml`, unless its run 
 
 | Figure | Conditions | Min | Typ | Max | Unit | Limit | Run | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| VREF | five corners | 1.2249 (sf_cold) | 1.2313 | 1.2313 (tt) | V | 1.17 to 1.27 | signoff run signoff/eggref.toml, bench top | core and pair extracted |
-| Box temperature coefficient, -40 to 125 C | five corners | 19.8 (fs_hot) | 21.2 | 22.0 (ss_cold) | ppm/C | at most 60, stretch at most 30 | signoff run signoff/eggref.toml, bench temp | core and pair extracted |
-| Line regulation | five corners | 4 (ss_cold) | 107 | 273 (fs_hot) | uV/V |  | signoff run signoff/eggref.toml, bench line | core and pair extracted |
+| VREF | five corners | 1.2249 (sf_cold) | 1.2314 | 1.2314 (tt) | V | 1.17 to 1.27 | signoff run signoff/eggref.toml, bench top | core and pair extracted |
+| Box temperature coefficient, -40 to 125 C | five corners | 20.0 (fs_hot) | 21.0 | 21.8 (ss_cold) | ppm/C | at most 60, stretch at most 30 | signoff run signoff/eggref.toml, bench temp | core and pair extracted |
+| Line regulation | five corners | 1 (ss_cold) | 85 | 234 (fs_hot) | uV/V |  | signoff run signoff/eggref.toml, bench line | core and pair extracted |
 | Supply current, EN high | five corners | 24.7 (ss_cold) | 34.0 | 51.9 (fs_hot) | uA | at most 40 at tt | signoff run signoff/eggref.toml, bench top | core and pair extracted |
-| Supply current, EN low | five corners | 0.47 (ss_cold) | 0.60 | 10.25 (ff_hot) | nA | at most 100 | signoff run signoff/eggref.toml, bench off | core and pair extracted |
-| PSRR at 1 kHz | VDD 1.7 V | 64.4 (ss_cold) | 65.9 | 65.9 (tt) | dB | at least 50 | signoff run signoff/eggref.toml, bench psrr | core and pair extracted |
-| PSRR at 1 kHz | VDD 1.9 V | 64.9 (ss_cold) | 66.3 | 67.2 (fs_hot) | dB | at least 50 | signoff run signoff/eggref.toml, bench psrr | core and pair extracted |
-| PSRR at 10 kHz | VDD 1.7 V | 44.5 (ss_cold) | 46.2 | 48.1 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | core and pair extracted |
-| PSRR at 10 kHz | VDD 1.9 V | 44.9 (ss_cold) | 46.4 | 48.1 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | core and pair extracted |
-| PSRR at 100 kHz | VDD 1.7 V | 25.1 (ss_cold) | 26.7 | 28.4 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | core and pair extracted |
-| PSRR at 100 kHz | VDD 1.9 V | 25.7 (ss_cold) | 26.8 | 28.3 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | core and pair extracted |
-| Phase margin into 10 pF, TM low | five corners | 62.7 (fs_hot) | 68.5 | 69.4 (ss_cold) | deg | at least 50 | signoff run signoff/eggref.toml, bench loop | core and pair extracted |
-| Phase margin into 10 pF, TM high | five corners | 62.7 (fs_hot) | 68.5 | 69.5 (ss_cold) | deg | at least 50 | signoff run signoff/eggref.toml, bench loop | core and pair extracted |
-| Start-up time from the supply ramp | five corners | 11.4 (ff_hot) | 14.6 | 19.3 (ss_cold) | us |  | signoff run signoff/eggref.toml, bench top | core and pair extracted |
-| Start-up time from EN | five corners | 3.6 (ff_hot) | 5.8 | 9.4 (ss_cold) | us |  | signoff run signoff/eggref.toml, bench enable | core and pair extracted |
-| VREF peak during start-up from the supply ramp | five corners | 1.610 (fs_hot) | 1.709 | 1.709 (tt) | V |  | signoff run signoff/eggref.toml, bench top | core and pair extracted |
-| VREF peak during start-up from EN | five corners | 1.656 (fs_hot) | 1.760 | 1.848 (ff_hot) | V |  | signoff run signoff/eggref.toml, bench enable | core and pair extracted |
-| VREF error from final, 50 us after a 10 us supply ramp | five corners | 0 (sf_cold) | 8.1e-09 | 2.0e-08 (ss_cold) | % | at most 1 | signoff run signoff/eggref.toml, bench top | core and pair extracted |
-| Test-mode gain G | five corners | 7.759 (ss_cold) | 7.780 | 7.807 (ff_hot) |  |  | signoff run signoff/eggref.toml, bench sign | core and pair extracted |
-| Pair margin at the top of the input range | five corners | 0.116 (sf_cold) | 0.502 | 0.917 (ff_hot) | V | at least 0.1 | signoff run signoff/eggref.toml, bench top | core and pair extracted |
-| Pair margin at its drains, bottom of the input range | five corners | 0.131 (fs_hot) | 0.572 | 0.870 (sf_cold) | V | at least 0.1 | signoff run signoff/eggref.toml, bench top | core and pair extracted |
-| Output noise density at 1 kHz | tt only |  | 778 |  | nV/rtHz |  | signoff run signoff/eggref.toml, bench noise | core and pair extracted |
-| Output noise, 0.1 to 10 Hz | tt only |  | 42.61 |  | uV rms |  | signoff run signoff/eggref.toml, bench noise | core and pair extracted |
-| Output noise, 10 Hz to 100 kHz | tt only |  | 131.2 |  | uV rms |  | signoff run signoff/eggref.toml, bench noise | core and pair extracted |
-| Share of the output noise from the resistors | tt only |  | 9.5 |  | % |  | signoff run signoff/eggref.toml, bench noise | core and pair extracted |
-| VREF mismatch sigma | tt, 30 samples |  | 4.27 |  | mV | at most 7, stretch at most 4 | signoff run signoff/eggref.toml, bench mismatch | core and pair extracted |
-| Test-mode estimate against the open-loop offset | five corners, 30 samples a corner | -0.237 (tt sample 15) |  | 0.389 (sf_cold sample 14) | mV | -0.5 to 0.5 | signoff run signoff/eggref.toml, bench offset | core and pair extracted |
-| VREF mismatch sigma | tt, 200 samples |  | 5.12 |  | mV | at most 7, stretch at most 4 | make mc (runs/mc.md, commit f4e64e2), bench mismatch | core and pair extracted |
-| Test-mode estimate against the open-loop offset | ff_hot and fs_hot, 100 samples a corner | -0.419 (ff_hot) |  | 0.412 (fs_hot) | mV | -0.5 to 0.5 | make mc (runs/mc.md, commit f4e64e2), bench offset | core and pair extracted |
-| VREF at 27 C, model | five corners | 1.2291 (sf_cold) | 1.2313 | 1.2325 (fs_hot) | V |  | make model (scripts/model.py) | model |
-| Box temperature coefficient, model | five corners | 19.8 (fs_hot) | 21.2 | 22.0 (ss_cold) | ppm/C |  | make model (scripts/model.py) | model |
-| Test-mode gain G, model | five corners | 7.768 (ss_cold) | 7.772 | 7.782 (fs_hot) |  |  | make model (scripts/model.py) | model |
+| Supply current, EN low | five corners | 0.58 (ss_cold) | 0.78 | 10.80 (ff_hot) | nA | at most 100 | signoff run signoff/eggref.toml, bench off | core and pair extracted |
+| Power, EN high | five corners | 42.0 (ss_cold) | 61.2 | 95.8 (ff_hot) | uW |  | signoff run signoff/eggref.toml, bench top | core and pair extracted |
+| Power, EN low | five corners | 0.99 (ss_cold) | 1.41 | 20.52 (ff_hot) | nW |  | signoff run signoff/eggref.toml, bench off | core and pair extracted |
+| PSRR at 1 kHz | VDD 1.7 V | 58.0 (ss_cold) | 59.6 | 60.9 (ff_hot) | dB | at least 50 | signoff run signoff/eggref.toml, bench psrr | core and pair extracted |
+| PSRR at 1 kHz | VDD 1.9 V | 58.4 (ss_cold) | 59.9 | 61.6 (fs_hot) | dB | at least 50 | signoff run signoff/eggref.toml, bench psrr | core and pair extracted |
+| PSRR at 10 kHz | VDD 1.7 V | 38.0 (ss_cold) | 39.7 | 41.6 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | core and pair extracted |
+| PSRR at 10 kHz | VDD 1.9 V | 38.4 (ss_cold) | 39.9 | 41.7 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | core and pair extracted |
+| PSRR at 100 kHz | VDD 1.7 V | 18.2 (ss_cold) | 19.9 | 21.6 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | core and pair extracted |
+| PSRR at 100 kHz | VDD 1.9 V | 19.0 (ss_cold) | 20.1 | 21.7 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | core and pair extracted |
+| Phase margin into 10 pF, TM low | five corners | 59.3 (fs_hot) | 66.0 | 66.0 (tt) | deg | at least 50 | signoff run signoff/eggref.toml, bench loop | core and pair extracted |
+| Phase margin into 10 pF, TM high | five corners | 59.3 (fs_hot) | 66.0 | 66.0 (tt) | deg | at least 50 | signoff run signoff/eggref.toml, bench loop | core and pair extracted |
+| Start-up time from the supply ramp | five corners | 11.3 (ff_hot) | 14.5 | 19.2 (ss_cold) | us |  | signoff run signoff/eggref.toml, bench top | core and pair extracted |
+| Start-up time from EN | five corners | 4.2 (ff_hot) | 5.8 | 9.3 (ss_cold) | us |  | signoff run signoff/eggref.toml, bench enable | core and pair extracted |
+| VREF peak during start-up from the supply ramp | five corners | 1.602 (fs_hot) | 1.704 | 1.704 (tt) | V |  | signoff run signoff/eggref.toml, bench top | core and pair extracted |
+| VREF peak during start-up from EN | five corners | 1.654 (ss_cold) | 1.760 | 1.847 (ff_hot) | V |  | signoff run signoff/eggref.toml, bench enable | core and pair extracted |
+| VREF error from final, 50 us after a 10 us supply ramp | five corners | 0 (ff_hot) | 8.1e-09 | 8.1e-09 (ss_cold) | % | at most 1 | signoff run signoff/eggref.toml, bench top | core and pair extracted |
+| Test-mode gain G | five corners | 7.772 (ss_cold) | 7.793 | 7.820 (ff_hot) |  |  | signoff run signoff/eggref.toml, bench sign | core and pair extracted |
+| Pair margin at the top of the input range | five corners | 0.120 (sf_cold) | 0.505 | 0.918 (ff_hot) | V | at least 0.1 | signoff run signoff/eggref.toml, bench top | core and pair extracted |
+| Pair margin at its drains, bottom of the input range | five corners | 0.130 (fs_hot) | 0.569 | 0.865 (sf_cold) | V | at least 0.1 | signoff run signoff/eggref.toml, bench top | core and pair extracted |
+| Output noise density at 1 kHz | tt only |  | 770 |  | nV/rtHz |  | signoff run signoff/eggref.toml, bench noise | core and pair extracted |
+| Output noise, 0.1 to 10 Hz | tt only |  | 42.34 |  | uV rms |  | signoff run signoff/eggref.toml, bench noise | core and pair extracted |
+| Output noise, 10 Hz to 100 kHz | tt only |  | 131.0 |  | uV rms |  | signoff run signoff/eggref.toml, bench noise | core and pair extracted |
+| Share of the output noise from the resistors | tt only |  | 9.6 |  | % |  | signoff run signoff/eggref.toml, bench noise | core and pair extracted |
+| VREF mismatch sigma | tt, 30 samples |  | 3.05 |  | mV | at most 7, stretch at most 4 | signoff run signoff/eggref.toml, bench mismatch | core and pair extracted |
+| Test-mode estimate against the open-loop offset | five corners, 30 samples a corner | -0.235 (tt sample 15) |  | 0.381 (sf_cold sample 14) | mV | -0.5 to 0.5 | signoff run signoff/eggref.toml, bench offset | core and pair extracted |
+| VREF mismatch sigma | tt, 200 samples |  | 3.81 |  | mV | at most 7, stretch at most 4 | make mc (runs/mc.md, commit acacf74), bench mismatch | core and pair extracted |
+| Test-mode estimate against the open-loop offset | ff_hot and fs_hot, 100 samples a corner | -0.427 (ff_hot) |  | 0.415 (fs_hot) | mV | -0.5 to 0.5 | make mc (runs/mc.md, commit acacf74), bench offset | core and pair extracted |
+| VREF at 27 C, model | five corners | 1.2291 (sf_cold) | 1.2314 | 1.2325 (fs_hot) | V |  | make model (scripts/model.py) | model |
+| Box temperature coefficient, model | five corners | 20.0 (fs_hot) | 21.0 | 21.8 (ss_cold) | ppm/C |  | make model (scripts/model.py) | model |
+| Test-mode gain G, model | five corners | 7.780 (ss_cold) | 7.785 | 7.795 (fs_hot) |  |  | make model (scripts/model.py) | model |
 | Model against the transistors, VREF over -40 to 125 C | tt only |  | 0.0029 |  | mV | at most 2 at tt | make model (scripts/model.py) | model |
-| VREF mismatch sigma, model | tt only |  | 4.67 |  | mV |  | make model (scripts/model.py) | model |
+| VREF mismatch sigma, model | tt only |  | 3.52 |  | mV |  | make model (scripts/model.py) | model |
 | Test-mode estimate error sigma, model | tt only |  | 155 |  | uV |  | make model (scripts/model.py) | model |
 | Drawn area, core | bounding box |  | 9804 |  | um2 |  | signoff run signoff/eggref_core.toml, check lvs | drawn layout |
-| Drawn area, pair | bounding box |  | 3169 |  | um2 |  | signoff run signoff/eggref_pair.toml, check lvs | drawn layout |
+| Drawn area, pair | bounding box |  | 5079 |  | um2 |  | signoff run signoff/eggref_pair.toml, check lvs | drawn layout |
 
 ### Crossings
 
-`make corners` also runs each row at the crossings of process, supply and passives, and records its run in runs/corners.md (commit f4e64e2, core and pair extracted). These rows have their worst figure at a crossing.
+`make corners` also runs each row at the crossings of process, supply and passives, and records its run in runs/corners.md (commit 04fff42, core and pair extracted). These rows have their worst figure at a crossing.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Box temperature coefficient, -40 to 125 C | at most 60 | 22.862 | ppm/C | ff_hot_rc_high | met on the schematic |
-| Box temperature coefficient after extraction | at most 30 | 22.862 | ppm/C | ff_hot_rc_high | met on the schematic (stretch) |
-| PSRR at 1 kHz | at least 50 | 62.878 | dB | ff_hot_rc_high vdd=1.7 | met on the schematic |
-| Loop phase margin into 10 pF | at least 50 | 61.039 | deg | ss_cold_rc_low | met on the schematic |
-| Loop phase margin into 10 pF with TM high | at least 50 | 61.062 | deg | ss_cold_rc_low | met on the schematic |
+| Box temperature coefficient, -40 to 125 C | at most 60 | 22.516 | ppm/C | ff_hot_rc_high | met on the schematic |
+| Box temperature coefficient after extraction | at most 30 | 22.516 | ppm/C | ff_hot_rc_high | met on the schematic (stretch) |
+| Loop phase margin into 10 pF | at least 50 | 53.586 | deg | ss_cold_rc_low | met on the schematic |
+| Vref error from final, 50 us after a 10 us supply ramp | at most 1 | 1.5289e-05 | % | ss_cold_rc_low | met on the schematic |
+| Bias current error from final, 50 us after a 10 us supply ramp | at most 1 | 0.0009904 | % | ss_cold_rc_low | met on the schematic |
+| Worst settling error of the start-up cases, both TM levels and offset signs | at most 1 | 4.6018e-06 | % | ss_cold_rc_low | met on the schematic |
+| Start-up cell's current into X once started, read in its X pin | at most 1 | 0.21685 | nA | ss_cold_rc_low | met on the schematic |
+| Power-up settling error, 100% where VREF did not start | at most 1 | 1.5289e-05 | % | ss_cold_rc_low | met on the schematic |
+| Loop phase margin into 10 pF with TM high | at least 50 | 53.621 | deg | ss_cold_rc_low | met on the schematic |
 | Bias kick drain current once started | at most 10 | 0.013221 | nA | ff_hot_rc_high vdd=1.9 | met on the schematic |
-| Supply current with EN low | at most 100 | 10.249 | nA | ff_hot_rc_high | met on the schematic |
+| Supply current with EN low | at most 100 | 10.802 | nA | ff_hot_rc_high | met on the schematic |
+| VREF error from final, 50 us after EN rises with the supply steady, 100% where VREF did not start | at most 1 | 2.9106e-05 | % | ss_cold_rc_low | met on the schematic |
+| Magnitude of the VREF slope against VDD from 1.7 to 1.9 V, end points | at most 3162 | 341.31 | uV/V | ff_hot_rc_high | met on the schematic |
 
 ### Model
 
@@ -92,14 +100,14 @@ The model of VREF(T), offset through G and mismatch is built by `make model`, wh
 | Base-current term of delta VBE at 27 C (uV) | 121 | 161 | 77 | 118 | 23 |
 | R2/R3 | 6.1111 | 6.1111 | 6.1111 | 6.1111 | 6.1111 |
 | Resistor unit TC1 (ppm/C) | 463 | 463 | 462 | 462 | 462 |
-| Amplifier VOS at 27 C (uV) | 32.0 | 30.6 | 26.0 | -3.8 | -2.9 |
-| Amplifier open-loop gain (dB) | 59.6 | 59.6 | 59.7 | 59.9 | 60.2 |
-| Test-mode gain G | 7.772 | 7.768 | 7.779 | 7.782 | 7.782 |
-| Mismatch sigma, offset through G (mV) | 4.51 | 4.53 | 4.48 | 4.46 | 4.55 |
+| Amplifier VOS at 27 C (uV) | 25.7 | 24.8 | 20.7 | -3.0 | -2.3 |
+| Amplifier open-loop gain (dB) | 61.5 | 61.4 | 61.7 | 61.9 | 62.1 |
+| Test-mode gain G | 7.785 | 7.780 | 7.792 | 7.795 | 7.793 |
+| Mismatch sigma, offset through G (mV) | 3.30 | 3.34 | 3.26 | 3.25 | 3.34 |
 | Mismatch sigma, pnp units (mV) | 0.54 | 0.66 | 0.98 | 0.94 | 0.98 |
 | Mismatch sigma, resistor strings (mV) | 1.08 | 0.84 | 1.42 | 1.42 | 0.86 |
-| Mismatch sigma, VREF (mV) | 4.67 | 4.66 | 4.80 | 4.78 | 4.73 |
-| Test-mode estimate error sigma (uV) | 155 | 174 | 134 | 135 | 168 |
+| Mismatch sigma, VREF (mV) | 3.52 | 3.51 | 3.69 | 3.67 | 3.59 |
+| Test-mode estimate error sigma (uV) | 155 | 173 | 134 | 135 | 167 |
 
 ## Reading the input offset
 
@@ -107,15 +115,15 @@ Read VREF with TM low and then with TM high, each once it has settled. The input
 
 VOS = (VREF(TM=1) - VREF(TM=0)) / (2 G)
 
-with G = 7.75 at every corner. A positive VOS lowers VREF with TM low, and a difference of 15.5 mV between the reads is 1 mV of offset. The sign bench reads G at each corner as offset_gain, within 0.7% of 7.75. The estimate does not include offset that arises after the drain swap (the mirror and the output stage). The test-mode estimate rows above give its error against the open-loop offset, which does include it.
+with G = 7.75 at every corner. A positive VOS lowers VREF with TM low, and a difference of 15.5 mV between the reads is 1 mV of offset. The sign bench reads G at each corner as offset_gain, within 0.9% of 7.75. The estimate does not include offset that arises after the drain swap (the mirror and the output stage). The test-mode estimate rows above give its error against the open-loop offset, which does include it.
 
 | Corner | G, sign bench | G, model |
 |---|---|---|
-| tt | 7.780 | 7.772 |
-| ss_cold | 7.759 | 7.768 |
-| ff_hot | 7.807 | 7.779 |
-| fs_hot | 7.793 | 7.782 |
-| sf_cold | 7.774 | 7.782 |
+| tt | 7.793 | 7.785 |
+| ss_cold | 7.772 | 7.780 |
+| ff_hot | 7.820 | 7.792 |
+| fs_hot | 7.807 | 7.795 |
+| sf_cold | 7.786 | 7.793 |
 
 The sign bench's G is from `signoff run signoff/eggref.toml`, bench sign, and the model's from `make model`.
 
@@ -153,9 +161,4 @@ Layout of the input pair and its swap gates, drawn by `make layout`.
 
 The verdict of the sign-off run was PASS. Every item of it passed.
 
-The pending list (signoff/pending) holds these rows, and no release is cut while one stands.
-
-| Key | Reason |
-|---|---|
-| loop_poles | open: the loop bench prints the dominant pole, an equivalent second pole, the excess lag at crossover and the Y pole; the mirror doublet and the output pole are not printed separately yet |
-| sigma_stretch | unmet stretch row, gates nothing: VREF sigma 4.27 mV against 4 mV over 30 samples at tt (runs/corners.md) and 5.12 mV over 200 (runs/mc.md); the pair's 600 um2 a side dominates |
+The pending list (signoff/pending) is empty.
