@@ -77,7 +77,7 @@ Every figure below is from `make corners` (`signoff run corners/eggref_corners.t
 
 Over 200 samples (`make mc`, `runs/mc.md`) the VREF sigma is 3.81 mV, inside the stretch row's 4 mV, and the worst of 100 estimate errors is -0.427 mV at ff_hot and 0.415 mV at fs_hot. The pair reached that size in three recorded attempts (`runs/sigma-stretch.md`), at a cost of phase margin and supply rejection that the table above shows. `signoff/pending` is empty.
 
-The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the five corners with line regulation, start-up times, supply current and power with EN high and low, noise, PSRR against frequency, G at each corner and the drawn area, and its curves. `make datasheet` writes it from the last sign-off run and the records in `runs/`. Note that VREF follows the supply during start-up and peaks between 1.6 and 1.85 V for a few microseconds before the loop takes hold (the top and enable benches print the peak), so a load on VREF must tolerate the supply level while the reference starts.
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the five corners with line regulation, start-up times, supply current and power with EN high and low, noise, PSRR against frequency, G at each corner and the drawn area, and its curves. `make datasheet` writes it from the last sign-off run and the records in `runs/`. Note that VREF follows the supply during start-up and peaks between 1.6 and 1.85 V for a few microseconds before the loop takes hold (the top and enable benches of the sign-off run print the peak, with the core and pair extracted), so a load on VREF must tolerate the supply level while the reference starts.
 
 ## Model
 
