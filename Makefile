@@ -31,9 +31,10 @@ mc:
 model: layout
 	$(PYTHON) scripts/model.py
 
-# core and pair drawn into build/layout, pictures into doc
+# drawn cells into build/layout, pictures into doc
+LAYOUT_SCRIPTS := layout/eggref_core.py layout/eggref_pair.py
 layout:
-	$(PYTHON) layout/eggref_core.py
+	@set -e; for script in $(LAYOUT_SCRIPTS); do $(PYTHON) $$script; done
 
 # DRC, LVS and extraction of the drawn cells
 lvs: layout
