@@ -32,14 +32,14 @@ model: layout
 	$(PYTHON) scripts/model.py
 
 # drawn cells into build/layout, pictures into doc
-LAYOUT_SCRIPTS := layout/eggref_core.py layout/eggref_pair.py
+LAYOUT_SCRIPTS := $(wildcard layout/eggref_*.py)
 layout:
 	@set -e; for script in $(LAYOUT_SCRIPTS); do $(PYTHON) $$script; done
 
 # DRC, LVS and extraction of the drawn cells
+CELL_CONFIGS := $(wildcard signoff/eggref_*.toml)
 lvs: layout
-	signoff run signoff/eggref_core.toml --only drc,lvs,pex
-	signoff run signoff/eggref_pair.toml --only drc,lvs,pex
+	@set -e; for config in $(CELL_CONFIGS); do echo "signoff run $$config"; signoff run $$config --only drc,lvs,pex; done
 
 # datasheet and its curves in doc, from the last sign-off runs and the records in runs
 # A report that is missing is made first, so that a clean clone can write the datasheet. signoff
