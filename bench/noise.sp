@@ -18,7 +18,7 @@ echo vref_op = $&v(VREF)
 noise v(VREF) vdd dec 10 0.1 1meg 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
-* every device's contribution, named, for the resistor share
+* every device's contribution, named, for the shares by contributor
 set wr_vecnames
 set wr_singlescale
 wrdata noise_devices.txt all

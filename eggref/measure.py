@@ -3,6 +3,7 @@
 import math
 import re
 import subprocess
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -457,13 +458,12 @@ def _logical_lines(text):
     return lines
 
 
-def model_instances(top_text, library_texts, model):
-    """Hierarchical names (xdut.xcore.x0) of every instance of the subcircuit model below the top deck.
+def _definitions(top_text, library_texts):
+    """Subcircuits of the decks, {name: (ports, instances)}, and the top deck's own instances.
 
-    Subcircuits are defined in the top deck and the library texts; an instance of one that is not
-    defined there (a kit device) ends its branch.
+    Each instance is (name, nets, cell) in lower case. Only the top deck's instances outside a
+    subcircuit are taken, so a library's test lines stay out.
     """
-    model = model.lower()
     subcircuits, top = {}, []
     for text, is_top in [(top_text, True)] + [(text, False) for text in library_texts]:
         current, in_control = None, False
@@ -477,19 +477,34 @@ def model_instances(top_text, library_texts, model):
             elif in_control:
                 continue
             elif keyword == ".subckt":
+                if len(tokens) < 2:
+                    raise MeasureError(f"cannot read the subcircuit line {line!r}")
                 current = tokens[1]
-                subcircuits[current] = []
+                subcircuits[current] = ([token for token in tokens[2:] if "=" not in token], [])
             elif keyword == ".ends":
                 current = None
             elif keyword.startswith("x"):
                 cells = [token for token in tokens[1:] if "=" not in token]
                 if not cells:
                     raise MeasureError(f"cannot read the instance {line!r}")
-                instance = (keyword, cells[-1])
+                instance = (keyword, cells[:-1], cells[-1])
                 if current is not None:
-                    subcircuits[current].append(instance)
+                    subcircuits[current][1].append(instance)
                 elif is_top:
                     top.append(instance)
+    return subcircuits, top
+
+
+def model_instances(top_text, library_texts, model):
+    """Hierarchical names (xdut.xcore.x0) of every instance of the subcircuit model below the top deck.
+
+    Subcircuits are defined in the top deck and the library texts; an instance of one that is not
+    defined there (a kit device) ends its branch.
+    """
+    model = model.lower()
+    definitions, top = _definitions(top_text, library_texts)
+    subcircuits = {name: [(instance, cell) for instance, _, cell in body] for name, (_, body) in definitions.items()}
+    top = [(instance, cell) for instance, _, cell in top]
 
     found = []
 
@@ -507,13 +522,8 @@ def model_instances(top_text, library_texts, model):
     return found
 
 
-def noise_share(columns, instances, low, high):
-    """Share of the output noise power from low to high made by the devices inside the given instances.
-
-    columns is the noise1 plot ({name: column}, frequency and onoise_spectrum among them). The
-    device totals must add up, in power, to onoise_spectrum, so that no device is counted twice
-    or missed. Returns (share, number of device vectors matched).
-    """
+def _checked_totals(columns):
+    """Frequency, total output noise and the per-device vectors of a noise plot, which must add up to the total."""
     for name in ("frequency", "onoise_spectrum"):
         if name not in columns:
             raise MeasureError(f"the noise plot has no {name}")
@@ -524,10 +534,121 @@ def noise_share(columns, instances, low, high):
     summed = np.sqrt(sum(columns[name] ** 2 for name in totals))
     if not np.allclose(summed, total, rtol=1e-3, atol=0):
         raise MeasureError("the per-device contributions do not add up to the total output noise")
+    return frequency, total, totals
 
+
+def noise_share(columns, instances, low, high):
+    """Share of the output noise power from low to high made by the devices inside the given instances.
+
+    columns is the noise1 plot ({name: column}, frequency and onoise_spectrum among them). The
+    device totals must add up, in power, to onoise_spectrum, so that no device is counted twice
+    or missed. Returns (share, number of device vectors matched).
+    """
+    frequency, total, totals = _checked_totals(columns)
     marks = [f".{path}." for path in instances]
     chosen = [name for name in totals if any(mark in name for mark in marks)]
     if not chosen:
         raise MeasureError(f"no noise vector belongs to the {len(instances)} instances given")
     part = np.sqrt(sum(columns[name] ** 2 for name in chosen))
     return band_power(frequency, part, low, high) / band_power(frequency, total, low, high), len(chosen)
+
+
+Device = namedtuple("Device", "path model nets cells")
+
+
+class Netlist:
+    """Every kit device below a top deck, with its terminals named as nets of the whole circuit.
+
+    A net inside a subcircuit instance is named by the instance's path (xdut.xcore.emitter2),
+    unless it is a port, which takes the name of the net that the port connects to above. A
+    device's cells are the paths of the subcircuit instances that hold it, outermost first.
+    """
+
+    def __init__(self, top_text, library_texts):
+        self.subcircuits, top = _definitions(top_text, library_texts)
+        self.devices, self.cells = [], {}
+        self._walk(top, "", {}, (), 0)
+
+    def _walk(self, instances, prefix, ports, cells, depth):
+        if depth > 50:
+            raise MeasureError("the netlist nests deeper than 50 levels, so a subcircuit includes itself")
+        for name, nets, cell in instances:
+            path = f"{prefix}{name}"
+            nets = tuple(ports.get(net, "0" if net in ("0", "gnd") else f"{prefix}{net}") for net in nets)
+            if cell not in self.subcircuits:
+                self.devices.append(Device(path, cell, nets, cells))
+                continue
+            names, body = self.subcircuits[cell]
+            if len(names) != len(nets):
+                raise MeasureError(f"{path} connects {len(nets)} nets to {cell}, which has {len(names)} ports")
+            self.cells[path] = (cell, dict(zip(names, nets)))
+            self._walk(body, path + ".", self.cells[path][1], cells + (path,), depth + 1)
+
+    def only(self, cell):
+        """Path of the one instance of the subcircuit cell."""
+        found = sorted(path for path, (name, _) in self.cells.items() if name == cell.lower())
+        if len(found) != 1:
+            raise MeasureError(f"the netlist holds {len(found)} instances of {cell}, expected one")
+        return found[0]
+
+    def net(self, path, name):
+        """Net of the whole circuit that the local net name of the instance at path is."""
+        name = name.lower()
+        return self.cells[path][1].get(name, f"{path}.{name}")
+
+    def inside(self, path):
+        return [device for device in self.devices if path in device.cells]
+
+    def reached(self, start, model, stops):
+        """Nets joined to start through the two ends of devices of model, start included and the stop nets left out."""
+        found, queue = {start}, [start]
+        ends = [device.nets[:2] for device in self.devices if device.model == model.lower()]
+        while queue:
+            net = queue.pop()
+            for first, second in ends:
+                for near, far in ((first, second), (second, first)):
+                    if near == net and far not in found and far not in stops:
+                        found.add(far)
+                        queue.append(far)
+        return found
+
+
+def noise_groups(columns, groups, spot, band):
+    """Share of the output noise power from each group of instances: {name: (at spot, over band)}.
+
+    groups maps a name to instance paths; the devices in none of them make up the group "rest",
+    which comes last. The shares are of the sum of the device vectors, which the check of the
+    totals holds to onoise_spectrum, so that they add up to one with the rest.
+    """
+    if "rest" in groups:
+        raise MeasureError("the group name rest is kept for the devices outside the groups")
+    frequency, _, totals = _checked_totals(columns)
+    if not frequency[0] <= spot <= frequency[-1]:
+        raise MeasureError(f"{spot:g} Hz lies outside the spectrum ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+
+    # sort the device vectors into the groups
+    members = {name: [] for name in [*groups, "rest"]}
+    matched = set()
+    for vector in totals:
+        owners = [(name, path) for name, paths in groups.items() for path in paths if f".{path}." in vector]
+        if len({name for name, _ in owners}) > 1:
+            raise MeasureError(f"{vector} falls in the groups {' and '.join(sorted({name for name, _ in owners}))}")
+        members[owners[0][0] if owners else "rest"].append(vector)
+        matched.update(path for _, path in owners)
+
+    # require a vector for each instance and noise from each group
+    for name, paths in groups.items():
+        if not paths:
+            raise MeasureError(f"the group {name} holds no instance")
+        missing = [path for path in paths if path not in matched]
+        if missing:
+            raise MeasureError(f"{missing[0]} of the group {name} has no noise vector ({len(missing)} of {len(paths)} missing)")
+    powers = {name: sum((columns[vector] ** 2 for vector in vectors), np.zeros_like(frequency)) for name, vectors in members.items()}
+    for name in groups:
+        if not np.any(powers[name] > 0):
+            raise MeasureError(f"the group {name} makes no noise")
+
+    spot_power = {name: _power_at(frequency, power, spot) for name, power in powers.items()}
+    band_powers = {name: band_power(frequency, np.sqrt(power), *band) for name, power in powers.items()}
+    spot_sum, band_sum = sum(spot_power.values()), sum(band_powers.values())
+    return {name: (spot_power[name] / spot_sum, band_powers[name] / band_sum) for name in members}

@@ -228,11 +228,12 @@ HOLD_SETTLE_TIME = 50e-6
 
 def _start_cases(where, cases):
     """Print each case's start error and the summary over cases; return the start-up's currents into X once started."""
-    errors, finals, left, peak = [], [], [], []
+    errors, finals, left, peak, vref_peaks = [], [], [], [], []
     for name, path, point in cases:
         time, (vref, _, push) = measure.read_wrdata(where / path, 3)
         errors.append(measure.start_error_pct(time, vref, point))
         finals.append(float(vref[-1]))
+        vref_peaks.append(float(vref.max()))
         # Average the pin current over the final window, because from step to step it carries
         # tens of pA of the integrator's ringing about a DC value near 1 pA.
         left.append(abs(measure.final_mean(time, push, FINAL_WINDOW)))
@@ -242,6 +243,7 @@ def _start_cases(where, cases):
     emit("vref_final_min", min(finals))
     emit("vref_final_max", max(finals))
     emit("push_peak_na", 1e9 * max(peak))
+    emit("vref_peak", max(vref_peaks))
     return left
 
 
@@ -266,6 +268,11 @@ def off(where):
 RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
 NOISE_BANDS = {"rms_01_10_uv": (0.1, 10.0), "rms_10_100k_uv": (10.0, 1e5)}
 SHARE_BAND = (10.0, 1e5)
+SPOT_FREQUENCY = 1e3
+LOW_BAND = (0.1, 10.0)
+PNP_MODEL = "sky130_fd_pr__pnp_05v5"
+PAIR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+MIRROR_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
 
 
 def _read_text(path):
@@ -285,7 +292,8 @@ def noise(where):
     columns = measure.read_named_columns(where / "noise_devices.txt")
     if "frequency" not in columns or not np.allclose(columns["frequency"], frequency, rtol=1e-9, atol=0):
         raise measure.MeasureError("the spectrum and the per-device contributions have different frequencies")
-    resistors = measure.model_instances(_read_text(where / "run.sp"), [_read_text(where / "cells.spice")], RESISTOR_MODEL)
+    deck, cells = _read_text(where / "run.sp"), _read_text(where / "cells.spice")
+    resistors = measure.model_instances(deck, [cells], RESISTOR_MODEL)
     if not resistors:
         raise measure.MeasureError(f"the netlist holds no {RESISTOR_MODEL}")
     share, matched = measure.noise_share(columns, resistors, *SHARE_BAND)
@@ -293,6 +301,30 @@ def noise(where):
     if share <= 0:
         print(f"warning: the {RESISTOR_MODEL} resistors make no noise in this ngspice", file=sys.stderr)
     emit("resistor_share_pct", 100 * share)
+
+    # Find the contributors by model and by the nets their terminals reach, because only the nets
+    # labelled in a drawn cell keep their names. Magic lists drain and source in either order.
+    netlist = measure.Netlist(deck, [cells])
+    core, pair = netlist.only("eggref_core"), netlist.only("eggref_pair")
+    x, y = netlist.net(core, "x"), netlist.net(core, "y")
+    r3_end = netlist.reached(y, RESISTOR_MODEL, {netlist.net(core, port) for port in ("x", "vref", "vss")}) - {y}
+    gates = {netlist.net(pair, name) for name in ("gate_a", "gate_b", "x", "y")}
+    d1, d2 = netlist.net(pair, "d1"), netlist.net(pair, "d2")
+    pnps = [device for device in netlist.inside(core) if device.model.startswith(PNP_MODEL)]
+    groups = {
+        "q1": [device.path for device in pnps if device.nets[2] == x],
+        "q2": [device.path for device in pnps if device.nets[2] in r3_end],
+        "resistors": [device.path for device in netlist.devices if device.model == RESISTOR_MODEL],
+        "pair": [device.path for device in netlist.inside(pair) if device.model == PAIR_MODEL and device.nets[1] in gates],
+        "mirror": [device.path for device in netlist.devices
+                   if device.model in MIRROR_MODELS and device.nets[1] == d1 and {device.nets[0], device.nets[2]} & {d1, d2}],
+    }
+    print(", ".join(f"{name} {len(paths)}" for name, paths in groups.items()) + " instances", file=sys.stderr)
+
+    # print each group's share at 1 kHz and from 0.1 to 10 Hz
+    for name, (spot, low) in measure.noise_groups(columns, groups, SPOT_FREQUENCY, LOW_BAND).items():
+        emit(f"share_1k_{name}_pct", 100 * spot)
+        emit(f"share_low_{name}_pct", 100 * low)
 
 
 LINE_RANGE = (1.7, 1.9)

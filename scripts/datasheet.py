@@ -97,8 +97,19 @@ BENCH_ROWS = [
     Row("Output noise density at 1 kHz", "noise.spot_1k_nv", "nV/rtHz", ".0f", corners="typical"),
     Row("Output noise, 0.1 to 10 Hz", "noise.rms_01_10_uv", "uV rms", ".2f", corners="typical"),
     Row("Output noise, 10 Hz to 100 kHz", "noise.rms_10_100k_uv", "uV rms", ".1f", corners="typical"),
-    Row("Share of the output noise from the resistors", "noise.resistor_share_pct", "%", ".1f", corners="typical"),
+    Row("Share of the output noise power from the resistors, 10 Hz to 100 kHz", "noise.resistor_share_pct", "%", ".1f", corners="typical"),
 ]
+
+# Groups of the noise table, as the noise bench names them
+NOISE_GROUPS = [
+    ("q1", "Q1"),
+    ("q2", "Q2 array"),
+    ("resistors", "Resistors"),
+    ("pair", "Input pair"),
+    ("mirror", "Load mirror"),
+    ("rest", "Everything else"),
+]
+NOISE_BANDS = [("1k", "At 1 kHz (%)", "at 1 kHz"), ("low", "0.1 to 10 Hz (%)", "from 0.1 to 10 Hz")]
 
 # Rows of the electrical table, from the model
 MODEL_ROWS = [
@@ -713,6 +724,28 @@ def table(header, rows):
     return lines
 
 
+def share_text(value):
+    return f"{value:.1f}" if value >= 0.1 else f"{value:.2g}"
+
+
+def noise_lines(shares, config, netlist):
+    """The noise table from each group's shares, {(group, band): percent}."""
+    return [
+        "### Noise by contributor",
+        "",
+        f"The table below gives each group's share of the output noise power at {TYPICAL}, so that you can "
+        f"see which devices set the noise (`signoff run {config}`, bench noise, {netlist}). Q1 is the one pnp "
+        "unit on X, and the Q2 array is the units at the far end of R3. The resistors are every poly resistor "
+        "of the macro, the input pair is the LVT devices on the pair's gates, and the load mirror is the NMOS "
+        "pair on D1 and D2. Everything else covers the tail, the output stage, the bias, the start-up and the "
+        "dummies. Each column adds up to 100%.",
+        "",
+        *table(["Contributor", *(header for _, header, _ in NOISE_BANDS)],
+               [[label, *(share_text(shares[(name, band)]) for band, _, _ in NOISE_BANDS)] for name, label in NOISE_GROUPS]),
+        "",
+    ]
+
+
 def relative(path, out):
     return Path(os.path.relpath(path, Path(out).parent)).as_posix()
 
@@ -819,6 +852,27 @@ class Datasheet:
             found[corner] = readings[""][0]
         return found
 
+    def noise_shares(self):
+        """Each noise group's share in each band at the typical corner, and the netlist label."""
+        shares, labels = {}, set()
+        for name, _ in NOISE_GROUPS:
+            for band, _, _ in NOISE_BANDS:
+                figure = f"noise.share_{band}_{name}_pct"
+                readings = self.run.figure(figure, TYPICAL, "%")
+                if list(readings) != [""]:
+                    raise RecordError(f"{figure} at {TYPICAL} is given at {', '.join(readings)}, not once for the corner")
+                shares[(name, band)], label = readings[""]
+                labels.add(label)
+        if len(labels) != 1:
+            raise RecordError(f"the noise shares come from different netlists: {', '.join(sorted(labels))}")
+
+        # check that each band adds up to 100%
+        for band, _, words in NOISE_BANDS:
+            total = sum(shares[(name, band)] for name, _ in NOISE_GROUPS)
+            if abs(total - 100) > 0.05:
+                raise RecordError(f"the noise shares {words} add up to {total:.3f}%, not 100%")
+        return shares, labels.pop()
+
     def check_model_corners(self, figures, curves):
         extra = sorted(({corner for corner, _ in figures} | set(curves)) - set(self.run.corners))
         if extra:
@@ -916,6 +970,7 @@ class Datasheet:
 
         # gather what the other sections read
         gains = self.attempt("sign.offset_gain", self.gains)
+        noise = self.attempt("noise shares", self.noise_shares)
         crossings = self.attempt("corners record", lambda: read_crossings(inputs.need(inputs.runs / "corners.md"), self.run.corners, self.library))
         pins = self.attempt("pins", lambda: read_pins(inputs.need(inputs.readme)))
         pending = self.attempt("pending", lambda: read_pending(inputs.need(inputs.pending)))
@@ -934,9 +989,9 @@ class Datasheet:
             return None
         print(f"datasheet: {len(rows)} table rows read, drawing the curves", flush=True)
         paths = self.draw(temperature, loop, psrr, startup, model_curves)
-        return self.text(rows, model_figures, gains, crossings, pins, pending, existing, temperature[1], paths)
+        return self.text(rows, model_figures, gains, noise, crossings, pins, pending, existing, temperature[1], paths)
 
-    def text(self, rows, model_figures, gains, crossings, pins, pending, existing, difference, paths):
+    def text(self, rows, model_figures, gains, noise, crossings, pins, pending, existing, difference, paths):
         inputs, run = self.inputs, self.run
         out = inputs.out
         sources = ", ".join(sorted(path.as_posix() for path in inputs.used if path.suffix not in (".spice", ".txt", ".png")))
@@ -975,6 +1030,7 @@ class Datasheet:
                    [[line.label, line.conditions, line.least, line.typical, line.greatest, line.unit, line.limit,
                      line.run, line.netlist] for line in rows]),
             "",
+            *noise_lines(noise[0], run.config, noise[1]),
         ]
 
         # crossings from the corners record

@@ -206,3 +206,50 @@ def test_temperature_picture_is_small(tmp_path):
     size = datasheet.plot_temperature(bench, model, tmp_path / "vref_temperature.png")
     assert 0 < size < record.FIGURE_LIMIT_BYTES
     assert (tmp_path / "vref_temperature.png").stat().st_size == size
+
+
+@pytest.fixture
+def noise_sheet(tmp_path):
+    config = tmp_path / "eggref.toml"
+    config.write_text(CONFIG + '\n[[bench]]\nname = "noise"\ndeck = "bench/noise.sp"\n')
+    folder = tmp_path / "report"
+    (folder / "spec" / "noise" / "tt").mkdir(parents=True)
+    (folder / "report.json").write_text('{"verdict": "PASS", "checks": {}}')
+    shutil.copy(CASES / "datasheet_values.csv", folder / "spec" / "values.csv")
+    shutil.copy(CASES / "datasheet_noise_post.log", folder / "spec" / "noise" / "tt" / "post.log")
+    shutil.copy(CASES / "datasheet_cells.spice", folder / "spec" / "noise" / "tt" / "cells.spice")
+    inputs = datasheet.Inputs(config, folder, [], tmp_path, tmp_path, tmp_path, tmp_path, tmp_path / "datasheet.md")
+    sheet = datasheet.Datasheet.__new__(datasheet.Datasheet)
+    sheet.run, sheet.inputs = datasheet.SignoffRun(config, folder, inputs), inputs
+    return sheet
+
+
+def test_noise_table_known_answer(noise_sheet):
+    shares, netlist = noise_sheet.noise_shares()
+    assert (shares[("q1", "1k")], shares[("q1", "low")]) == (43.9727, 66.3938)
+    assert (shares[("mirror", "1k")], shares[("mirror", "low")]) == (31.9575, 11.0064)
+    assert netlist == "core and pair extracted"
+
+    text = "\n".join(datasheet.noise_lines(shares, noise_sheet.run.config, netlist))
+    print(text)
+    assert f"(`signoff run {noise_sheet.run.config}`, bench noise, core and pair extracted)" in text
+    assert "| Contributor | At 1 kHz (%) | 0.1 to 10 Hz (%) |" in text
+    assert "| Q1 | 44.0 | 66.4 |" in text
+    assert "| Q2 array | 14.0 | 20.9 |" in text
+    assert "| Resistors | 2.5 | 0.0081 |" in text
+    assert "| Load mirror | 32.0 | 11.0 |" in text
+    assert "| Everything else | 2.3 | 0.062 |" in text
+
+
+def test_noise_table_that_does_not_add_up_fails(noise_sheet):
+    log = noise_sheet.run.folder / "spec" / "noise" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("share_low_q2_pct = 20.8939", "share_low_q2_pct = 41.7878"))
+    with pytest.raises(RecordError, match="from 0.1 to 10 Hz add up to 120.894%"):
+        noise_sheet.noise_shares()
+
+
+def test_noise_table_missing_group_fails(noise_sheet):
+    log = noise_sheet.run.folder / "spec" / "noise" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("share_1k_pair_pct", "share_1k_pairs_pct"))
+    with pytest.raises(RecordError, match="noise.share_1k_pair_pct at tt"):
+        noise_sheet.noise_shares()

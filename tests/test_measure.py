@@ -1,6 +1,7 @@
 """Short tests of the bench measurements: known answers, both orders, bad input."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -477,6 +478,118 @@ def test_noise_share_of_nothing_fails():
     del columns["onoise_spectrum"]
     with pytest.raises(measure.MeasureError):
         measure.noise_share(columns, ["xdut.xcore.x1"], 10, 1e5)
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def eggref_netlist():
+    return measure.Netlist((CASES / "noise_groups_run.sp").read_text(), [(CASES / "noise_groups_cells.spice").read_text()])
+
+
+def test_netlist_names_nets_from_the_top():
+    netlist = eggref_netlist()
+    devices = {device.path: device for device in netlist.devices}
+    assert devices["xdut.xcore.x2"].nets == ("0", "0", "xdut.x")
+    assert devices["xdut.xcore.x1"].nets == ("0", "0", "xdut.xcore.net_7_5_101")
+    assert devices["xdut.xcore.x1"].model == "sky130_fd_pr__pnp_05v5_w3p40l3p40"
+    assert devices["xdut.xamp.xmload2"].nets == ("0", "xdut.d1", "xdut.d2", "0")
+    assert devices["xdut.xpair.x0"].cells == ("xdut", "xdut.xpair")
+    assert devices["xdut.xamp.xmtail1"].nets[2:] == ("vdd", "vdd")
+    assert "xdut.xcore.c0" not in devices
+    pair = netlist.only("eggref_pair")
+    assert pair == "xdut.xpair"
+    assert (netlist.net(pair, "D1"), netlist.net(pair, "gate_a")) == ("xdut.d1", "xdut.xpair.gate_a")
+    assert [device.path for device in netlist.inside(netlist.only("eggref_startup"))] == \
+        ["xdut.xstartup.xqsense", "xdut.xstartup.xmcx", "xdut.xstartup.xmcm1"]
+
+
+def test_netlist_reached_stops_at_the_ports():
+    netlist = eggref_netlist()
+    core = netlist.only("eggref_core")
+    stops = {netlist.net(core, port) for port in ("x", "vref", "vss")}
+    found = netlist.reached(netlist.net(core, "y"), "sky130_fd_pr__res_high_po", stops)
+    assert found == {"xdut.y", "xdut.xcore.net_12_7_89", "xdut.xcore.net_30_9_83", "xdut.xcore.net_7_5_101"}
+    # without the stop at VREF the walk runs on into R1 and halts at X
+    found = netlist.reached(netlist.net(core, "y"), "sky130_fd_pr__res_high_po", stops - {"vref"})
+    assert {"vref", "xdut.xcore.net_4_9_83"} <= found and "xdut.x" not in found
+
+
+def test_netlist_bad_input_fails():
+    cells = (CASES / "noise_groups_cells.spice").read_text()
+    with pytest.raises(measure.MeasureError, match="3 nets to eggref_core, which has 4 ports"):
+        measure.Netlist("xcore VREF X Y eggref_core\n", [cells])
+    with pytest.raises(measure.MeasureError, match="0 instances of eggref_pair"):
+        measure.Netlist("xcore VREF X Y 0 eggref_core\n", [cells]).only("eggref_pair")
+    with pytest.raises(measure.MeasureError, match="2 instances of eggref_core"):
+        measure.Netlist("xa VREF X Y 0 eggref_core\nxb VREF X Y 0 eggref_core\n", [cells]).only("eggref_core")
+    with pytest.raises(measure.MeasureError, match="includes itself"):
+        measure.Netlist("xa A loop\n", [".subckt loop A\nxb A loop\n.ends\n"])
+
+
+def group_columns(q1=4e-9, q2=2e-9, load=1e-9):
+    """Q1 in 1/f (x1, 4 nV/rtHz at 1 kHz), two white Q2 units (x2, x3), and a white load outside both."""
+    frequency = decade_sweep()
+    flicker, flat = np.sqrt(1e3 / frequency), np.ones_like(frequency)
+    columns = {"frequency": frequency,
+               "onoise_q.xdut.xcore.x1.qpnp": q1 * flicker, "onoise_q.xdut.xcore.x1.qpnp_1overf": q1 * flicker,
+               "onoise_q.xdut.xcore.x2.qpnp": q2 * flat, "onoise_q.xdut.xcore.x3.qpnp": q2 * flat,
+               "onoise_r.xload.rbody": load * flat}
+    columns["onoise_spectrum"] = np.sqrt(q1 ** 2 * flicker ** 2 + 2 * q2 ** 2 + load ** 2) * flat
+    return columns
+
+
+def test_noise_groups_known_answer():
+    shares = measure.noise_groups(group_columns(), {"q1": ["xdut.xcore.x1"], "q2": ["xdut.xcore.x2", "xdut.xcore.x3"]}, 1e3, (0.1, 10))
+    assert list(shares) == ["q1", "q2", "rest"]
+
+    # 16, 8 and 1 (1e-18 V^2/Hz) at 1 kHz; below 10 Hz 16e3 ln 100 against 9.9 times 8 and 1
+    assert [spot for spot, _ in shares.values()] == pytest.approx([16 / 25, 8 / 25, 1 / 25], rel=1e-9)
+    low = [16e3 * math.log(100), 8 * 9.9, 9.9]
+    assert [band for _, band in shares.values()] == pytest.approx([part / sum(low) for part in low], rel=1e-9)
+
+    # the groups named the other way round
+    shares = measure.noise_groups(group_columns(), {"q2": ["xdut.xcore.x2", "xdut.xcore.x3"], "q1": ["xdut.xcore.x1"]}, 1e3, (0.1, 10))
+    assert (shares["q1"][0], shares["q2"][0]) == pytest.approx((16 / 25, 8 / 25), rel=1e-9)
+
+
+def test_noise_groups_between_sweep_points():
+    # 1/f at 1.5 kHz against white: 16/1.5 to 8 and 1
+    shares = measure.noise_groups(group_columns(), {"q1": ["xdut.xcore.x1"]}, 1.5e3, (0.1, 10))
+    assert shares["q1"][0] == pytest.approx((16 / 1.5) / (16 / 1.5 + 9), rel=1e-9)
+
+
+@pytest.mark.parametrize("groups, message", [
+    ({"q1": ["xdut.xcore.x1"], "pair": ["xdut.xcore.x1"]}, "falls in the groups pair and q1"),
+    ({"q1": ["xdut.xcore"], "q2": ["xdut.xcore.x2"]}, "falls in the groups q1 and q2"),
+    ({"q1": ["xdut.xcore.x1"], "q2": []}, "group q2 holds no instance"),
+    ({"q2": ["xdut.xcore.x2", "xdut.xcore.x4"]}, "xdut.xcore.x4 of the group q2 has no noise vector"),
+    ({"rest": ["xdut.xcore.x1"]}, "rest is kept"),
+])
+def test_noise_groups_bad_groups_fail(groups, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.noise_groups(group_columns(), groups, 1e3, (0.1, 10))
+
+
+def test_noise_groups_silent_group_fails():
+    with pytest.raises(measure.MeasureError, match="group q2 makes no noise"):
+        measure.noise_groups(group_columns(q2=0.0), {"q2": ["xdut.xcore.x2", "xdut.xcore.x3"]}, 1e3, (0.1, 10))
+
+
+def test_noise_groups_bad_plot_fails():
+    groups = {"q1": ["xdut.xcore.x1"]}
+    columns = group_columns()
+    columns["onoise_spectrum"] = columns["onoise_spectrum"] * 1.01
+    with pytest.raises(measure.MeasureError, match="add up"):
+        measure.noise_groups(columns, groups, 1e3, (0.1, 10))
+    with pytest.raises(measure.MeasureError, match="outside the spectrum"):
+        measure.noise_groups(group_columns(), groups, 2e6, (0.1, 10))
+    with pytest.raises(measure.MeasureError, match="leaves the spectrum"):
+        measure.noise_groups(group_columns(), groups, 1e3, (0.01, 10))
+    columns = group_columns()
+    del columns["frequency"]
+    with pytest.raises(measure.MeasureError, match="no frequency"):
+        measure.noise_groups(columns, groups, 1e3, (0.1, 10))
 
 
 def test_phase_crossing_of_a_single_pole():

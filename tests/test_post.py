@@ -1,5 +1,6 @@
 """Bench post-processing on small known inputs."""
 
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -112,6 +113,17 @@ def test_startup_worst_in_both_orders(tmp_path, capsys):
     found = figures(capsys)
     assert found["vref_final_min"] == pytest.approx(1.05)
     assert found["vref_final_max"] == pytest.approx(1.35)
+
+
+def test_startup_vref_peak_in_both_orders(tmp_path, capsys):
+    finals = [1.2] * 12
+    finals[2], finals[9] = 1.25, 1.31
+    startup_files(tmp_path, finals)
+    post.startup(tmp_path)
+    assert figures(capsys)["vref_peak"] == pytest.approx(1.31)
+    startup_files(tmp_path, finals[::-1])
+    post.startup(tmp_path)
+    assert figures(capsys)["vref_peak"] == pytest.approx(1.31)
 
 
 def test_startup_missing_case(tmp_path):
@@ -460,56 +472,151 @@ def test_psrr_missing_sweep_fails(tmp_path):
         post.psrr(tmp_path)
 
 
-NOISE_DECK = """* run at tt
-.include cells.spice
-.subckt eggref VDD VSS VREF
-Xcore VREF VSS eggref_core
-.ends eggref
-xdut VDD 0 VREF eggref
-ren EN VDD 1k
-"""
+# Eggref's groups in tests/cases/noise_groups_*: instance, its vector's stem, group, power at 1 kHz in
+# 1e-14 V^2/Hz, and shape. Dummies make no noise, the swap gates and the start-up's pnp and comparator fall in the rest.
+PNP = "qsky130_fd_pr__pnp_05v5_w3p40l3p40"
+NOISE_DEVICES = [
+    ("xdut.xcore.x2", f"onoise_q.xdut.xcore.x2.{PNP}", "q1", 36.0, "flicker"),
+    *((f"xdut.xcore.x{k}", f"onoise_q.xdut.xcore.x{k}.{PNP}", "q2", 3.0, "white") for k in (1, 3, 11)),
+    ("xdut.xcore.x0", f"onoise_q.xdut.xcore.x0.{PNP}", "rest", 0.0, "white"),
+    *((f"xdut.xcore.x{k}", f"onoise_r.xdut.xcore.x{k}.{part}", "resistors", 0.25, "white") for k in range(4, 10) for part in ("rbody", "rhead")),
+    *((f"xdut.xcore.x10", f"onoise_r.xdut.xcore.x10.{part}", "resistors", 0.0, "white") for part in ("rbody", "rhead")),
+    *((f"xdut.xamp.xrz", f"onoise_r.xdut.xamp.xrz.{part}", "resistors", 0.5, "white") for part in ("rbody", "rhead")),
+    *((f"xdut.xpair.x{k}", f"onoise.m.xdut.xpair.x{k}.msky130_fd_pr__pfet_01v8_lvt", "pair", 2.0, "flicker") for k in (0, 1, 3)),
+    ("xdut.xpair.x2", "onoise.m.xdut.xpair.x2.msky130_fd_pr__pfet_01v8_lvt", "rest", 0.0, "white"),
+    *((f"xdut.xpair.x{k}", f"onoise.m.xdut.xpair.x{k}.msky130_fd_pr__nfet_01v8", "rest", 0.25, "white") for k in range(4, 8)),
+    ("xdut.xpair.x8", "onoise.m.xdut.xpair.x8.msky130_fd_pr__nfet_01v8", "rest", 0.0, "white"),
+    ("xdut.xamp.xmload1", "onoise.m.xdut.xamp.xmload1.msky130_fd_pr__nfet_01v8", "mirror", 12.0, "flicker"),
+    ("xdut.xamp.xmload2", "onoise.m.xdut.xamp.xmload2.msky130_fd_pr__nfet_01v8", "mirror", 8.0, "flicker"),
+    ("xdut.xamp.xmdrive1", "onoise.m.xdut.xamp.xmdrive1.msky130_fd_pr__nfet_01v8", "rest", 1.0, "white"),
+    ("xdut.xamp.xmtail1", "onoise.m.xdut.xamp.xmtail1.msky130_fd_pr__pfet_01v8", "rest", 0.5, "white"),
+    ("xdut.xstartup.xqsense", f"onoise_q.xdut.xstartup.xqsense.{PNP}", "rest", 0.5, "white"),
+    ("xdut.xstartup.xmcx", "onoise.m.xdut.xstartup.xmcx.msky130_fd_pr__pfet_01v8_lvt", "rest", 1.0, "white"),
+    ("xdut.xstartup.xmcm1", "onoise.m.xdut.xstartup.xmcm1.msky130_fd_pr__nfet_01v8", "rest", 0.0, "white"),
+    ("ren", "onoise_ren", "rest", 1.0, "white"),
+]
+NOISE_GROUPS = ["q1", "q2", "resistors", "pair", "mirror", "rest"]
 
-NOISE_CELLS = """.subckt eggref_core VREF VSS
-X1 VREF A VSS sky130_fd_pr__res_high_po w=2 l=10
-X10 A VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
-.ends eggref_core
-"""
+
+def band_power(power, shape, low, high):
+    """Exact band power of a white or 1/f density given by its power at 1 kHz."""
+    return power * (high - low if shape == "white" else 1e3 * np.log(high / low))
 
 
-def noise_files(folder, resistor=300e-9, pnp=400e-9, cells=NOISE_CELLS):
-    """White noise of one res_high_po (x1), one pnp (x10) and a 1 kohm EN resistor outside the cells."""
+def group_powers(low=None, high=None, scale=None):
+    """Power of each group at 1 kHz, or over the band from low to high, in 1e-14 V^2/Hz or 1e-14 V^2."""
+    found = dict.fromkeys(NOISE_GROUPS, 0.0)
+    for _, _, group, power, shape in NOISE_DEVICES:
+        power *= (scale or {}).get(group, 1.0)
+        found[group] += power if low is None else band_power(power, shape, low, high)
+    return found
+
+
+def noise_files(folder, scale=None, drop=(), cells=None):
+    """Noise plot of the devices in NOISE_DEVICES, each power scaled by its group's factor in scale.
+
+    The vectors of the instances in drop are left out of the plot and of its total.
+    """
     frequency = 0.1 * 10 ** (np.arange(71) / 10)
-    flat = np.ones_like(frequency)
-    enable = 1e-9
-    total = np.sqrt(resistor ** 2 + pnp ** 2 + enable ** 2) * flat
-    columns = {"frequency": frequency, "inoise_spectrum": flat,
-               "onoise_r.xdut.xcore.x1.rbody": resistor * flat, "onoise_r.xdut.xcore.x1.rbody_thermal": resistor * flat,
-               "onoise_q.xdut.xcore.x10.qpnp": pnp * flat, "onoise_q.xdut.xcore.x10.qpnp_ic": pnp * flat,
-               "onoise_ren": enable * flat, "onoise_ren_thermal": enable * flat, "onoise_spectrum": total}
+    columns = {"frequency": frequency, "inoise_spectrum": np.ones_like(frequency)}
+    total = np.zeros_like(frequency)
+    for path, stem, group, power, shape in NOISE_DEVICES:
+        if path in drop:
+            continue
+        power = 1e-14 * power * (scale or {}).get(group, 1.0) * (1e3 / frequency if shape == "flicker" else np.ones_like(frequency))
+        columns[stem] = np.sqrt(power)
+        columns[stem + ("_1overf" if shape == "flicker" else "_thermal")] = np.sqrt(power)
+        total += power
+    columns["onoise_spectrum"] = np.sqrt(total)
     header = " frequency " + " ".join(columns)
     np.savetxt(folder / "noise_devices.txt", np.column_stack([frequency] + list(columns.values())), header=header, comments="")
-    write_wrdata(folder / "noise_spectrum.txt", frequency, [total])
-    (folder / "run.sp").write_text(NOISE_DECK)
-    (folder / "cells.spice").write_text(cells)
-    return total[0]
+    write_wrdata(folder / "noise_spectrum.txt", frequency, [np.sqrt(total)])
+    shutil.copy(CASES / "noise_groups_run.sp", folder / "run.sp")
+    (folder / "cells.spice").write_text(cells if cells is not None else NOISE_CELLS)
+
+
+NOISE_CELLS = (CASES / "noise_groups_cells.spice").read_text()
 
 
 def test_noise_known_answer(tmp_path, capsys):
-    density = noise_files(tmp_path)
+    noise_files(tmp_path)
     post.noise(tmp_path)
     found = figures(capsys)
-    assert found["spot_1k_nv"] == pytest.approx(1e9 * density, rel=1e-5)
-    assert found["rms_01_10_uv"] == pytest.approx(1e6 * density * np.sqrt(9.9), rel=1e-5)
-    assert found["rms_10_100k_uv"] == pytest.approx(1e6 * density * np.sqrt(1e5 - 10), rel=1e-5)
-    assert found["resistor_share_pct"] == pytest.approx(100 * 0.09 / (0.25 + 1e-6), rel=1e-5)
+    spot = sum(group_powers().values())
+    assert found["spot_1k_nv"] == pytest.approx(1e9 * np.sqrt(1e-14 * spot), rel=1e-5)
+    assert found["rms_01_10_uv"] == pytest.approx(1e6 * np.sqrt(1e-14 * sum(group_powers(0.1, 10).values())), rel=1e-5)
+    # Allow 0.1% above 10 Hz, because the integrator takes each step of the sweep as one power law,
+    # which the total's white and 1/f mix misses by about 0.02%.
+    wide = group_powers(10, 1e5)
+    assert found["rms_10_100k_uv"] == pytest.approx(1e6 * np.sqrt(1e-14 * sum(wide.values())), rel=1e-3)
+    assert found["resistor_share_pct"] == pytest.approx(100 * wide["resistors"] / sum(wide.values()), rel=1e-3)
 
 
-def test_noise_silent_resistors_read_zero(tmp_path, capsys):
-    noise_files(tmp_path, resistor=0.0)
+def test_noise_groups_known_answer(tmp_path, capsys):
+    # 36 of 80 at 1 kHz is Q1's, white Q2 and flicker mirror far apart below 10 Hz
+    noise_files(tmp_path)
     post.noise(tmp_path)
+    found = figures(capsys)
+    spot, low = group_powers(), group_powers(0.1, 10)
+    assert spot["q1"] == 36 and sum(spot.values()) == 80
+    for group in NOISE_GROUPS:
+        print(f"checking {group}: {found[f'share_1k_{group}_pct']:.4f}% at 1 kHz, {found[f'share_low_{group}_pct']:.4f}% below 10 Hz")
+        assert found[f"share_1k_{group}_pct"] == pytest.approx(100 * spot[group] / sum(spot.values()), rel=1e-5)
+        assert found[f"share_low_{group}_pct"] == pytest.approx(100 * low[group] / sum(low.values()), rel=1e-5)
+    assert sum(found[f"share_1k_{group}_pct"] for group in NOISE_GROUPS) == pytest.approx(100, rel=1e-5)
+    assert sum(found[f"share_low_{group}_pct"] for group in NOISE_GROUPS) == pytest.approx(100, rel=1e-5)
+
+
+def test_noise_groups_follow_their_devices(tmp_path, capsys):
+    # Q1 and Q2 traded: four times Q2's power and a quarter of Q1's
+    noise_files(tmp_path, scale={"q1": 0.25, "q2": 4.0})
+    post.noise(tmp_path)
+    found = figures(capsys)
+    spot = group_powers(scale={"q1": 0.25, "q2": 4.0})
+    assert (spot["q1"], spot["q2"]) == (9.0, 36.0)
+    assert found["share_1k_q1_pct"] == pytest.approx(100 * 9 / 80, rel=1e-5)
+    assert found["share_1k_q2_pct"] == pytest.approx(100 * 36 / 80, rel=1e-5)
+
+
+@pytest.mark.parametrize("old, new, group", [
+    ("X2 VSS VSS X ", "X2 VSS VSS net_2_1_40 ", "q1"),
+    ("net_7_5_101 sky130_fd_pr__pnp", "VSS sky130_fd_pr__pnp", "q2"),
+    ("gate_", "net_gate_", "pair"),
+    ("sky130_fd_pr__nfet_01v8 W=72", "sky130_fd_pr__nfet_05v0_nvt W=72", "mirror"),
+])
+def test_noise_group_found_empty_fails(tmp_path, old, new, group):
+    noise_files(tmp_path, cells=NOISE_CELLS.replace(old, new))
+    with pytest.raises(measure.MeasureError, match=f"group {group} holds no instance"):
+        post.noise(tmp_path)
+
+
+def test_noise_silent_resistors_print_zero_and_fail(tmp_path, capsys):
+    noise_files(tmp_path, scale={"resistors": 0.0})
+    with pytest.raises(measure.MeasureError, match="group resistors makes no noise"):
+        post.noise(tmp_path)
     captured = capsys.readouterr()
     assert "resistor_share_pct = 0\n" in captured.out
     assert "no noise" in captured.err
+
+
+def test_noise_silent_mirror_fails(tmp_path):
+    noise_files(tmp_path, scale={"mirror": 0.0})
+    with pytest.raises(measure.MeasureError, match="group mirror makes no noise"):
+        post.noise(tmp_path)
+
+
+def test_noise_unit_without_vector_fails(tmp_path):
+    noise_files(tmp_path, drop=("xdut.xcore.x3",))
+    with pytest.raises(measure.MeasureError, match="xdut.xcore.x3 of the group q2 has no noise vector"):
+        post.noise(tmp_path)
+
+
+def test_noise_second_core_fails(tmp_path):
+    noise_files(tmp_path)
+    deck = tmp_path / "run.sp"
+    deck.write_text(deck.read_text().replace("Xpair X Y", "Xcore2 VREF X Y VSS eggref_core\nXpair X Y"))
+    with pytest.raises(measure.MeasureError, match="2 instances of eggref_core"):
+        post.noise(tmp_path)
 
 
 def test_noise_without_poly_resistors_fails(tmp_path):
@@ -518,9 +625,10 @@ def test_noise_without_poly_resistors_fails(tmp_path):
         post.noise(tmp_path)
 
 
-def test_noise_missing_netlist_fails(tmp_path):
+@pytest.mark.parametrize("name", ["cells.spice", "run.sp", "noise_devices.txt"])
+def test_noise_missing_input_fails(tmp_path, name):
     noise_files(tmp_path)
-    (tmp_path / "cells.spice").unlink()
+    (tmp_path / name).unlink()
     with pytest.raises(measure.MeasureError):
         post.noise(tmp_path)
 
@@ -528,7 +636,9 @@ def test_noise_missing_netlist_fails(tmp_path):
 def test_noise_garbled_devices_fails(tmp_path):
     noise_files(tmp_path)
     path = tmp_path / "noise_devices.txt"
-    path.write_text(path.read_text().replace("e-07", "e-07x", 1))
+    text = path.read_text()
+    assert "e-07" in text
+    path.write_text(text.replace("e-07", "e-07x", 1))
     with pytest.raises(measure.MeasureError):
         post.noise(tmp_path)
 
