@@ -11,9 +11,9 @@ rtm TM TM_SOURCE 1k
 * cells as in the top cell, with VREF split into the amplifier side and the core side
 xcore CORE_VREF X Y 0 eggref_core
 xpair X Y TAIL D1 D2 TM VDD 0 eggref_pair
-xamp TAIL D1 D2 VREF PBIAS NBIAS EN VDD 0 eggref_amp
+xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
 xbias PBIAS NBIAS EN VDD 0 eggref_bias
-xstartup PBIAS NBIAS CORE_VREF X EN VDD 0 eggref_startup
+xstartup PBIAS NBIAS PTAIL D2 VREF LATE X EN VDD 0 eggref_startup
 cload VREF 0 10p
 vinject VREF CORE_VREF dc 0 ac 1
 iinject 0 CORE_VREF dc 0 ac 0

@@ -14,9 +14,9 @@ rtm TM TM_SOURCE 1k
 * cells as in the top cell, each amplifier input behind bench links
 xcore VREF X Y 0 eggref_core
 xpair X_LINK Y_LINK TAIL D1 D2 TM VDD 0 eggref_pair
-xamp TAIL D1 D2 VREF PBIAS NBIAS EN VDD 0 eggref_amp
+xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
 xbias PBIAS NBIAS EN VDD 0 eggref_bias
-xstartup PBIAS NBIAS VREF X EN VDD 0 eggref_startup
+xstartup PBIAS NBIAS PTAIL D2 VREF LATE X EN VDD 0 eggref_startup
 cload VREF 0 10p
 
 * input links: closed through 1 ohm, opened to the bench drivers by alter

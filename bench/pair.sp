@@ -14,7 +14,7 @@ rtm TM TM_SOURCE 1k
 
 * pair, its next stage, and the core as the VREF load
 xpair X Y TAIL D1 D2 TM VDD 0 eggref_pair
-xamp TAIL D1 D2 VREF PBIAS NBIAS EN VDD 0 eggref_amp
+xamp TAIL D1 D2 VREF VREF PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
 xbias PBIAS NBIAS EN VDD 0 eggref_bias
 xcore VREF X_CORE Y_CORE 0 eggref_core
 cload VREF 0 10p

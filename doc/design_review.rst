@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and DR-1 to DR-8 were found by working it by hand. The first cut was then run at the two crossings that its three corners left out (fs_hot and sf_cold, now corners of their own) and at both supply ends, which found DR-9 to DR-18, and the plan for the five corners and the drawn cells was read once more, which found DR-19 to DR-22. Each finding is covered by a row of ``signoff/eggref.toml`` or by a recorded run, named in the last column. Rows marked *own* are the project's, beside the specification's.
+The plan was reviewed before design work began, and DR-1 to DR-8 were found by working it by hand. The first cut was then run at the two crossings that its three corners left out (fs_hot and sf_cold, now corners of their own) and at both supply ends, which found DR-9 to DR-18, and the plan for the five corners and the drawn cells was read once more, which found DR-19 to DR-22. The finished design was then read as netlists, layout pictures and sign-off waveforms (R-1 to R-4), and the plan beyond the specification by a review that ran short trials on the extracted core and pair (P-1 to P-7, of which P-2, P-3 and P-6 bear on the start-up and the drawn macro). Each finding is covered by a row of ``signoff/eggref.toml`` or by a recorded run, named in the last column. Rows marked *own* are the project's, beside the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - DR-20
      - medium
      - A larger tail W/L cannot lower the tail's VDSAT while the tail shares PBIAS with the bias diode, and a wider unit on PBIAS raises the supply current to about 57 uA.
-     - The tail has its own diode at W/L = 25 per uA (W=100 L=4), fed by one NBIAS unit, and six units of it. This adds 1 uA to the supply current.
+     - The tail has its own diode at W/L = 25 per uA, fed by one NBIAS unit, and six units of it. This adds 1 uA to the supply current. The family was W=100 L=4 and is now W=50 L=2, so that it wakes with the bias (R-1).
      - Own row ``headroom_top`` at five corners. Row ``supply_current``.
    * - DR-21
      - medium
@@ -127,6 +127,36 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - The kit's pnp cell (6.7 um square) does not tile at its own size: the tap rings come 0.26 um apart and the PSDM rings 0.27 um apart.
      - The pnp cells are placed at a 6.44 um pitch, so the tap and PSDM rings merge.
      - DRC of eggref_core, with the kit's KLayout deck and Magic's full rules (``signoff/eggref_core.toml``).
+   * - R-1
+     - high
+     - VREF follows the supply during start-up, to 1.60 to 1.70 V from the 10 us ramp and 1.65 to 1.85 V from EN, because the output source conducts with the bias while D2 is still low.
+     - Eleven output units drive VREF from the start and the other eleven join through a soft switch once core current is sensed. The bias kick is weaker, the first stage is woken with the bias, and D2 is pulled high while the kick runs (``runs/startup-peak.md``).
+     - Own rows ``startup_peak``, ``enable_peak``, ``startup_cases_peak`` and ``startup_hold_peak`` at every corner. Own row ``startup_peak_samples`` is unmet (1.325 V at ff_hot) and listed in ``signoff/pending``.
+   * - R-2
+     - medium
+     - The datasheet gives the noise totals and the resistor share only, so a user cannot see which device sets the noise.
+     - The noise bench prints the share of Q1, the Q2 array, the resistors, the pair, the mirror and the rest at 1 kHz and from 0.1 to 10 Hz, with the devices found by model and net, and the datasheet tables them. Q1 makes 44% of the density at 1 kHz and 66% from 0.1 to 10 Hz, nearly all of it 1/f, and the mirror 32% at 1 kHz (``signoff sim signoff/eggref.toml noise --corner tt``, core and pair extracted).
+     - Noise bench figures ``share_1k_*_pct`` and ``share_low_*_pct``, and the datasheet's noise table.
+   * - R-4
+     - medium
+     - The amplifier, bias, start-up and top cell are schematics with estimated wiring, so the nets that set the loop and the start-up are estimates.
+     - The cells are drawn one script each, sharing ``layout/kit.py``, each with a configuration of kind analog. The parts not drawn yet stand in ``signoff/pending``.
+     - Each drawn cell's configuration in ``signoff/``, and ``signoff/pending``.
+   * - P-2
+     - high
+     - A driver held on until core current is sensed never releases, and an output source held off until after the amplifier peaks at 1.76 V on release.
+     - Part of the output source (11 of 22 units) is always connected, so the held state reaches the sense, and the rest joins through a switch whose gate ramps down over about 10 us. D2 is pulled high only while the bias kick runs, which the held state leaves by itself.
+     - Own rows ``startup_hold`` and ``startup_hold_peak`` at five corners, both TM levels and offset signs, and ``startup_cases_peak``.
+   * - P-3
+     - medium
+     - After a brown-out to 0.9 V the sense still reads "started" at tt and ff_hot, and recovery peaks at 1.51 V at tt.
+     - A sink of about a quarter of the comparator's tail on its output reads "not started" when the brown-out starves the comparator, which resets the ramp. At fs_hot the core still carries about 1.4 uA at 0.9 V and the sense stays "started", but the bias and first stage stay awake there and recovery peaks below the start-up's own peak.
+     - Own row ``startup_cases_peak``, whose cases include the brown-out at every corner.
+   * - P-6
+     - low
+     - The macro does not fit 0.035 mm2 at the density that the drawn pair reached.
+     - The macro is budgeted at 0.042 mm2.
+     - The macro's area figure, listed in ``signoff/pending`` until the top cell is drawn.
 
 The reviewers found these points sound: loop polarity in both TM states, the VREF level once R2/R3 is set, the range of the swap gates, supply current, Miller capacitor area, resistor area and CI time.
 

@@ -118,9 +118,9 @@ rtm TM TM_SOURCE 1k
 * cells as in the top cell, the pair's inputs on the bench sources and the core as VREF's load
 xcore VREF CORE_X CORE_Y 0 eggref_core
 xpair X Y PAIR_TAIL D1 D2 TM VDD 0 eggref_pair
-xamp TAIL D1 D2 VREF PBIAS NBIAS EN VDD 0 eggref_amp
+xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
 xbias PBIAS NBIAS EN VDD 0 eggref_bias
-xstartup PBIAS NBIAS VREF CORE_X EN VDD 0 eggref_startup
+xstartup PBIAS NBIAS PTAIL D2 VREF LATE CORE_X EN VDD 0 eggref_startup
 cload VREF 0 10p
 vtail TAIL PAIR_TAIL dc 0
 vcommon Y 0 dc 0.72

@@ -1,5 +1,5 @@
 * Eggref error amplifier
-.subckt eggref_amp TAIL D1 D2 VREF PBIAS NBIAS EN VDD VSS
+.subckt eggref_amp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN VDD VSS
 
 * enable inverter
 XMENP EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -7,18 +7,19 @@ XMENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.121
 
 * tail bias
 * The tail has its own diode at W/L = 25 per uA, because the PBIAS units' VDSAT leaves the
-* pair too little room at sf_cold.
+* pair too little room at sf_cold. L = 2 keeps PTAIL small enough for the start-up kick to wake
+* the first stage with the bias.
 XMTAILFEED PTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one NBIAS unit
-XMTAILDIODE PTAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XMTAILDIODE PTAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMTAILOFF PTAIL EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail off while disabled
 
 * tail, six units of the diode
-XMTAIL1 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XMTAIL2 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XMTAIL3 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XMTAIL4 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XMTAIL5 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XMTAIL6 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XMTAIL1 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMTAIL2 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMTAIL3 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMTAIL4 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMTAIL5 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMTAIL6 TAIL PTAIL VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * mirror load
 * W/L = 6 keeps D1 low at fs_hot, and 864 um2 a side keeps its offset near 0.15 mV at the input.
@@ -33,8 +34,10 @@ XMDRIVE2 VREF D2 VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=12 nf=1 ad=20.88 as=20.8
 XMDRIVE3 VREF D2 VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=12 nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
 XMDRIVE4 VREF D2 VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=12 nf=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
-* output source
-* 22 PBIAS units carry the core's 10 uA and the driver's 12 uA.
+* output source, early units
+* 22 PBIAS units carry the core's 10 uA and the driver's 12 uA. The 11 early units drive VREF
+* from the start and give a little more than the core draws at every corner, so the loop can
+* hold VREF before the other 11 join through the start-up's soft switch on LATE.
 XMOUT1 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMOUT2 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMOUT3 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -46,17 +49,19 @@ XMOUT8 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 
 XMOUT9 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMOUT10 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMOUT11 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOUT12 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOUT13 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOUT14 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOUT15 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOUT16 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOUT17 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOUT18 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOUT19 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOUT20 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOUT21 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOUT22 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* output source, late units
+XMOUT12 LATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT13 LATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT14 LATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT15 LATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT16 LATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT17 LATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT18 LATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT19 LATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT20 LATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT21 LATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT22 LATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Miller compensation
 XRZ D2 MILLER VSS sky130_fd_pr__res_high_po w=1 l=40 $ about 13 kohm, zero into the left half plane
@@ -64,14 +69,5 @@ XCC MILLER VREF sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF
 
 * disable pull-down
 XMOFF VREF EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges 10 pF in microseconds
-
-* estimated wiring
-CWD1 D1 VSS 30f
-CWD2 D2 VSS 30f
-CWTAIL TAIL VSS 15f
-CWPTAIL PTAIL VSS 10f
-CWVREF VREF VSS 40f
-CWMILLER MILLER VSS 10f
-CWENB EN_B VSS 5f
 
 .ends eggref_amp

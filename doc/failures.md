@@ -81,3 +81,23 @@ At ngspice's default tolerances the line bench's DC points jumped by 0.7 mV betw
 ## VREF sigma above the stretch row with a 600 um2 pair
 
 With 600 um2 a side the VREF sigma was 5.12 mV over 200 samples at tt, above the stretch row's 4 mV. The model's mismatch terms put 4.51 mV of it in the pair's offset through G. The pair grew to four W=106 L=2.8 devices a side (1187 um2), which keeps W/L and so the headroom at both ends, and reads 3.81 mV over 200 samples. The larger gates cost 7 deg of phase margin at the ss_cold crossing with passives low and 6 dB of PSRR at 1 kHz, both still inside the specification (`runs/sigma-stretch.md`).
+
+## VREF followed the supply during start-up
+
+The 22 output source units conducted as soon as the bias did, while the driver's gate D2 waited for the first stage, so VREF rose to 1.60 to 1.85 V for a few microseconds (sign-off run of commit 70f95bb). Eleven units now drive VREF from the start and the other eleven join through a soft switch once core current is sensed. The figures of each attempt are in `runs/startup-peak.md`.
+
+## The bias kick overshot
+
+With the kick at W=1 L=1, PBIAS fell 0.4 V below its final level before the sense released the kick, so every PBIAS unit carried several times its current for a microsecond and the early units alone lifted VREF to 1.35 to 1.5 V (trial deck at five corners, `runs/startup-peak.md`, attempt 1). The kick is now W=0.42 L=4.
+
+## The first stage woke 15 us after the bias
+
+The tail diode and its six units (W=100 L=4) put about 20 pF on PTAIL, which one NBIAS unit charged at 1 uA, so the loop had no first stage until 15 us at tt and 18 us at ss_cold while the output source was already on (trial deck, attempt 1). The tail family is now W=50 L=2, at the same W/L, and the kick pulls PTAIL down with PBIAS.
+
+## The loop lost its driver when the late units joined
+
+With fewer early units than the core draws, VREF waited below its target with D2 wound down to the bottom, and when the late units joined the driver took several microseconds to conduct, so VREF overshot to 1.5 to 1.6 V (trial deck, attempt 2 with 7 and 8 early units). With 11 early units the driver conducts before the late units join. D2 is also pulled high while the kick runs, so that the loop meets the rising VREF from the driver's side.
+
+## A lift of D2 stopped the reference
+
+A bias unit pulling D2 up while the ramp was high shifted the first stage's balance far enough that the push could not pull D2 down from the held state, and VREF stayed at 0.09 V at fs_hot (trial deck, `runs/startup-peak.md`). The lift is not in the design.
