@@ -30,11 +30,4 @@ XR4 RES_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15.5
 XMPCLAMP PBIAS ENABLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds PBIAS within 25 mV of VDD against a 1 uA start-up pull-down
 XMNCLAMP NBIAS DISABLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, NBIAS carries no current when off
 
-* estimated wiring
-CWPBIAS PBIAS VSS 15f
-CWNBIAS NBIAS VSS 10f
-CWSOURCE WIDE_SOURCE VSS 5f
-CWDISABLE DISABLE VSS 2f
-CWENABLE ENABLE VSS 2f
-
 .ends eggref_bias

@@ -1,0 +1,40 @@
+* Eggref loop phase margin around the drawn amplifier, by double injection at VREF
+.include ../spice/eggref_core.spice
+.include ../spice/eggref_pair.spice
+.include ../spice/eggref_amp.spice
+.include ../spice/eggref_bias.spice
+.include ../spice/eggref_startup.spice
+
+* supply and pins
+vdd VDD 0 {vdd}
+ven EN_SOURCE 0 {vdd}
+ren EN EN_SOURCE 1k
+vtm TM_SOURCE 0 0
+rtm TM TM_SOURCE 1k
+
+* cells as in the top cell, VREF split into the amplifier side and the core side
+xcore CORE_VREF X Y 0 eggref_core
+xpair X Y TAIL D1 D2 TM VDD 0 eggref_pair
+xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
+xbias PBIAS NBIAS EN VDD 0 eggref_bias
+xstartup PBIAS NBIAS PTAIL D2 VREF LATE X EN VDD 0 eggref_startup
+cload VREF 0 10p
+vinject VREF CORE_VREF dc 0 ac 1
+iinject 0 CORE_VREF dc 0 ac 0
+.nodeset v(VREF)=1.23 v(CORE_VREF)=1.23 v(X)=0.72 v(Y)=0.72
+
+.control
+save v(VREF) v(CORE_VREF) i(vinject)
+
+* operating point, which the post holds to the started window
+op
+wrdata amp_op.txt v(VREF)
+
+* voltage injection, then current injection
+ac dec 40 10 100meg
+wrdata loop_voltage.txt v(VREF) v(CORE_VREF) i(vinject)
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 40 10 100meg
+wrdata loop_current.txt v(VREF) v(CORE_VREF) i(vinject)
+.endc
