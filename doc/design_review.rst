@@ -130,7 +130,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - R-1
      - high
      - VREF follows the supply during start-up, to 1.60 to 1.70 V from the 10 us ramp and 1.65 to 1.85 V from EN, because the output source conducts with the bias while D2 is still low.
-     - Eleven output units drive VREF from the start and the other eleven join through a soft switch once core current is sensed. The bias kick is weaker, the first stage is woken with the bias, and D2 is pulled high while the kick runs (``runs/startup-peak.md``).
+     - Twelve output units drive VREF from the start and the other ten join through a soft switch once core current is sensed. The bias kick is weaker, the first stage is woken with the bias, and D2 is pulled high while the kick runs and released over several microseconds (``runs/startup-peak.md``).
      - Own rows ``startup_peak``, ``enable_peak``, ``startup_cases_peak`` and ``startup_hold_peak`` at every corner. Own row ``startup_peak_samples`` is unmet (1.325 V at ff_hot) and listed in ``signoff/pending``.
    * - R-2
      - medium
@@ -145,12 +145,12 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - P-2
      - high
      - A driver held on until core current is sensed never releases, and an output source held off until after the amplifier peaks at 1.76 V on release.
-     - Part of the output source (11 of 22 units) is always connected, so the held state reaches the sense, and the rest joins through a switch whose gate ramps down over about 10 us. D2 is pulled high only while the bias kick runs, which the held state leaves by itself.
+     - Part of the output source (12 of 22 units) is always connected, so the held state reaches the sense, and the rest joins through a switch whose gate ramps down over about 10 us. D2 is pulled high only while the bias kick runs, which the held state leaves by itself.
      - Own rows ``startup_hold`` and ``startup_hold_peak`` at five corners, both TM levels and offset signs, and ``startup_cases_peak``.
    * - P-3
      - medium
      - After a brown-out to 0.9 V the sense still reads "started" at tt and ff_hot, and recovery peaks at 1.51 V at tt.
-     - A sink of about a quarter of the comparator's tail on its output reads "not started" when the brown-out starves the comparator, which resets the ramp. At fs_hot the core still carries about 1.4 uA at 0.9 V and the sense stays "started", but the bias and first stage stay awake there and recovery peaks below the start-up's own peak.
+     - The brown-out case is in the peak row. The bias and the first stage stay awake at 0.9 V, so the loop holds D2 near its working level through the brown-out and the recovery does not overshoot its final VREF at any corner, with the late units still connected. A sink on the comparator's output that re-armed the soft switch in a brown-out was tried and removed, because it gave the loop a second DC state with the loop opened (``doc/failures.md``).
      - Own row ``startup_cases_peak``, whose cases include the brown-out at every corner.
    * - P-6
      - low

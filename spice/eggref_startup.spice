@@ -24,11 +24,17 @@ XMKICK PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0
 XMTAILKICK PTAIL KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * driver preset
-* D2 is pulled high while the kick runs, so the loop meets VREF with its driver conducting and
-* D2 falls into regulation from above instead of winding up low under a rising VREF.
-XMKICKINVP KICK_B KICK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMKICKINVN KICK_B KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPRESET D2 KICK_B VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges D2's 30 pF in under a microsecond
+* D2 is pulled high while the kick runs and released over several microseconds, so VREF rises
+* only as fast as the driver lets go and the loop meets it with the driver still conducting,
+* instead of with D2 wound down under a rising VREF. PRESET_G is charged by four bias units in
+* series into a PMOS capacitor, which is large only while the preset conducts.
+XMPRESETON PRESET_G KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPRESET D2 PRESET_G VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFADE1 FADE1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFADE2 FADE2 PBIAS FADE1 VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFADE3 FADE3 PBIAS FADE2 VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFADE4 PRESET_G PBIAS FADE3 VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFADECAP VDD PRESET_G VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=15 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ about 6 pF in inversion
 
 * core current sense
 * QSENSE is a Q1 unit at one bias unit, so X passes SENSE once Q1 carries more than 1 uA.
@@ -42,14 +48,6 @@ XMCS COMPARE_OUT SENSE COMPARE_TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1
 XMCM1 COMPARE_MIRROR COMPARE_MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for a few mV of offset
 XMCM2 COMPARE_OUT COMPARE_MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MCM1
 XMCOFF COMPARE_OUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ defined level while disabled
-
-* comparator default
-* A sink near a quarter of the tail reads "not started" when a brown-out starves the comparator,
-* and raises the threshold to about twice the sense current.
-XMCPULL1 COMPARE_OUT NBIAS PULL_DOWN1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCPULL2 PULL_DOWN1 NBIAS PULL_DOWN2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCPULL3 PULL_DOWN2 NBIAS PULL_DOWN3 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCPULL4 PULL_DOWN3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * push control
 XMINV1P PUSH_B COMPARE_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while the comparator output is high
@@ -66,22 +64,13 @@ XMSWITCH X PUSH PUSH_SOURCE VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=
 * soft switch of the late output units
 * RAMP is held at VDD until core current is sensed, then four NBIAS units in series pull it down.
 * The ramp capacitor is a PMOS like the switch, so it is small until RAMP nears the switch's
-* threshold and large while the switch turns on, which spreads the late 11 uA over about 10 us.
+* threshold and large while the switch turns on, which spreads the late 11 uA over about 15 us.
 XMLATE VREF RAMP LATE VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 0.25 V drop at sf_cold
 XMRESET RAMP PUSH VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ re-arms while the push runs
 XMRAMP1 RAMP NBIAS RAMP1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRAMP2 RAMP1 NBIAS RAMP2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRAMP3 RAMP2 NBIAS RAMP3 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRAMP4 RAMP3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRAMPCAP VDD RAMP VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=15 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ about 8 pF in inversion
-
-* estimated wiring
-CWKICK KICK VSS 5f
-CWSENSE SENSE VSS 10f
-CWOUT COMPARE_OUT VSS 5f
-CWPUSH PUSH VSS 5f
-CWPUSHSOURCE PUSH_SOURCE VSS 5f
-CWRAMP RAMP VSS 5f
-CWKICKB KICK_B VSS 5f
+XMRAMPCAP VDD RAMP VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=15 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 10 pF in inversion
 
 .ends eggref_startup

@@ -101,3 +101,19 @@ With fewer early units than the core draws, VREF waited below its target with D2
 ## A lift of D2 stopped the reference
 
 A bias unit pulling D2 up while the ramp was high shifted the first stage's balance far enough that the push could not pull D2 down from the held state, and VREF stayed at 0.09 V at fs_hot (trial deck, `runs/startup-peak.md`). The lift is not in the design.
+
+## Narrow fingers carry more current
+
+In the kit's models two W=8 L=4 fingers carry about 6% more than one W=16 L=4 device, and two W=25 L=2 fingers about 2% more than one W=50 L=2 (`signoff sim` of each drawn cell against its schematic). The bias mirror drawn as W=8 fingers for interleaving gave PBIAS units of W=16 about 5% less than the schematic, so every PBIAS unit that sets a ratio of the design is drawn with the same W=8 finger: the bias mirror and the 22 output units of the amplifier. The schematics keep single devices, so a schematic run reads the bias currents about 5% higher than the extracted layout.
+
+## Open-loop sweeps found a second state of the start-up
+
+A sink of a quarter of the comparator's tail on its output, added so that a brown-out starved comparator would read "not started", raised the sense threshold to about twice the sense current. With the loop opened, VREF then had a second DC state with the late units off, and the offset, sign and model sweeps at tt passed their target 4 to 19 times (first whole `signoff run` of this change). The sink is not in the design. The brown-out case of the start-up bench recovers without overshoot at every corner without it, because the bias and the first stage stay awake at 0.9 V. Without the sink the sweeps still passed their target three times on a few samples (second whole run), because an open-loop sweep drives VREF far enough from its target for the sense to turn the late units off. The offset, sign and model benches now tie the late units to VREF, as the soft switch leaves them once started, for their open-loop reads.
+
+## DC sweeps needed more Newton steps
+
+The start-up's ramp and preset nodes are fed only by current sources, and at some temperatures the DC sweeps of the temperature bench ran out of ngspice's default 50 iterations a point, fell back to gmin stepping and landed in other states (tc read 7541 ppm/C at fs_hot in the same run). The DC benches now allow 500 iterations a point (itl1 and itl2). With KLU the temperature sweep at fs_hot still left one point in another state, so the temperature and line sweeps use the default solver.
+
+## The late units pulled the bias off its current
+
+With the late units' gates on PBIAS, their channel charge changed as the soft switch lowered their drains from VDD, over the 15 to 25 us of the ramp, and held PBIAS 1.5 mV low. At ss_cold the ramp ends near the settling point, so the bias cell's current was 2.4 to 3.5% high 50 us after the supply ramp, against the 1% of the bias start-up row (whole `signoff run`, and trial decks with smaller ramp and fade devices and with a sink that kept the late drains low, none of which helped). The late units now have their own gate line PLATE, a unit diode fed by one NBIAS unit, so their charge no longer reaches PBIAS, and the bias error at ss_cold reads 0.00% in the trial deck.
