@@ -1,5 +1,5 @@
 * Eggref VREF of one mismatch sample
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500
 .include ../spice/eggref.spice
 
 * supply and pins

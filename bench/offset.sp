@@ -1,7 +1,7 @@
 * Eggref test-mode offset estimate against the open-loop offset
 * KLU, because the default solver fell back to gmin stepping at every sweep point and
 * once settled on a false point
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu itl1=500 itl2=500
 .include ../spice/eggref.spice
 
 * supply and pins
@@ -14,9 +14,12 @@ rtm TM TM_SOURCE 1k
 * cells as in the top cell, each amplifier input behind bench links
 xcore VREF X Y 0 eggref_core
 xpair X_LINK Y_LINK TAIL D1 D2 TM VDD 0 eggref_pair
-xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
-xbias PBIAS NBIAS EN VDD 0 eggref_bias
-xstartup PBIAS NBIAS PTAIL D2 VREF LATE X EN VDD 0 eggref_startup
+* The late units are tied to VREF as the start-up's soft switch leaves them once started, because
+* an open-loop sweep drives VREF far enough from its target to turn them off and back on.
+xamp TAIL D1 D2 VREF VREF PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
+xbias PBIAS NBIAS EN BIAS_VDD 0 eggref_bias
+vbias VDD BIAS_VDD 0
+xstartup PBIAS NBIAS PTAIL D2 VREF VREF X EN VDD 0 eggref_startup
 cload VREF 0 10p
 
 * input links: closed through 1 ohm, opened to the bench drivers by alter
@@ -31,7 +34,7 @@ rdrivey Y_DRIVE Y_LINK 1e12
 .control
 * closed-loop reads printed to twelve digits, since echo keeps only six
 set numdgt=12
-save v(VREF) v(X) v(Y) v(X_DRIVE) v(Y_LINK) v(VDD) i(vdd) @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+save v(VREF) v(X) v(Y) v(X_DRIVE) v(Y_LINK) v(VDD) i(vdd) i(vbias)
 
 * closed loop, TM low
 op
@@ -39,7 +42,7 @@ let vref_tm0 = v(VREF)
 let x_tm0 = v(X)
 let y_tm0 = v(Y)
 let supply_tm0 = i(vdd)
-let bias_tm0 = @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+let bias_tm0 = i(vbias)
 print vref_tm0 x_tm0 y_tm0 supply_tm0 bias_tm0 > offset_closed.txt
 set vdd_level = "$&v(VDD)"
 set x_center = "$&v(X)"
@@ -63,5 +66,5 @@ alter vdrivey dc = $y_center
 let low = $x_center - 0.2m
 let high = $x_center + 0.2m
 dc vdrivex $&low $&high 5u
-wrdata offset_open.txt v(VREF) v(X_DRIVE) v(Y_LINK) @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+wrdata offset_open.txt v(VREF) v(X_DRIVE) v(Y_LINK) i(vbias)
 .endc

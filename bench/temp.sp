@@ -1,5 +1,7 @@
 * Eggref VREF over temperature
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+* Allow 500 Newton steps a point, because the start-up's ramp and preset nodes are fed by current
+* sources and a point that falls back to gmin stepping can land in another state.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500
 .include ../spice/eggref.spice
 
 * supply and pins

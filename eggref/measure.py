@@ -102,6 +102,19 @@ def settle_error_pct(x, y, point):
     return 100 * abs(value_at(x, y, point) - final) / abs(final)
 
 
+def settle_error_mean_pct(x, y, point, window):
+    """Error of the mean over the window ending at point from the mean over the last window, in percent."""
+    x = np.asarray(x, float)
+    if window <= 0 or point - window < x[0] or point > x[-1]:
+        raise MeasureError(f"a window of {window:g} ending at {point:g} does not lie inside the run ({x[0]:g} to {x[-1]:g})")
+    upto = x <= point
+    early = final_mean(np.append(x[upto], point), np.append(np.asarray(y, float)[upto], value_at(x, y, point)), window)
+    final = final_mean(x, y, window)
+    if final == 0:
+        raise MeasureError("the final value is zero, so a relative error has no meaning")
+    return 100 * abs(early - final) / abs(final)
+
+
 def final_mean(x, y, window):
     """Average of y over the last window of x, weighted by x as the trapezoid rule weights it."""
     x, y = np.asarray(x, float), np.asarray(y, float)

@@ -41,7 +41,7 @@ set num_threads=1
 CORE_DECK = """* Eggref core over temperature
 .include <header>
 .include <cells>
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500
 
 * VREF from a swept source
 vdrive DRIVE 0 dc 1.2
@@ -77,7 +77,7 @@ wrdata core_sweep.txt v(VREF) v(X) v(Y) v(xcore.emitter2) i(vdrive) i(vbase1) i(
 REFERENCE_DECK = """* Eggref VREF over temperature for the model
 .include <header>
 .include <cells>
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=500 itl2=500
 
 <top_cell>
 
@@ -106,7 +106,7 @@ AMPLIFIER_DECK = """* Eggref amplifier open loop over temperature
 .include <header>
 .include <cells>
 * KLU, as in the open-loop benches, because the default solver falls back to gmin stepping
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu itl1=500 itl2=500
 
 * supply and pins
 vdd VDD 0 {vdd}
@@ -118,9 +118,11 @@ rtm TM TM_SOURCE 1k
 * cells as in the top cell, the pair's inputs on the bench sources and the core as VREF's load
 xcore VREF CORE_X CORE_Y 0 eggref_core
 xpair X Y PAIR_TAIL D1 D2 TM VDD 0 eggref_pair
-xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
+* The late units are tied to VREF as the start-up's soft switch leaves them once started, because
+* an open-loop sweep drives VREF far enough from its target to turn them off and back on.
+xamp TAIL D1 D2 VREF VREF PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
 xbias PBIAS NBIAS EN VDD 0 eggref_bias
-xstartup PBIAS NBIAS PTAIL D2 VREF LATE CORE_X EN VDD 0 eggref_startup
+xstartup PBIAS NBIAS PTAIL D2 VREF VREF CORE_X EN VDD 0 eggref_startup
 cload VREF 0 10p
 vtail TAIL PAIR_TAIL dc 0
 vcommon Y 0 dc 0.72

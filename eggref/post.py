@@ -12,6 +12,7 @@ from eggref import measure
 SETTLE_TIME = 60e-6
 FINAL_WINDOW = 10e-6
 START_TOLERANCE = 0.01
+BIAS_WINDOW = 5e-6
 
 
 def folder():
@@ -36,8 +37,10 @@ def top(where):
     emit("start_error_pct", measure.start_error_pct(time, vref, SETTLE_TIME))
     emit("start_time_us", 1e6 * measure.start_time(time, vref, 0.0, START_TOLERANCE))
     emit("vref_peak", vref.max())
-    emit("bias_settle_error_pct", measure.settle_error_pct(time, bias, SETTLE_TIME))
-    emit("bias_ua", 1e6 * abs(bias[-1]))
+    # Average the bias cell's supply current before the settling point and at the end, because
+    # the displacement currents of the cell's capacitors carry the integrator's ringing.
+    emit("bias_settle_error_pct", measure.settle_error_mean_pct(time, bias, SETTLE_TIME, BIAS_WINDOW))
+    emit("bias_supply_ua", 1e6 * abs(bias[-1]))
     late = time >= end - FINAL_WINDOW
     emit("idd_ua", -1e6 * supply[late].mean())
     emit("power_uw", -1e6 * (supply[late] * vdd[late]).mean())
@@ -117,6 +120,18 @@ def loop(where):
     emit("dc_gain_db_tm1", 20 * np.log10(abs(gain[0])))
 
 
+def amp(where):
+    _, (vref,) = measure.read_wrdata(where / "amp_op.txt", 1, least=1)
+    if not measure.started(vref[-1]):
+        raise measure.MeasureError(f"VREF is {vref[-1]:g} V at the operating point, so the reference did not start")
+    emit("vref_op", vref[-1])
+    frequency, gain = _return_ratio(where, "loop_voltage.txt", "loop_current.txt")
+    unity, margin = measure.crossover(frequency, gain)
+    emit("pm_deg", margin)
+    emit("crossover_hz", unity)
+    emit("dc_gain_db", 20 * np.log10(abs(gain[0])))
+
+
 PSRR_FREQUENCIES = {"psrr_db": 1e3, "psrr_10k_db": 1e4, "psrr_100k_db": 1e5}
 
 
@@ -177,7 +192,7 @@ def offset(where):
     emit("vref_tm0", closed["vref_tm0"])
     emit("vref_tm1", closed["vref_tm1"])
     emit("idd_ua", -1e6 * closed["supply_tm0"])
-    emit("bias_ua", 1e6 * abs(closed["bias_tm0"]))
+    emit("bias_supply_ua", 1e6 * abs(closed["bias_tm0"]))
     emit("bias_walk_pct", 100 * bias_walk)
 
 
@@ -365,7 +380,7 @@ def enable(where):
     emit("idd_ua", -1e6 * measure.final_mean(time, supply, FINAL_WINDOW))
 
 
-BENCHES = {"top": top, "temp": temp, "loop": loop, "psrr": psrr, "mismatch": mismatch, "offset": offset, "sign": sign, "startup": startup, "off": off, "hold": hold,
+BENCHES = {"top": top, "amp": amp, "temp": temp, "loop": loop, "psrr": psrr, "mismatch": mismatch, "offset": offset, "sign": sign, "startup": startup, "off": off, "hold": hold,
            "noise": noise, "line": line, "enable": enable}
 
 

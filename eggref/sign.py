@@ -18,7 +18,7 @@ DECK = """* Eggref test-mode sign check
 .include sign_cells.spice
 * KLU, because the default solver fell back to gmin stepping at every sweep point and
 * once settled on a false point
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu itl1=500 itl2=500
 
 * supply and pins
 vdd VDD 0 {vdd}
@@ -30,9 +30,12 @@ rtm TM TM_SOURCE 1k
 * cells as in the top cell, each amplifier input behind bench links
 xcore VREF X Y 0 eggref_core
 xpair X_LINK Y_LINK TAIL D1 D2 TM VDD 0 eggref_pair
-xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
-xbias PBIAS NBIAS EN VDD 0 eggref_bias
-xstartup PBIAS NBIAS PTAIL D2 VREF LATE X EN VDD 0 eggref_startup
+* The late units are tied to VREF as the start-up's soft switch leaves them once started, because
+* an open-loop sweep drives VREF far enough from its target to turn them off and back on.
+xamp TAIL D1 D2 VREF VREF PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
+xbias PBIAS NBIAS EN BIAS_VDD 0 eggref_bias
+vbias VDD BIAS_VDD 0
+xstartup PBIAS NBIAS PTAIL D2 VREF VREF X EN VDD 0 eggref_startup
 cload VREF 0 10p
 
 * input links: closed through 1 ohm, opened to the bench drivers by alter
@@ -48,7 +51,7 @@ rdrivey Y_DRIVE Y_LINK 1e12
 set num_threads=1
 * closed-loop reads printed to twelve digits, since echo keeps only six
 set numdgt=12
-save v(VREF) v(X) v(Y) v(X_DRIVE) v(Y_LINK) v(VDD) v(xpair.<shifted>) v(xpair.<gate>) @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+save v(VREF) v(X) v(Y) v(X_DRIVE) v(Y_LINK) v(VDD) v(xpair.<shifted>) v(xpair.<gate>) i(vbias)
 * supply level for TM high
 op
 set vdd_level = "$&v(VDD)"
@@ -63,7 +66,7 @@ foreach step 0 1
   let vref_tm0 = v(VREF)
   let x_tm0 = v(X)
   let y_tm0 = v(Y)
-  let bias_tm0 = @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+  let bias_tm0 = i(vbias)
   let applied = v(xpair.<shifted>) - v(xpair.<gate>)
   print vref_tm0 x_tm0 y_tm0 bias_tm0 applied > sign_closed$step
   set x_center_tm0 = "$&v(X)"
@@ -73,7 +76,7 @@ foreach step 0 1
   alter vtm dc = $vdd_level
   op
   let vref_tm1 = v(VREF)
-  let bias_tm1 = @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+  let bias_tm1 = i(vbias)
   print vref_tm1 bias_tm1 >> sign_closed$step
   set x_center_tm1 = "$&v(X)"
   set y_center_tm1 = "$&v(Y)"
@@ -90,13 +93,13 @@ foreach step 0 1
   let low = $x_center_tm0 - 0.2m
   let high = $x_center_tm0 + 0.2m
   dc vdrivex $&low $&high 5u
-  wrdata sign_open_tm0_$step v(VREF) v(X_DRIVE) v(Y_LINK) @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+  wrdata sign_open_tm0_$step v(VREF) v(X_DRIVE) v(Y_LINK) i(vbias)
   alter vtm dc = $vdd_level
   alter vdrivey dc = $y_center_tm1
   let low = $x_center_tm1 - 0.2m
   let high = $x_center_tm1 + 0.2m
   dc vdrivex $&low $&high 5u
-  wrdata sign_open_tm1_$step v(VREF) v(X_DRIVE) v(Y_LINK) @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+  wrdata sign_open_tm1_$step v(VREF) v(X_DRIVE) v(Y_LINK) i(vbias)
 
   * close the loop again for the next step
   alter rlinkx = 1

@@ -42,6 +42,27 @@ def test_final_mean_weights_by_time():
     assert measure.final_mean(time, current, 1e-6) == pytest.approx(3.0)
 
 
+def test_settle_error_mean_known_answer():
+    time = np.linspace(0, 100e-6, 1001)
+    current = np.where(time < 50e-6, 1.1, 1.0)
+    assert measure.settle_error_mean_pct(time, current, 40e-6, 5e-6) == pytest.approx(10)
+    assert measure.settle_error_mean_pct(time, current, 90e-6, 5e-6) == pytest.approx(0)
+
+
+def test_settle_error_mean_averages_ringing():
+    time = np.linspace(0, 100e-6, 1001)
+    ringing = 1.0 + 0.05 * np.where(np.arange(time.size) % 2, 1, -1)
+    assert measure.settle_error_pct(time, ringing, 60.1e-6) == pytest.approx(100 * 0.1 / 0.95)
+    assert measure.settle_error_mean_pct(time, ringing, 60.1e-6, 5e-6) < 0.2
+
+
+def test_settle_error_mean_window_outside_the_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_error_mean_pct([0.0, 10e-6, 20e-6], [1.0, 1.0, 1.0], 4e-6, 5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_error_mean_pct([0.0, 10e-6, 20e-6], [1.0, 1.0, 1.0], 25e-6, 5e-6)
+
+
 def test_final_mean_longer_than_the_run_fails():
     with pytest.raises(measure.MeasureError):
         measure.final_mean([0.0, 5e-6], [1.0, 1.0], 10e-6)

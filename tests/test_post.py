@@ -298,7 +298,7 @@ def test_offset_known_answer(tmp_path, capsys):
     assert found["estimate_error_mv"] == pytest.approx(-0.1, abs=1e-6)
     assert found["mirror_share_mv"] == pytest.approx(0.1, abs=1e-6)
     assert found["idd_ua"] == pytest.approx(34)
-    assert found["bias_ua"] == pytest.approx(1.02)
+    assert found["bias_supply_ua"] == pytest.approx(1.02)
     assert found["bias_walk_pct"] == 0
     offset_files(tmp_path, vos=-0.3e-3, estimate=-0.2e-3)
     post.offset(tmp_path)
@@ -731,3 +731,37 @@ def test_enable_short_run_fails(tmp_path):
     write_wrdata(tmp_path / "enable.txt", time, [np.full_like(time, 1.2), np.full_like(time, -34e-6)])
     with pytest.raises(measure.MeasureError, match="before the settling point"):
         post.enable(tmp_path)
+
+
+def amp_files(folder, gain, vref=1.23):
+    return_ratio_files(folder, "", gain(np.logspace(1, 8, 561)))
+    np.savetxt(folder / "amp_op.txt", np.array([[0.0, vref]]))
+
+
+def test_amp_margin_known_answer(tmp_path, capsys):
+    amp_files(tmp_path, two_pole)
+    post.amp(tmp_path)
+    found = figures(capsys)
+    unity = found["crossover_hz"]
+    assert unity == pytest.approx(786e3, rel=0.02)
+    assert found["pm_deg"] == pytest.approx(180 - np.degrees(np.arctan(unity / 1e3) + np.arctan(unity / 1e6)), abs=0.3)
+    assert found["vref_op"] == pytest.approx(1.23)
+
+
+def test_amp_positive_feedback_fails(tmp_path):
+    amp_files(tmp_path, lambda frequency: two_pole(frequency, sign=-1.0))
+    with pytest.raises(measure.MeasureError):
+        post.amp(tmp_path)
+
+
+def test_amp_not_started_fails(tmp_path):
+    amp_files(tmp_path, two_pole, vref=0.02)
+    with pytest.raises(measure.MeasureError, match="did not start"):
+        post.amp(tmp_path)
+
+
+def test_amp_missing_operating_point_fails(tmp_path):
+    amp_files(tmp_path, two_pole)
+    (tmp_path / "amp_op.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.amp(tmp_path)
