@@ -31,10 +31,15 @@ mc:
 model: layout
 	$(PYTHON) scripts/model.py
 
-# drawn cells into build/layout, pictures into doc
+# drawn cells, then the macro that places them and its LEF, into build/layout, pictures into doc
 LAYOUT_SCRIPTS := $(wildcard layout/eggref_*.py)
 layout:
-	@set -e; for script in $(LAYOUT_SCRIPTS); do $(PYTHON) $$script; done
+	@set -e; for script in $(LAYOUT_SCRIPTS) layout/eggref.py; do $(PYTHON) $$script; done
+
+# flat extracted netlist of the macro, for an integrator, into build/extracted
+.PHONY: extract
+extract: layout
+	signoff extract signoff/eggref_macro.toml eggref
 
 # DRC, LVS and extraction of the drawn cells
 CELL_CONFIGS := $(wildcard signoff/eggref_*.toml)
@@ -45,7 +50,10 @@ lvs: layout
 # A report that is missing is made first, so that a clean clone can write the datasheet. signoff
 # exits 1 when a row fails, and the datasheet then lists the failure, so only exit 2 stops here.
 .PHONY: datasheet
-datasheet: build/signoff/eggref/report.json build/signoff/eggref_core/report.json build/signoff/eggref_pair/report.json
+datasheet: build/signoff/eggref/report.json \
+        build/signoff/eggref_core/report.json build/signoff/eggref_pair/report.json \
+        build/signoff/eggref_amp/report.json build/signoff/eggref_bias/report.json \
+        build/signoff/eggref_startup/report.json build/signoff/eggref_macro/report.json
 	$(PYTHON) scripts/datasheet.py
 
 build/signoff/%/report.json:

@@ -21,6 +21,11 @@ from eggref import measure, post  # noqa: E402
 from samples import RecordError  # noqa: E402
 
 CONFIG = "signoff/eggref.toml"
+MACRO_CONFIG = "signoff/eggref_macro.toml"
+MACRO_REPORT = "build/signoff/eggref_macro"
+MACRO_CELL = "eggref"
+CELL_CONFIGS = ["eggref_core", "eggref_pair", "eggref_amp", "eggref_bias", "eggref_startup", "eggref_macro"]
+CELL_REPORTS = [f"build/signoff/{name}/report.json" for name in CELL_CONFIGS]
 TYPICAL = "tt"
 MODEL_COMMENT = model_record.GENERATED
 MODEL_CURVES_HEADER = model_record.CURVES_HEADER
@@ -34,7 +39,20 @@ CELL_WORDS = {
     "eggref_amp": "amplifier",
     "eggref_bias": "bias",
     "eggref_startup": "start-up",
+    MACRO_CELL: "macro",
 }
+
+# Layout pictures in doc, with their captions
+LAYOUT_PICTURES = [
+    ("eggref_core.png", "Layout of eggref_core", "Layout of the core, drawn by `make layout`."),
+    ("eggref_pair.png", "Layout of eggref_pair", "Layout of the input pair and its swap gates, drawn by `make layout`."),
+    ("eggref_amp.png", "Layout of eggref_amp", "Layout of the error amplifier, drawn by `make layout`."),
+    ("eggref_bias.png", "Layout of eggref_bias", "Layout of the bias, drawn by `make layout`."),
+    ("eggref_startup.png", "Layout of eggref_startup", "Layout of the start-up, drawn by `make layout`."),
+    ("eggref.png", "Layout of the macro eggref",
+     "Layout of the macro (top cell eggref), which places and wires the drawn cells, drawn by `make layout`."),
+]
+
 CELL_LINE = re.compile(r"\* (?P<name>\S+?)(?P<extracted>, extracted by .+)?")
 LOG_NAMES = ("post.log", "command.log", "run.log")
 COMMIT = re.compile(r"on commit (?P<commit>[0-9a-f]+(?: with uncommitted changes)?)")
@@ -70,11 +88,14 @@ class Row:
     places: str
     limits: tuple = ()
     corners: str = "every"
+    samples: str = ""
+    source: str = ""
 
 
 # Rows of the electrical table, on the benches of the sign-off run
 BENCH_ROWS = [
     Row("VREF", "top.vref", "V", ".4f", ("vref",)),
+    Row("VREF of the whole macro", "macro.vref", "V", ".4f", ("macro_vref",), source="macro"),
     Row("Box temperature coefficient, -40 to 125 C", "temp.tc_ppm", "ppm/C", ".1f", ("tc", "tc_extracted")),
     Row("Line regulation", "line.regulation_uv_per_v", "uV/V", ".0f"),
     Row("Supply current, EN high", "top.idd_ua", "uA", ".1f", ("supply_current",)),
@@ -88,8 +109,14 @@ BENCH_ROWS = [
     Row("Phase margin into 10 pF, TM high", "loop.pm_deg_tm1", "deg", ".1f", ("phase_margin_tm_high",)),
     Row("Start-up time from the supply ramp", "top.start_time_us", "us", ".1f"),
     Row("Start-up time from EN", "enable.start_time_us", "us", ".1f"),
-    Row("VREF peak during start-up from the supply ramp", "top.vref_peak", "V", ".3f"),
-    Row("VREF peak during start-up from EN", "enable.vref_peak", "V", ".3f"),
+    Row("VREF peak during start-up from the supply ramp", "top.vref_peak", "V", ".3f", ("startup_peak",)),
+    Row("VREF peak during start-up from the supply ramp, mismatch samples", "top.vref_peak", "V", ".3f",
+        ("startup_peak_samples",), samples="startup_peak_samples"),
+    Row("VREF peak during start-up from EN", "enable.vref_peak", "V", ".3f", ("enable_peak",)),
+    Row("VREF peak over the start-up cases, both TM levels and offset signs", "startup.vref_peak", "V", ".3f",
+        ("startup_cases_peak",)),
+    Row("VREF peak from the held zero-current state, both TM levels and offset signs", "hold.vref_peak", "V", ".3f",
+        ("startup_hold_peak",)),
     Row("VREF error from final, 50 us after a 10 us supply ramp", "top.settle_error_pct", "%", ".1e", ("startup",)),
     Row("Test-mode gain G", "sign.offset_gain", "", ".3f"),
     Row("Pair margin at the top of the input range", "top.headroom_top_v", "V", ".3f", ("headroom_top",)),
@@ -139,6 +166,8 @@ class Line:
 class Inputs:
     config: Path
     report: Path
+    macro_config: Path
+    macro_report: Path
     cell_reports: list
     runs: Path
     readme: Path
@@ -257,6 +286,8 @@ def corner_words(names, every):
 
 
 def netlist_label(extracted, schematic):
+    if list(extracted) == [MACRO_CELL] and not schematic:
+        return "macro extracted flat"
     extracted = [CELL_WORDS.get(name, name) for name in extracted]
     if not extracted:
         return "schematic"
@@ -275,6 +306,50 @@ def cells_label(cells, column=None, place=""):
     if column == "layout" and schematic:
         raise RecordError(f"{place}: values.csv says layout, but the run's cells.spice has schematics of {', '.join(schematic)}")
     return netlist_label(extracted, schematic)
+
+
+def instances(path):
+    """Names of the subcircuits that a netlist's X lines place, continuation lines joined."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RecordError(f"{path}: {error}") from None
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    names = set()
+    for line in joined:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX":
+            names.add(words[-1])
+    return names
+
+
+def check_flat(path, leaves):
+    cells = read_cells(path)
+    if list(cells) != [MACRO_CELL] or not cells[MACRO_CELL]:
+        raise RecordError(f"{path}: holds {', '.join(cells)}, expected only {MACRO_CELL}, extracted")
+    placed = sorted(instances(path) & set(leaves))
+    if placed:
+        raise RecordError(f"{path}: {MACRO_CELL} places {', '.join(placed)}, so it was not extracted flat")
+
+
+def cells_sentence(cells, library):
+    """What the sign-off benches simulate, from a run's cells.spice and the configuration's cells."""
+    if sorted(cells) != sorted(library):
+        raise RecordError(f"cells.spice holds {', '.join(cells)}, but the configuration lists {', '.join(library)}")
+    extracted = [CELL_WORDS.get(name, name) for name in library if cells[name]]
+    schematic = [CELL_WORDS.get(name, name) for name in library if not cells[name]]
+    if not schematic:
+        return f"The sign-off benches simulate the extracted layout of every cell ({join_words(extracted)})."
+    if not extracted:
+        return (f"The sign-off benches simulate every cell ({join_words(schematic)}) from its schematic, "
+                "with estimated wiring capacitance.")
+    return (f"The sign-off benches simulate the extracted layouts of the {join_words(extracted)}, and the "
+            f"schematics of the {join_words(schematic)} with estimated wiring capacitance.")
 
 
 def read_figure_logs(folder, name):
@@ -319,6 +394,8 @@ class SignoffRun:
         self.report = read_json(inputs.need(self.folder / "report.json"))
         self.values = read_csv(inputs.need(self.folder / "spec" / "values.csv"), samples.VALUES_HEADER)
         self.specs = record.specs(config)
+        self.own = own_rows(config)
+        self.library = record.load(config).get("library", {}).get("cells", [])
         self.benches = {bench["name"]: bench for bench in record.entries(config, "bench")}
         self.corners = [corner["name"] for corner in record.corners(config)]
         self.at_keys = {key for spec in self.specs.values() for key in spec.get("at", {})}
@@ -462,7 +539,17 @@ def number(value, places):
     return format(value, places)
 
 
-def limit_text(specs, names, every):
+def own_rows(config):
+    """Rows that a configuration sets itself, beside those of the files that it includes."""
+    data = record.load(config)
+    include = data.get("include", [])
+    included = set()
+    for name in [include] if isinstance(include, str) else include:
+        included |= {spec["name"] for spec in record.entries(name, "spec")}
+    return {spec["name"] for spec in data.get("spec", [])} - included
+
+
+def limit_text(specs, names, every, own=()):
     binding, stretch = [], []
     for name in names:
         if name not in specs:
@@ -479,12 +566,14 @@ def limit_text(specs, names, every):
             continue
         if spec.get("corners") and set(spec["corners"]) != set(every):
             text += f" at {join_words(spec['corners'])}"
+        if name in own:
+            text += " (own)"
         (stretch if spec.get("stretch") else binding).append(text)
     parts = list(dict.fromkeys(binding)) + [f"stretch {text}" for text in dict.fromkeys(stretch)]
     return ", ".join(parts)
 
 
-def corner_lines(row, readings, corners, run, specs):
+def corner_lines(row, readings, corners, run, specs, own=()):
     """Table lines of one row from its readings, {corner: {at: (value, netlist)}}."""
     wanted = corners if row.corners == "every" else [TYPICAL]
     ats = sorted(readings[TYPICAL])
@@ -497,7 +586,7 @@ def corner_lines(row, readings, corners, run, specs):
         netlists = sorted({readings[corner][at][1] for corner in wanted})
         if len(netlists) != 1:
             raise RecordError(f"figure {row.figure} comes from different netlists over the corners: {', '.join(netlists)}")
-        line = Line(row.label, at_words(at), row.unit, run, netlists[0], limit=limit_text(specs, row.limits, corners))
+        line = Line(row.label, at_words(at), row.unit, run, netlists[0], limit=limit_text(specs, row.limits, corners, own))
         line.typical = number(values[TYPICAL], row.places)
         if row.corners == "every":
             line.conditions = line.conditions or corner_words(wanted, corners)
@@ -759,7 +848,8 @@ class Datasheet:
         self.inputs = inputs
         self.errors = []
         self.run = SignoffRun(inputs.config, inputs.report, inputs)
-        self.library = record.load(inputs.config).get("library", {}).get("cells", [])
+        self.library = self.run.library
+        self.macro = self.attempt("macro run", SignoffRun, inputs.macro_config, inputs.macro_report, inputs)
 
     def attempt(self, what, action, *args):
         """Run one step, keeping its error so that every missing input is named in one pass."""
@@ -772,11 +862,24 @@ class Datasheet:
     # table rows
 
     def bench_row(self, row):
+        if row.samples:
+            return [self.sampled_line(row.samples, row.label, row.unit, row.places)]
+        run = self.macro if row.source == "macro" else self.run
+        if run is None:
+            raise RecordError(f"the {row.source} sign-off run could not be read")
+        if run.corners != self.run.corners:
+            raise RecordError(f"{run.config} has the corners {', '.join(run.corners)}, not those of {self.run.config}")
         readings = {}
-        for corner in self.run.corners if row.corners == "every" else [TYPICAL]:
-            readings[corner] = self.run.figure(row.figure, corner, row.unit)
+        for corner in run.corners if row.corners == "every" else [TYPICAL]:
+            readings[corner] = run.figure(row.figure, corner, row.unit)
         bench = row.figure.partition(".")[0]
-        return corner_lines(row, readings, self.run.corners, self.run.run_label(bench), self.run.specs)
+
+        # hold the macro's label to a netlist that places none of the leaf cells
+        if row.source == "macro":
+            for corner in readings:
+                for folder in run.bench_folders(bench, corner).values():
+                    check_flat(self.inputs.need(folder / "cells.spice"), self.run.library)
+        return corner_lines(row, readings, run.corners, run.run_label(bench), run.specs, run.own)
 
     def model_row(self, row, figures):
         wanted = self.run.corners if row.corners == "every" else [TYPICAL]
@@ -784,27 +887,33 @@ class Datasheet:
         if missing:
             raise RecordError(f"{self.inputs.runs / 'model-figures.csv'}: {row.figure} missing at {', '.join(missing)}")
         readings = {corner: {"": (figures[(corner, row.figure)], MODEL_NETLIST)} for corner in wanted}
-        return corner_lines(row, readings, self.run.corners, MODEL_RUN, self.run.specs)
+        return corner_lines(row, readings, self.run.corners, MODEL_RUN, self.run.specs, self.run.own)
 
     def sigma_row(self):
         corner, count, value, label, bench = self.run.statistic("sigma")
         line = Line("VREF mismatch sigma", f"{corner}, {count} samples", "mV", self.run.run_label(bench), label)
         line.typical = number(value, ".2f")
-        line.limit = limit_text(self.run.specs, ("sigma", "sigma_stretch"), self.run.corners)
+        line.limit = limit_text(self.run.specs, ("sigma", "sigma_stretch"), self.run.corners, self.run.own)
         return [line]
 
     def estimate_row(self):
-        found, label, bench = self.run.sampled("tm_estimate")
+        return [self.sampled_line("tm_estimate", "Test-mode estimate against the open-loop offset", "mV", ".3f")]
+
+    def sampled_line(self, name, label, unit, places):
+        """Lowest and highest value of a sampled row over every sample, each with its corner and sample."""
+        found, netlist, bench = self.run.sampled(name)
+        if self.run.specs[name].get("unit", "") != unit:
+            raise RecordError(f"row {name} is in '{self.run.specs[name].get('unit', '')}', expected '{unit}'")
         corners = sorted({corner for corner, _, _ in found}, key=self.run.corners.index)
         counts = {corner: sum(1 for item in found if item[0] == corner) for corner in corners}
         low = min(found, key=lambda item: item[2])
         high = max(found, key=lambda item: item[2])
         conditions = f"{corner_words(corners, self.run.corners)}, {'/'.join(sorted(set(map(str, counts.values()))))} samples a corner"
-        line = Line("Test-mode estimate against the open-loop offset", conditions, "mV", self.run.run_label(bench), label)
-        line.least = f"{low[2]:.3f} ({low[0]} sample {low[1]})"
-        line.greatest = f"{high[2]:.3f} ({high[0]} sample {high[1]})"
-        line.limit = limit_text(self.run.specs, ("tm_estimate",), self.run.corners)
-        return [line]
+        line = Line(label, conditions, unit, self.run.run_label(bench), netlist)
+        line.least = f"{format(low[2], places)} ({low[0]} sample {low[1]})"
+        line.greatest = f"{format(high[2], places)} ({high[0]} sample {high[1]})"
+        line.limit = limit_text(self.run.specs, (name,), self.run.corners, self.run.own)
+        return line
 
     def mc_rows(self):
         path = self.inputs.need(self.inputs.runs / "mc.md")
@@ -812,7 +921,7 @@ class Datasheet:
         run = f"make mc ({path.as_posix()}, commit {mc['commit']}), bench"
         sigma = Line("VREF mismatch sigma", f"{mc['vref_corner']}, {mc['vref_count']} samples", "mV", f"{run} mismatch", mc["netlist"])
         sigma.typical = f"{mc['vref_sigma']:.2f}"
-        sigma.limit = limit_text(self.run.specs, ("sigma", "sigma_stretch"), self.run.corners)
+        sigma.limit = limit_text(self.run.specs, ("sigma", "sigma_stretch"), self.run.corners, self.run.own)
         low = min(mc["estimate"], key=lambda item: item[2])
         high = max(mc["estimate"], key=lambda item: item[3])
         counts = sorted({str(item[1]) for item in mc["estimate"]})
@@ -822,7 +931,7 @@ class Datasheet:
             "mV", f"{run} offset", mc["netlist"])
         estimate.least = f"{low[2]:.3f} ({low[0]})"
         estimate.greatest = f"{high[3]:.3f} ({high[0]})"
-        estimate.limit = limit_text(self.run.specs, ("tm_estimate",), self.run.corners)
+        estimate.limit = limit_text(self.run.specs, ("tm_estimate",), self.run.corners, self.run.own)
         return [sigma, estimate]
 
     def area_rows(self):
@@ -830,18 +939,46 @@ class Datasheet:
         for path in self.inputs.cell_reports:
             report = read_json(self.inputs.need(path))
             name = report.get("name")
-            key = f"{name}.area_um2"
-            holders = [check for check, body in report.get("checks", {}).items() if key in body.get("figures", {})]
-            if key not in report.get("figures", {}) or not holders:
-                raise RecordError(f"{path}: no figure {key}")
-            config = f"signoff/{name}.toml"
-            if not Path(config).is_file():
+            config = self.inputs.config.parent / f"{name}.toml"
+            if not config.is_file():
                 raise RecordError(f"{path}: names {name}, but there is no {config}")
-            line = Line(f"Drawn area, {CELL_WORDS.get(name, name)}", "bounding box", "um2",
-                        f"signoff run {config}, check {holders[0]}", "drawn layout")
-            line.typical = f"{report['figures'][key]:.0f}"
-            lines.append(line)
+
+            # read the area of each cell that the configuration lists, which for the macro is its top cell
+            cells = record.load(config).get("library", {}).get("cells", [])
+            if not cells:
+                raise RecordError(f"{config}: lists no cells")
+            for cell in cells:
+                key = f"{cell}.area_um2"
+                holders = [check for check, body in report.get("checks", {}).items() if key in body.get("figures", {})]
+                if key not in report.get("figures", {}) or not holders:
+                    raise RecordError(f"{path}: no figure {key}")
+                area = samples.parse_value(str(report["figures"][key]), f"{path}: {key}")
+                if area <= 0:
+                    raise RecordError(f"{path}: {key} is {area:g}")
+                line = Line(f"Drawn area, {CELL_WORDS.get(cell, cell)}", "bounding box", "um2",
+                            f"signoff run {config.as_posix()}, check {holders[0]}", "drawn layout")
+                line.typical = f"{area:.0f}"
+                lines.append(line)
         return lines
+
+    def pictures(self):
+        """Each layout picture's path, every missing one named in the errors."""
+        found = {}
+        for name, _, _ in LAYOUT_PICTURES:
+            found[name] = self.attempt(f"picture {name}", self.inputs.need, self.inputs.pictures / name)
+        return found
+
+    def describe_cells(self, rows):
+        """The sentence on what the sign-off benches simulate, held to every row of the run."""
+        path = self.inputs.need(self.run.folder / "spec" / "top" / TYPICAL / "cells.spice")
+        cells = read_cells(path)
+        sentence = cells_sentence(cells, self.run.library)
+        label = cells_label(cells, None, str(path))
+        prefix = f"signoff run {self.run.config}, "
+        for line in rows:
+            if line.run.startswith(prefix) and line.netlist != label:
+                raise RecordError(f"{line.label} ({line.run}) is on '{line.netlist}', but {path} is on '{label}'")
+        return sentence
 
     def gains(self):
         found = {}
@@ -974,9 +1111,9 @@ class Datasheet:
         crossings = self.attempt("corners record", lambda: read_crossings(inputs.need(inputs.runs / "corners.md"), self.run.corners, self.library))
         pins = self.attempt("pins", lambda: read_pins(inputs.need(inputs.readme)))
         pending = self.attempt("pending", lambda: read_pending(inputs.need(inputs.pending)))
-        existing = {}
-        for name in ("mc_histogram.png", "eggref_core.png", "eggref_pair.png"):
-            existing[name] = self.attempt(f"picture {name}", inputs.need, inputs.pictures / name)
+        cells = self.attempt("cells", self.describe_cells, rows)
+        existing = self.pictures()
+        existing["mc_histogram.png"] = self.attempt("picture mc_histogram.png", inputs.need, inputs.pictures / "mc_histogram.png")
 
         # read the curves
         temperature = self.attempt("VREF(T) curves", self.temperature_data, model_curves) if model_curves else None
@@ -989,9 +1126,9 @@ class Datasheet:
             return None
         print(f"datasheet: {len(rows)} table rows read, drawing the curves", flush=True)
         paths = self.draw(temperature, loop, psrr, startup, model_curves)
-        return self.text(rows, model_figures, gains, noise, crossings, pins, pending, existing, temperature[1], paths)
+        return self.text(rows, model_figures, gains, noise, crossings, pins, pending, cells, existing, temperature[1], paths)
 
-    def text(self, rows, model_figures, gains, noise, crossings, pins, pending, existing, difference, paths):
+    def text(self, rows, model_figures, gains, noise, crossings, pins, pending, cells, existing, difference, paths):
         inputs, run = self.inputs, self.run
         out = inputs.out
         sources = ", ".join(sorted(path.as_posix() for path in inputs.used if path.suffix not in (".spice", ".txt", ".png")))
@@ -1007,8 +1144,8 @@ class Datasheet:
             "Eggref is a 1.2 V bandgap reference hard macro for SKY130. It is an op-amp bandgap on vertical pnp "
             f"devices and runs from a {min(vdd):g} to {max(vdd):g} V supply over {min(temps):g} to {max(temps):g} C, "
             "untrimmed. A static test mode (TM) reverses the sign of the error amplifier's input offset, so that "
-            "a tester can read that offset at VREF from two DC measurements. The core and the input pair with its "
-            "swap gates are drawn cells. The amplifier, bias and start-up are schematics.",
+            f"a tester can read that offset at VREF from two DC measurements. {cells} The top cell (eggref) places "
+            f"and wires them, and `signoff run {self.macro.config}` simulates the whole macro extracted flat.",
             "",
             "## Pins",
             "",
@@ -1018,9 +1155,10 @@ class Datasheet:
             "",
             f"Every figure is from the last `signoff run {run.config}`, unless its run says otherwise. Min and max "
             f"are over the corners below, with the corner where each occurs, and typical is at {TYPICAL}. The netlist "
-            "column says which cells were extracted layouts, the others being schematics with estimated wiring "
-            "capacitance, or that a figure is from the model. A limit is the specification's, and a stretch limit "
-            "gates nothing.",
+            "column says which cells were extracted layouts (the others being schematics with estimated wiring "
+            "capacitance), that the whole macro was extracted flat, or that a figure is from the model. A limit "
+            "is the specification's unless it is marked own, which means that the project set the row for itself. "
+            "A stretch limit gates nothing.",
             "",
             *table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors"],
                    [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
@@ -1111,10 +1249,8 @@ class Datasheet:
         picture(lines, paths["startup"], out, "Start-up at tt",
                 f"Start-up at {TYPICAL} from a 10 us supply ramp (`signoff run {run.config}`, bench top, {top_netlist}). "
                 f"The dashed line marks {1e6 * post.SETTLE_TIME:g} us, where the settling error is read.")
-        picture(lines, existing["eggref_core.png"], out, "Layout of eggref_core",
-                "Layout of the core, drawn by `make layout`.")
-        picture(lines, existing["eggref_pair.png"], out, "Layout of eggref_pair",
-                "Layout of the input pair and its swap gates, drawn by `make layout`.")
+        for name, alt, caption in LAYOUT_PICTURES:
+            picture(lines, existing[name], out, alt, caption)
 
         # open items
         failed = [
@@ -1148,19 +1284,22 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Write the Eggref datasheet from the last sign-off run and the records in runs/.")
     parser.add_argument("--config", default=CONFIG, help="sign-off configuration of the whole reference")
     parser.add_argument("--report", default="build/signoff/eggref", help="folder of its last sign-off run")
+    parser.add_argument("--macro-config", default=MACRO_CONFIG, help="sign-off configuration of the flat extracted macro")
+    parser.add_argument("--macro-report", default=MACRO_REPORT, help="folder of its last sign-off run")
     parser.add_argument("--cell-report", action="append", dest="cell_reports",
-                        help="report.json of a drawn cell's sign-off run (default: eggref_core and eggref_pair)")
+                        help="report.json of a drawn cell's sign-off run, for its area (default: the five cells and the macro)")
     parser.add_argument("--runs", default="runs", help="folder of the make targets' records")
     parser.add_argument("--readme", default="README.md", help="README holding the pin table")
     parser.add_argument("--pending", default="signoff/pending", help="pending list")
     parser.add_argument("--pictures", default="doc", help="folder of the layout and histogram pictures")
     parser.add_argument("--out", default="doc/datasheet.md", help="datasheet to write; its curves go beside it")
     args = parser.parse_args(argv)
-    cell_reports = args.cell_reports or ["build/signoff/eggref_core/report.json", "build/signoff/eggref_pair/report.json"]
-    inputs = Inputs(Path(args.config), Path(args.report), [Path(path) for path in cell_reports], Path(args.runs),
-                    Path(args.readme), Path(args.pending), Path(args.pictures), Path(args.out))
+    cell_reports = args.cell_reports or CELL_REPORTS
+    inputs = Inputs(Path(args.config), Path(args.report), Path(args.macro_config), Path(args.macro_report),
+                    [Path(path) for path in cell_reports], Path(args.runs), Path(args.readme), Path(args.pending),
+                    Path(args.pictures), Path(args.out))
 
-    print(f"datasheet: reading {inputs.report}", flush=True)
+    print(f"datasheet: reading {inputs.report} and {inputs.macro_report}", flush=True)
     try:
         sheet = Datasheet(inputs)
         text = sheet.build()

@@ -1,6 +1,7 @@
 """Datasheet."""
 
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ import datasheet  # noqa: E402
 import record  # noqa: E402
 from samples import RecordError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 CONFIG = """
 [[corner]]
@@ -68,13 +70,28 @@ LOGS = {
     "psrr/tt_vdd_1.9": "psrr_db = 66.3\n",
     "psrr/ss_cold_vdd_1.7": "psrr_db = 64.4\n",
     "psrr/ss_cold_vdd_1.9": "psrr_db = 67.2\n",
+    "hold/tt": "vref_peak = 1.285\n",
+    "hold/ss_cold": "vref_peak = 1.312\n",
 }
+
+
+def write_config(folder, text=CONFIG):
+    """A configuration that includes the limits in text and holds the project's own rows."""
+    limits = folder / "eggref.limits.toml"
+    limits.write_text(text)
+    config = folder / "eggref.toml"
+    config.write_text(f'include = "{limits.as_posix()}"\n' + (CASES / "datasheet_own.toml").read_text())
+    return config
+
+
+def inputs_in(folder, config, report, cell_reports=()):
+    return datasheet.Inputs(config, report, folder / "eggref_macro.toml", folder / "macro", list(cell_reports),
+                            folder, folder, folder, folder, folder / "datasheet.md")
 
 
 @pytest.fixture
 def run(tmp_path):
-    config = tmp_path / "eggref.toml"
-    config.write_text(CONFIG)
+    config = write_config(tmp_path)
     folder = tmp_path / "report"
     (folder / "spec").mkdir(parents=True)
     (folder / "report.json").write_text('{"verdict": "PASS", "checks": {}}')
@@ -83,13 +100,12 @@ def run(tmp_path):
         (folder / "spec" / name).mkdir(parents=True)
         (folder / "spec" / name / "post.log").write_text(text)
         shutil.copy(CASES / "datasheet_cells.spice", folder / "spec" / name / "cells.spice")
-    inputs = datasheet.Inputs(config, folder, [], tmp_path, tmp_path, tmp_path, tmp_path, tmp_path / "datasheet.md")
-    return datasheet.SignoffRun(config, folder, inputs)
+    return datasheet.SignoffRun(config, folder, inputs_in(tmp_path, config, folder))
 
 
 def lines_of(run, row):
     readings = {corner: run.figure(row.figure, corner, row.unit) for corner in run.corners}
-    return datasheet.corner_lines(row, readings, run.corners, run.run_label(row.figure.partition(".")[0]), run.specs)
+    return datasheet.corner_lines(row, readings, run.corners, run.run_label(row.figure.partition(".")[0]), run.specs, run.own)
 
 
 def test_spread_in_both_orders():
@@ -112,6 +128,7 @@ def test_min_typ_max_from_values_and_logs(run):
     # VREF is highest at tt, supply current lowest at tt
     vref, = lines_of(run, datasheet.Row("VREF", "top.vref", "V", ".4f", ("vref",)))
     assert (vref.least, vref.typical, vref.greatest) == ("1.2249 (ss_cold)", "1.2313", "1.2313 (tt)")
+    assert vref.limit == "1.17 to 1.27"
     current, = lines_of(run, datasheet.Row("Supply current", "top.idd_ua", "uA", ".1f", ("supply_current",)))
     assert (current.least, current.typical, current.greatest) == ("24.7 (tt)", "24.7", "34.0 (ss_cold)")
     assert current.limit == "at most 40 at tt"
@@ -210,15 +227,14 @@ def test_temperature_picture_is_small(tmp_path):
 
 @pytest.fixture
 def noise_sheet(tmp_path):
-    config = tmp_path / "eggref.toml"
-    config.write_text(CONFIG + '\n[[bench]]\nname = "noise"\ndeck = "bench/noise.sp"\n')
+    config = write_config(tmp_path, CONFIG + '\n[[bench]]\nname = "noise"\ndeck = "bench/noise.sp"\n')
     folder = tmp_path / "report"
     (folder / "spec" / "noise" / "tt").mkdir(parents=True)
     (folder / "report.json").write_text('{"verdict": "PASS", "checks": {}}')
     shutil.copy(CASES / "datasheet_values.csv", folder / "spec" / "values.csv")
     shutil.copy(CASES / "datasheet_noise_post.log", folder / "spec" / "noise" / "tt" / "post.log")
     shutil.copy(CASES / "datasheet_cells.spice", folder / "spec" / "noise" / "tt" / "cells.spice")
-    inputs = datasheet.Inputs(config, folder, [], tmp_path, tmp_path, tmp_path, tmp_path, tmp_path / "datasheet.md")
+    inputs = inputs_in(tmp_path, config, folder)
     sheet = datasheet.Datasheet.__new__(datasheet.Datasheet)
     sheet.run, sheet.inputs = datasheet.SignoffRun(config, folder, inputs), inputs
     return sheet
@@ -253,3 +269,207 @@ def test_noise_table_missing_group_fails(noise_sheet):
     log.write_text(log.read_text().replace("share_1k_pair_pct", "share_1k_pairs_pct"))
     with pytest.raises(RecordError, match="noise.share_1k_pair_pct at tt"):
         noise_sheet.noise_shares()
+
+
+def sheet_of(run):
+    sheet = datasheet.Datasheet.__new__(datasheet.Datasheet)
+    sheet.run, sheet.inputs, sheet.errors, sheet.macro = run, run.inputs, [], None
+    return sheet
+
+
+def test_peak_row_known_answer_with_own_limit(run):
+    row = datasheet.Row("VREF peak, held state", "hold.vref_peak", "V", ".3f", ("startup_hold_peak",))
+    line, = lines_of(run, row)
+    assert (line.least, line.typical, line.greatest) == ("1.285 (tt)", "1.285", "1.312 (ss_cold)")
+    assert line.limit == "at most 1.3 (own)"
+
+    # swap the corners' peaks
+    (run.folder / "spec" / "hold" / "tt" / "post.log").write_text("vref_peak = 1.312\n")
+    (run.folder / "spec" / "hold" / "ss_cold" / "post.log").write_text("vref_peak = 1.285\n")
+    line, = lines_of(run, row)
+    assert (line.least, line.greatest) == ("1.285 (ss_cold)", "1.312 (tt)")
+
+
+def test_garbled_peak_fails(run):
+    (run.folder / "spec" / "hold" / "ss_cold" / "post.log").write_text("vref_peak = high\n")
+    with pytest.raises(RecordError, match="'high' is not a number"):
+        run.figure("hold.vref_peak", "ss_cold", "V")
+
+
+def test_own_rows_leave_out_the_included_limits(run):
+    assert datasheet.own_rows(run.config) == {"startup_hold_peak"}
+    assert datasheet.limit_text(run.specs, ("vref", "startup_hold_peak"), run.corners, run.own) == "1.17 to 1.27, at most 1.3 (own)"
+
+
+def test_every_peak_row_holds_the_project_limit(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    specs, own = record.specs(datasheet.CONFIG), datasheet.own_rows(datasheet.CONFIG)
+    corners = [corner["name"] for corner in record.corners(datasheet.CONFIG)]
+    peaks = [row for row in datasheet.BENCH_ROWS if row.figure.endswith(".vref_peak")]
+    assert sorted({row.figure for row in peaks}) == ["enable.vref_peak", "hold.vref_peak", "startup.vref_peak", "top.vref_peak"]
+    for row in peaks:
+        print(row.label, row.limits)
+        assert datasheet.limit_text(specs, row.limits, corners, own) == "at most 1.3 (own)"
+    assert datasheet.limit_text(specs, ("vref",), corners, own) == "1.17 to 1.27"
+
+
+@pytest.fixture
+def macro_sheet(run, tmp_path):
+    shutil.copy(CASES / "datasheet_macro.toml", run.inputs.macro_config)
+    folder = run.inputs.macro_report
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text('{"name": "eggref_macro", "verdict": "PASS", "checks": {}}')
+    shutil.copy(CASES / "datasheet_macro_values.csv", folder / "spec" / "values.csv")
+    for corner in run.corners:
+        (folder / "spec" / "macro" / corner).mkdir(parents=True)
+        shutil.copy(CASES / "datasheet_macro_cells.spice", folder / "spec" / "macro" / corner / "cells.spice")
+    run.library = ["eggref_core", "eggref_pair", "eggref_amp", "eggref_bias", "eggref_startup"]
+    sheet = sheet_of(run)
+    sheet.macro = datasheet.SignoffRun(run.inputs.macro_config, folder, run.inputs)
+    return sheet
+
+
+MACRO_ROW = next(row for row in datasheet.BENCH_ROWS if row.source == "macro")
+
+
+def test_macro_row_known_answer(macro_sheet):
+    line, = macro_sheet.bench_row(MACRO_ROW)
+    assert line.run == f"signoff run {macro_sheet.inputs.macro_config}, bench macro"
+    assert line.netlist == "macro extracted flat"
+    assert (line.least, line.typical, line.greatest) == ("1.2286 (ss_cold)", "1.2314", "1.2314 (tt)")
+    assert line.limit == "1.17 to 1.27 (own)"
+
+    # raise ss_cold above tt
+    values = macro_sheet.macro.folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("1.228555", "1.239555"))
+    macro_sheet.macro = datasheet.SignoffRun(macro_sheet.inputs.macro_config, macro_sheet.macro.folder, macro_sheet.inputs)
+    line, = macro_sheet.bench_row(MACRO_ROW)
+    assert (line.least, line.greatest) == ("1.2314 (tt)", "1.2396 (ss_cold)")
+
+
+def test_macro_that_places_a_cell_fails(macro_sheet):
+    shutil.copy(CASES / "datasheet_macro_cells_placed.spice", macro_sheet.macro.folder / "spec" / "macro" / "ss_cold" / "cells.spice")
+    with pytest.raises(RecordError, match="places eggref_core, so it was not extracted flat"):
+        macro_sheet.bench_row(MACRO_ROW)
+
+
+def test_macro_with_other_corners_fails(macro_sheet):
+    macro_sheet.macro.corners = ["tt"]
+    with pytest.raises(RecordError, match="not those of"):
+        macro_sheet.bench_row(MACRO_ROW)
+
+
+def test_missing_or_garbled_macro_run_fails(macro_sheet):
+    values = macro_sheet.macro.folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("1.228555", "nan"))
+    with pytest.raises(RecordError, match="not finite"):
+        datasheet.SignoffRun(macro_sheet.inputs.macro_config, macro_sheet.macro.folder, macro_sheet.inputs).figure("macro.vref", "ss_cold", "V")
+    (macro_sheet.macro.folder / "report.json").unlink()
+    with pytest.raises(RecordError, match="report.json: no such file"):
+        datasheet.SignoffRun(macro_sheet.inputs.macro_config, macro_sheet.macro.folder, macro_sheet.inputs)
+    macro_sheet.macro = None
+    with pytest.raises(RecordError, match="macro sign-off run could not be read"):
+        macro_sheet.bench_row(MACRO_ROW)
+
+
+@pytest.fixture
+def area_sheet(run):
+    folder = run.inputs.config.parent
+    shutil.copy(CASES / "datasheet_amp.toml", folder / "eggref_amp.toml")
+    shutil.copy(CASES / "datasheet_macro.toml", folder / "eggref_macro.toml")
+    return sheet_of(run)
+
+
+def test_area_rows_known_answer(area_sheet):
+    area_sheet.inputs.cell_reports = [CASES / "datasheet_area_amp.json", CASES / "datasheet_area_macro.json"]
+    folder = area_sheet.inputs.config.parent.as_posix()
+    found = [(line.label, line.typical, line.run) for line in area_sheet.area_rows()]
+    assert found == [
+        ("Drawn area, amplifier", "17413", f"signoff run {folder}/eggref_amp.toml, check lvs"),
+        ("Drawn area, macro", "46949", f"signoff run {folder}/eggref_macro.toml, check lvs"),
+    ]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.json", "no such file"),
+    ("datasheet_area_garbled.json", "datasheet_area_garbled.json"),
+    ("datasheet_area_no_figure.json", "no figure eggref_amp.area_um2"),
+])
+def test_missing_or_garbled_area_fails(area_sheet, name, message):
+    area_sheet.inputs.cell_reports = [CASES / "datasheet_area_amp.json", CASES / name]
+    with pytest.raises(RecordError, match=message):
+        area_sheet.area_rows()
+
+
+def test_layout_pictures_cover_every_drawn_cell(run, tmp_path):
+    assert sorted(name for name, _, _ in datasheet.LAYOUT_PICTURES) == sorted(f"{cell}.png" for cell in datasheet.CELL_WORDS)
+    sheet = sheet_of(run)
+    for name, _, _ in datasheet.LAYOUT_PICTURES:
+        (tmp_path / name).write_bytes(b"png")
+    assert sheet.pictures() == {name: tmp_path / name for name, _, _ in datasheet.LAYOUT_PICTURES}
+    assert sheet.errors == []
+
+    # lose one picture
+    (tmp_path / "eggref_startup.png").unlink()
+    assert sheet.pictures()["eggref_startup.png"] is None
+    assert sheet.errors == [f"picture eggref_startup.png: {tmp_path / 'eggref_startup.png'}: no such file"]
+
+
+def test_cells_sentence_known_answer():
+    library = ["eggref_core", "eggref_pair", "eggref_amp", "eggref_bias", "eggref_startup"]
+    drawn = datasheet.read_cells(CASES / "datasheet_cells_drawn.spice")
+    assert datasheet.cells_sentence(drawn, library) == (
+        "The sign-off benches simulate the extracted layout of every cell (core, pair, amplifier, bias and start-up).")
+    mixed = datasheet.read_cells(CASES / "datasheet_cells.spice")
+    assert datasheet.cells_sentence(mixed, library[:3]) == (
+        "The sign-off benches simulate the extracted layouts of the core and pair, and the schematics of the "
+        "amplifier with estimated wiring capacitance.")
+    with pytest.raises(RecordError, match="the configuration lists eggref_core, eggref_pair, eggref_amp, eggref_bias"):
+        datasheet.cells_sentence(mixed, library)
+
+
+def test_cells_sentence_against_the_rows(run):
+    sheet = sheet_of(run)
+    line = datasheet.Line("VREF", "five corners", "V", run.run_label("top"), "core and pair extracted")
+    assert sheet.describe_cells([line]).startswith("The sign-off benches simulate the extracted layouts of the core and pair")
+    line.netlist = "extracted layout"
+    with pytest.raises(RecordError, match="VREF .* is on 'extracted layout'"):
+        sheet.describe_cells([line])
+
+
+def test_sampled_peak_known_answer(run):
+    values = run.folder / "spec" / "values.csv"
+    values.write_text(values.read_text() + "".join(
+        f"startup_peak_samples,{corner} sample {sample},{value},V,layout\n"
+        for corner, sample, value in [("tt", 1, 1.291), ("tt", 2, 1.317), ("ss_cold", 1, 1.325), ("ss_cold", 2, 1.284)]))
+    for corner in run.corners:
+        (run.folder / "spec" / "top" / f"{corner}_sample_1").mkdir()
+        shutil.copy(CASES / "datasheet_cells_drawn.spice", run.folder / "spec" / "top" / f"{corner}_sample_1" / "cells.spice")
+    config = run.inputs.config
+    config.write_text(config.read_text() + (
+        '\n[[spec]]\nname = "startup_peak_samples"\nfigure = "top.vref_peak"\nunit = "V"\nmax = 1.3\nsamples = 2\n'))
+    sheet = sheet_of(datasheet.SignoffRun(config, run.folder, run.inputs))
+    row = next(row for row in datasheet.BENCH_ROWS if row.samples)
+    line, = sheet.bench_row(row)
+    assert (line.least, line.greatest) == ("1.284 (ss_cold sample 2)", "1.325 (ss_cold sample 1)")
+    assert (line.conditions, line.netlist, line.limit) == ("2 corners, 2 samples a corner", "extracted layout", "at most 1.3 (own)")
+    assert line.run == f"signoff run {run.config}, bench top"
+
+
+def test_datasheet_target_needs_every_report():
+    printed = subprocess.run(["make", "-pn", "-C", str(ROOT), "--eval", "noop:", "noop"],
+                             capture_output=True, text=True, check=True).stdout
+    rule = next(line for line in printed.splitlines() if line.startswith("datasheet:"))
+    assert rule.split()[1:] == ["build/signoff/eggref/report.json", *datasheet.CELL_REPORTS]
+
+
+def test_missing_macro_report_and_picture_fail(run, tmp_path, capsys):
+    code = datasheet.main([
+        "--config", str(run.config), "--report", str(run.folder), "--macro-config", str(tmp_path / "eggref_macro.toml"),
+        "--macro-report", str(tmp_path / "macro"), "--runs", str(tmp_path), "--readme", str(tmp_path / "README.md"),
+        "--pending", str(tmp_path / "pending"), "--pictures", str(tmp_path), "--out", str(tmp_path / "datasheet.md")])
+    errors = capsys.readouterr().err
+    print(errors)
+    assert code == 2
+    assert "macro run: " in errors and "picture eggref.png: " in errors
+    assert not (tmp_path / "datasheet.md").exists()
