@@ -140,8 +140,8 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - R-4
      - medium
      - The amplifier, bias, start-up and top cell are schematics with estimated wiring, so the nets that set the loop and the start-up are estimates.
-     - The cells are drawn one script each, sharing ``layout/kit.py``, each with a configuration of kind analog. The parts not drawn yet stand in ``signoff/pending``.
-     - Each drawn cell's configuration in ``signoff/``, and ``signoff/pending``.
+     - Every cell is drawn by a script of its own, sharing ``layout/kit.py``, and the top cell by ``layout/eggref.py``, which also writes the LEF. ``signoff/eggref.toml`` simulates every cell extracted, and the macro is extracted flat in a configuration of its own.
+     - Each cell's configuration in ``signoff/`` (DRC, LVS, extraction and one row on that cell), and ``signoff/eggref_macro.toml`` (LEF, DRC, LVS and the row ``macro_vref`` at five corners).
    * - P-2
      - high
      - A driver held on until core current is sensed never releases, and an output source held off until after the amplifier peaks at 1.76 V on release.
@@ -155,8 +155,8 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - P-6
      - low
      - The macro does not fit 0.035 mm2 at the density that the drawn pair reached.
-     - The macro is budgeted at 0.042 mm2.
-     - The macro's area figure, listed in ``signoff/pending`` until the top cell is drawn.
+     - The macro is budgeted at 0.042 mm2. As drawn it is 46,949 um2, 12% over, because the start-up repair added the ramp and fade capacitors and the amplifier's output rows.
+     - The macro's area figure ``eggref.area_um2``, and the open item ``macro_area`` in ``signoff/pending``.
 
 The reviewers found these points sound: loop polarity in both TM states, the VREF level once R2/R3 is set, the range of the swap gates, supply current, Miller capacitor area, resistor area and CI time.
 

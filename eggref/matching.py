@@ -193,12 +193,17 @@ def mirror_device(devices):
     gated = [d for d in devices if is_model(d, "nfet_01v8") and len(d.nodes) == 4 and d.nodes[1] == MIRROR_DIODE]
     diodes = [d for d in gated if on(d, MIRROR_DIODE)]
     outputs = [d for d in gated if on(d, MIRROR_OUTPUT)]
-    if len(diodes) != 1 or len(outputs) != 1:
-        raise measure.MeasureError(f"{AMP_CELL}: expected one mirror diode on {MIRROR_DIODE} and one output on {MIRROR_OUTPUT}, "
-                                   f"found {len(diodes)} and {len(outputs)}")
-    if diodes[0].size() != outputs[0].size() or diodes[0].model != outputs[0].model:
-        raise measure.MeasureError(f"{AMP_CELL}: the mirror devices {diodes[0].name} and {outputs[0].name} differ")
-    return diodes[0].model, diodes[0].text
+    if not diodes or len(diodes) != len(outputs):
+        raise measure.MeasureError(f"{AMP_CELL}: expected the mirror diode on {MIRROR_DIODE} and its output on {MIRROR_OUTPUT} "
+                                   f"in equal fingers, found {len(diodes)} and {len(outputs)}")
+    for device in diodes + outputs:
+        if device.size() != diodes[0].size() or device.model != diodes[0].model:
+            raise measure.MeasureError(f"{AMP_CELL}: the mirror fingers {diodes[0].name} and {device.name} differ")
+
+    # A drawn mirror is several equal fingers a side, which one device of their total width stands for.
+    width, _ = diodes[0].size()
+    text = re.sub(r"\b([wW])=\S+", lambda match: f"{match.group(1)}={width * len(diodes):g}", diodes[0].text, count=1)
+    return diodes[0].model, text
 
 
 def string_units(resistors, start, end):

@@ -323,3 +323,29 @@ def test_bad_record_fails(name):
     print(f"record {name}")
     with pytest.raises(measure.MeasureError):
         matching.read_record(CASES / name)
+
+
+def mirror_fingers(diodes, outputs, output_width=18):
+    devices = []
+    for index in range(diodes):
+        devices.append(matching.Device(f"X{index}", ["D1", "D1", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8",
+                                       {"w": "18", "l": "12"}, "w=18 l=12 ad=5 as=5"))
+    for index in range(outputs):
+        devices.append(matching.Device(f"X{10 + index}", ["VSS", "D1", "D2", "VSS"], "sky130_fd_pr__nfet_01v8",
+                                       {"w": str(output_width), "l": "12"}, f"w={output_width} l=12"))
+    return devices
+
+
+def test_mirror_fingers_stand_as_one_device():
+    model, text = matching.mirror_device(mirror_fingers(4, 4))
+    assert model == "sky130_fd_pr__nfet_01v8"
+    assert text.startswith("w=72 l=12")
+
+
+def test_mirror_fingers_unequal_fail():
+    with pytest.raises(measure.MeasureError):
+        matching.mirror_device(mirror_fingers(4, 3))
+    with pytest.raises(measure.MeasureError):
+        matching.mirror_device(mirror_fingers(4, 4, output_width=16))
+    with pytest.raises(measure.MeasureError):
+        matching.mirror_device(mirror_fingers(0, 0))

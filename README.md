@@ -23,12 +23,30 @@ Eggref is a 1.2 V bandgap reference hard macro for the SKY130 process (sky130A P
 
 VREF = VBE2 + (1 + R2/R3)(VT ln 24 - VOS), where VOS is V(X) - V(Y) at which the amplifier balances. R1 = R2 = 55 and R3 = 9 units of a 2 um by 10 um res_high_po, so R2/R3 = 6.11 sets zero slope near 40 C. The amplifier is a two-stage Miller op-amp with a pfet_01v8_lvt input pair of 1187 um2 a side. Its NMOS mirror load runs at W/L = 6 for a low VGS at fs_hot, its second-stage driver is four copies of a mirror device so that D2 follows D1 at every corner, and its tail has its own low-density diode for room at the top of the input range at sf_cold. With TM high, transmission gates swap the pair's gates and its drains at the mirror, so the loop keeps its polarity while the pair's offset changes sign.
 
-The core (eggref_core) and the input pair with its swap gates (eggref_pair) are drawn by `layout/eggref_core.py`. The amplifier, bias and start-up stay schematics with estimated wiring capacitance. Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow. The areas below are the area_um2 figures of `signoff run` on each drawn cell's configuration.
+## Start-up
 
-| Drawn cell | Size | Picture |
+The output source is split. Eleven units on PBIAS drive VREF from the moment the bias runs, and give a little more current than the core draws at every corner, so the driver conducts and the loop holds VREF on its own. The other eleven units have their own gate line (PLATE) and join through a PMOS switch in the start-up cell once the core current is sensed. The switch's gate (RAMP) is pulled down by a small NBIAS current into a PMOS capacitor, so the late current comes in over 15 to 25 us while the loop keeps VREF at its target. A weak bias kick starts the bias and the first stage's tail together, and while it runs it also pulls D2 high. D2 is then released over several microseconds, so VREF rises only as fast as the driver lets go. The sense compares Q1 with a pnp unit at one bias unit, and a push of 0.5 uA into X releases the loop from the zero-current state.
+
+VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN and after a brown-out. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal and 30 mismatch samples), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs) and from the held zero-current state, at every corner. The attempts that led to this design are in `runs/startup-peak.md`.
+
+## Layout
+
+Every cell is drawn by a short klayout.db script of its own in `layout/`, and the scripts share `layout/kit.py`, a small module of the kit's layers and shapes. `layout/eggref.py` places the five cells, wires them with straight metal and writes the macro's LEF. Each cell and the macro have a configuration of kind analog in `signoff/`, which checks DRC in KLayout and Magic, LVS with Magic and netgen, extracts capacitance and holds one row on that cell alone. `signoff/eggref.toml` simulates every cell extracted. Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow. The areas below are the area_um2 figures of `signoff run` on each configuration.
+
+{layout_table}
+
+The macro is {macro_size}, {macro_area_pct}% over the 0.042 mm2 budget of its plan, because the start-up's ramp and fade capacitors and the amplifier's output rows grew with the start-up repair. `signoff/pending` lists it.
+
+## Views
+
+| View | Where | Made by |
 |---|---|---|
-| eggref_core | 53.3 um by 184.1 um, 9804 um2 | `doc/eggref_core.png` |
-| eggref_pair | 64.8 um by 78.4 um, 5079 um2 | `doc/eggref_pair.png` |
+| GDS of the macro and of each cell | `build/layout/eggref.gds`, `build/layout/CELL.gds` | `make layout` |
+| LEF abstract of the macro | `build/layout/eggref.lef` | `make layout` |
+| Schematic netlist | `spice/eggref.spice` and one file a cell | hand-written |
+| Flat extracted netlist of the macro | `build/extracted/eggref.spice` | `make extract` |
+| Blackbox Verilog module | `views/eggref.v` | hand-written |
+| xschem symbol | `views/eggref.sym` | hand-written |
 
 ## Pins
 
@@ -95,7 +113,7 @@ The output noise comes from a .noise analysis of the whole reference at tt (the 
 
 ## Getting started
 
-The project needs the `signoff` command, which judges the benches against the specification's limits, ngspice with the sky130A PDK under `$PDK_ROOT`, Magic and netgen for DRC, LVS and extraction, and the klayout Python module for the layout script. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything failing is on the pending list.
+The project needs the `signoff` command, which judges the benches against the specification's limits, ngspice with the sky130A PDK under `$PDK_ROOT`, Magic and netgen for DRC, LVS and extraction, and the klayout Python module for the layout scripts. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything failing is on the pending list.
 
 On a fresh machine, run the reference at 27 C and 1.8 V (this installs the packages first and draws the layout):
 
@@ -113,8 +131,9 @@ The other targets are run by hand and recorded in `runs/`.
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws eggref_core and eggref_pair into `build/layout/` and their pictures into `doc/` |
-| `make lvs` | DRC, LVS and extraction of both drawn cells |
+| `make layout` | draws the five cells and the macro into `build/layout/`, writes the macro's LEF there and the pictures into `doc/` |
+| `make lvs` | DRC, LVS and extraction of every drawn cell and of the macro |
+| `make extract` | the flat extracted netlist of the macro, `build/extracted/eggref.spice` |
 | `make corners` | every bench at the five corners and at three crossings, recorded in `runs/corners.md` |
 | `make mc` | 200 mismatch samples of VREF at tt and 100 of the test-mode estimate at ff_hot and fs_hot, recorded in `runs/mc.md` and `doc/mc_histogram.png` |
 | `make model` | the model bench at the five corners and the noise bench at tt, recorded in `runs/model.md`, `runs/model-curves.csv` and `runs/model-figures.csv` |
@@ -125,7 +144,8 @@ The other targets are run by hand and recorded in `runs/`.
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top cell `eggref.spice` |
-| layout/ | the klayout.db script that draws the core and the pair |
+| layout/ | one klayout.db script a drawn cell, the macro's script and the module of the kit's layers and shapes that they share |
+| views/ | the blackbox Verilog module and the xschem symbol of the macro |
 | bench/ | ngspice testbenches, one a file |
 | eggref/ | measurement code that turns bench results into figures, the sign check, and the model with its mismatch terms |
 | signoff/ | sign-off configurations (the whole reference, and each drawn cell), the specification's limits and the pending list |

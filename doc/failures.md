@@ -117,3 +117,7 @@ The start-up's ramp and preset nodes are fed only by current sources, and at som
 ## The late units pulled the bias off its current
 
 With the late units' gates on PBIAS, their channel charge changed as the soft switch lowered their drains from VDD, over the 15 to 25 us of the ramp, and held PBIAS 1.5 mV low. At ss_cold the ramp ends near the settling point, so the bias cell's current was 2.4 to 3.5% high 50 us after the supply ramp, against the 1% of the bias start-up row (whole `signoff run`, and trial decks with smaller ramp and fade devices and with a sink that kept the late drains low, none of which helped). The late units now have their own gate line PLATE, a unit diode fed by one NBIAS unit, so their charge no longer reaches PBIAS, and the bias error at ss_cold reads 0.00% in the trial deck.
+
+## Narrow mirror fingers matched worse
+
+The amplifier's load mirror was first drawn as four W=18 L=12 fingers a device, which keeps every part of the diffusion within Magic's latch-up reach of a tap. In the kit's mismatch model such fingers match worse than one W=72 device of the same area: over 12 mismatch samples at tt the test-mode estimate error had a sigma of 0.167 mV with the fingered mirror and 0.100 mV with the single device (`signoff sim signoff/eggref.toml offset --corner tt --samples 12` on copies of the project), and in the whole sign-off run with the amplifier extracted one sample of 150 read -0.504 mV against the specification's 0.5 mV.
