@@ -131,7 +131,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - high
      - VREF follows the supply during start-up, to 1.60 to 1.70 V from the 10 us ramp and 1.65 to 1.85 V from EN, because the output source conducts with the bias while D2 is still low.
      - Twelve output units drive VREF from the start and the other ten join through a soft switch once core current is sensed. The bias kick is weaker, the first stage is woken with the bias, and D2 is pulled high while the kick runs and released over several microseconds (``runs/startup-peak.md``).
-     - Own rows ``startup_peak``, ``enable_peak``, ``startup_cases_peak`` and ``startup_hold_peak`` at every corner. Own row ``startup_peak_samples`` is unmet (1.325 V at ff_hot) and listed in ``signoff/pending``.
+     - Own rows ``startup_peak``, ``startup_peak_samples`` (30 samples), ``enable_peak``, ``startup_cases_peak`` and ``startup_hold_peak`` at every corner.
    * - R-2
      - medium
      - The datasheet gives the noise totals and the resistor share only, so a user cannot see which device sets the noise.

@@ -16,7 +16,8 @@ POLY_HEAD = 0.8  # poly beyond the diffusion on a contacted side
 ENDCAP = 0.2  # poly beyond the diffusion on the other side
 TAP = 0.45
 TAP_GAP = 0.6  # poly end or diffusion to a tap
-MIRROR_W = 18.0  # a W=72 device is four fingers, two under the axis tap and two over it
+TAP_SPACE = 0.3  # diffusion to a tap beside it
+MIRROR_W = 36.0  # a W=72 device is two fingers
 MIRROR_L = 12.0
 TAIL_W = 25.0  # a W=50 device is two fingers
 TAIL_L = 2.0
@@ -32,11 +33,14 @@ RZ_W = 1.0
 RZ_L = 40.0  # marker length, which Magic extracts as l
 RZ_HEAD = 2.08
 
-# Mirror row: dummy, two drivers, the mirror pair, two drivers, dummy. The pair is A A B B under the
-# axis and B B A A over it, so both sides share one centroid in x and in y.
+# Mirror row: dummy, two drivers, the mirror pair as A B B A, two drivers, dummy. A W=36 finger's
+# middle is beyond the 15 um latch-up reach of the taps above and below it, so the row is split into
+# islands of at most two columns with a substrate tap between neighbouring islands.
 MIRROR_GATES = ["VSS"] + ["D2"] * 4 + ["D1"] * 4 + ["D2"] * 4 + ["VSS"]
-MIRROR_STRIPS = ["VSS", "VSS", "VREF", "VSS", "VREF", "VSS", "D1", "VSS", "D2", "VSS", "VREF", "VSS", "VREF", "VSS", "VSS"]
-SWAP = {"D1": "D2", "D2": "D1"}
+DRIVER_ISLAND = ["VSS", "VREF", "VSS"]
+MIRROR_ISLANDS = [["VSS", "VSS"], DRIVER_ISLAND, DRIVER_ISLAND, ["D1", "VSS", "D2"], ["D2", "VSS", "D1"],
+                  DRIVER_ISLAND, DRIVER_ISLAND, ["VSS", "VSS"]]  # strip nets
+MIRROR_BUSES = {"VREF": 9.0, "D2": 18.0, "D1": 27.0}  # above the diffusion's bottom edge
 
 # Tail row: dummy, three units, the diode, three units, dummy, two fingers each
 TAIL_UNITS = ["TAIL"] * 3 + ["PTAIL"] + ["TAIL"] * 3
@@ -44,15 +48,13 @@ OUTPUT_ROWS = 4
 OUTPUT_SLOTS = 6
 
 # Floor plan (um)
-CELL_RIGHT = 179.0
+CELL_RIGHT = 190.55
 RAIL_LEFT = 0.3
 RAIL_RIGHT = CELL_RIGHT - 0.3
 MIRROR_X = 1.0
 BOTTOM_TAP_Y = 0.3
-LOWER_Y = BOTTOM_TAP_Y + TAP + TAP_GAP + POLY_HEAD
-AXIS_TAP_Y = LOWER_Y + MIRROR_W + TAP_GAP
-UPPER_Y = AXIS_TAP_Y + TAP + TAP_GAP
-TOP_TAP_Y = UPPER_Y + MIRROR_W + POLY_HEAD + TAP_GAP
+MIRROR_Y = BOTTOM_TAP_Y + TAP + TAP_GAP + ENDCAP
+TOP_TAP_Y = MIRROR_Y + MIRROR_W + POLY_HEAD + TAP_GAP
 
 # channel tracks over the mirror row, bottom up, with D2 kept off VREF and D1
 TRACKS = ["VREF", "LATE", "PBIAS", "D2", "TAIL", "D1", "PTAIL", "NBIAS", "EN", "PLATE"]
@@ -72,10 +74,9 @@ RIGHT_TAP_X = (111.8, RAIL_RIGHT)
 ROW_PITCH = TAP + TAP_GAP + POLY_HEAD + OUTPUT_W + POLY_HEAD + TAP_GAP
 
 # metal 3 trunks (x)
-MIRROR_TRUNKS = {"D2": (2, 11), "D1": (6, 7), "VREF": (3, 10)}  # gate columns
+MIRROR_TRUNKS = {"D2": (1, 12), "D1": (6, 7), "VREF": (3, 10)}  # gate columns
 LEFT_TRUNKS = {"EN": 8.0, "VREF": 16.5, "NBIAS": 20.6, "PTAIL": 24.0, "PLATE": 32.0, "TAIL": 34.8}
-# Each gate trunk stands on a gate of its own net, and LATE keeps off column 4, where the mirror's
-# VREF trunk ends just under the LATE track.
+# Each gate trunk stands on a gate of its own net.
 OUTPUT_TRUNKS = {"PLATE": 1, "VREF": 2, "PBIAS": 3, "LATE": 5}  # gate columns
 OUTPUT_GATES = {"VREF": "PBIAS", "LATE": "PLATE", "PLATE": "PLATE", "VDD": "VDD"}  # slot to gate net
 
@@ -150,62 +151,66 @@ def met1_to_met3(cell, x, y):
 
 
 def draw_mirror(cell):
-    """Mirror load and drivers, a row of fourteen columns split about a substrate tap."""
-    lengths = [MIRROR_L] * len(MIRROR_GATES)
-    gate_x = {}
-    for y0, sign, swap in ((LOWER_Y, -1, False), (UPPER_Y, +1, True)):
-        nets = [SWAP.get(net, net) if swap else net for net in MIRROR_STRIPS]
-        strips, gates = mos_row(cell, MIRROR_X, y0, MIRROR_W, lengths, nets, "nsdm")
-        gate_x = {index: (x1 + x2) / 2 for index, (x1, x2) in enumerate(gates)}
-        head_below = sign < 0
-        head_y = y0 - HEAD if head_below else y0 + MIRROR_W + HEAD
-        for gate in gates:
-            poly_gate(cell, gate, y0, MIRROR_W, head_below)
+    """Mirror load and drivers, a row of fourteen columns in islands between substrate taps."""
+    top = MIRROR_Y + MIRROR_W
+    head_y = top + HEAD
+    strips, gates, nets = [], [], []
+    x = MIRROR_X
+    for index, island in enumerate(MIRROR_ISLANDS):
+        lengths = [MIRROR_L] * (len(island) - 1)
+        island_strips, island_gates = mos_row(cell, x, MIRROR_Y, MIRROR_W, lengths, island, "nsdm")
+        strips += island_strips
+        gates += island_gates
+        nets += island
+        x = island_strips[-1] + SD / 2
+        if index == len(MIRROR_ISLANDS) - 1:
+            break
 
-        # contact the heads in one run a net, the dummies onto the outer tap
-        tap_edge = BOTTOM_TAP_Y + TAP if head_below else TOP_TAP_Y
-        index = 0
-        for net, run in groupby(MIRROR_GATES):
-            run = gates[index:index + len(list(run))]
-            index += len(run)
-            if net == "VSS":
-                for gate in run:
-                    tie_to_tap(cell, gate, head_y, tap_edge)
-            else:
-                head_bus(cell, run, head_y)
-        nitride(cell, gates[0][0] - 0.1, gates[-1][1] + 0.1, head_y)
+        # tap the substrate between islands, up from the bottom tap
+        tap_left = x + TAP_SPACE
+        tap_strip(cell, tap_left, BOTTOM_TAP_Y + TAP, tap_left + TAP, top, "psdm", contact_from=BOTTOM_TAP_Y + TAP + 0.2)
+        x = tap_left + TAP + TAP_SPACE
+    gate_x = [(x1 + x2) / 2 for x1, x2 in gates]
+    for gate in gates:
+        poly_gate(cell, gate, MIRROR_Y, MIRROR_W, False)
 
-        # run the drain buses, VREF outermost
-        offsets = {"VREF": 4.5, "D2": 9.0, "D1": 13.5}
-        for net, offset in offsets.items():
-            y = y0 + offset if head_below else y0 + MIRROR_W - offset
-            taps = [x for x, strip_net in zip(strips, nets) if strip_net == net]
-            ends = taps + [gate_x[column] for column in MIRROR_TRUNKS[net]]
-            bus(cell, y, min(ends) - 0.3, max(ends) + 0.3, taps)
-            for column in MIRROR_TRUNKS[net]:
-                cut(cell, "via2", gate_x[column], y)
-
-        # lift the gate heads to the trunks
-        for net in ("D1", "D2"):
-            for column in MIRROR_TRUNKS[net]:
-                li_to_met3(cell, gate_x[column], head_y)
-
-    # take the sources through the axis tap, the outer ones to every tap
-    for x, net in zip(strips, MIRROR_STRIPS):
+    # contact the heads in one run a net, the dummies onto the top tap
+    index = 0
+    for net, run in groupby(MIRROR_GATES):
+        run = gates[index:index + len(list(run))]
+        index += len(run)
         if net == "VSS":
-            strap(cell, x, LOWER_Y + 0.04, UPPER_Y + MIRROR_W - 0.04)
+            for gate in run:
+                tie_to_tap(cell, gate, head_y, TOP_TAP_Y)
+        else:
+            head_bus(cell, run, head_y)
+    nitride(cell, gates[0][0] - 0.1, gates[-1][1] + 0.1, head_y)
+
+    # run the drain buses and their trunks to the channel
+    for net, offset in MIRROR_BUSES.items():
+        y = MIRROR_Y + offset
+        taps = [x for x, strip_net in zip(strips, nets) if strip_net == net]
+        ends = taps + [gate_x[column] for column in MIRROR_TRUNKS[net]]
+        bus(cell, y, min(ends) - 0.3, max(ends) + 0.3, taps)
+        for column in MIRROR_TRUNKS[net]:
+            cut(cell, "via2", gate_x[column], y)
+            trunk(cell, gate_x[column], y, track_y(net))
+            cut(cell, "via2", gate_x[column], track_y(net))
+
+    # lift the gate heads to the trunks
+    for net in ("D1", "D2"):
+        for column in MIRROR_TRUNKS[net]:
+            li_to_met3(cell, gate_x[column], head_y)
+
+    # strap the sources to the bottom tap, the outer ones to the top tap too
+    for x, net in zip(strips, nets):
+        if net == "VSS":
+            strap(cell, x, BOTTOM_TAP_Y, top - 0.04)
     for x in (strips[0], strips[-1]):
         strap(cell, x, BOTTOM_TAP_Y, TOP_TAP_Y + TAP)
 
-    # run the trunks from the lower heads to the channel
-    for net, columns in MIRROR_TRUNKS.items():
-        for column in columns:
-            trunk(cell, gate_x[column], LOWER_Y - HEAD if net != "VREF" else LOWER_Y + 4.5, track_y(net))
-            cut(cell, "via2", gate_x[column], track_y(net))
-
-    # tap the substrate under, through and over the row
+    # tap the substrate under and over the row
     tap_strip(cell, RAIL_LEFT, BOTTOM_TAP_Y, RAIL_RIGHT, BOTTOM_TAP_Y + TAP, "psdm")
-    tap_strip(cell, RAIL_LEFT, AXIS_TAP_Y, RAIL_RIGHT, AXIS_TAP_Y + TAP, "psdm")
     tap_strip(cell, RAIL_LEFT, TOP_TAP_Y, RAIL_RIGHT, TOP_TAP_Y + TAP, "psdm")
 
 

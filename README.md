@@ -33,9 +33,16 @@ VREF therefore stays at or below 1.30 V while the reference starts, from a suppl
 
 Every cell is drawn by a short klayout.db script of its own in `layout/`, and the scripts share `layout/kit.py`, a small module of the kit's layers and shapes. `layout/eggref.py` places the five cells, wires them with straight metal and writes the macro's LEF. Each cell and the macro have a configuration of kind analog in `signoff/`, which checks DRC in KLayout and Magic, LVS with Magic and netgen, extracts capacitance and holds one row on that cell alone. `signoff/eggref.toml` simulates every cell extracted. Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow. The areas below are the area_um2 figures of `signoff run` on each configuration.
 
-{layout_table}
+| Drawn cell | Script | Size | Picture |
+|---|---|---|---|
+| eggref_core | `layout/eggref_core.py` | 53.3 um by 184.1 um, 9804 um2 | `doc/eggref_core.png` |
+| eggref_pair | `layout/eggref_pair.py` | 64.8 um by 78.4 um, 5079 um2 | `doc/eggref_pair.png` |
+| eggref_amp | `layout/eggref_amp.py` | 190.4 um by 97.4 um, 18538 um2 | `doc/eggref_amp.png` |
+| eggref_bias | `layout/eggref_bias.py` | 40.2 um by 30.7 um, 1232 um2 | `doc/eggref_bias.png` |
+| eggref_startup | `layout/eggref_startup.py` | 90.0 um by 59.3 um, 5337 um2 | `doc/eggref_startup.png` |
+| eggref (macro) | `layout/eggref.py` | 255.1 um by 184.1 um, 46949 um2 | `doc/eggref.png` |
 
-The macro is {macro_size}, {macro_area_pct}% over the 0.042 mm2 budget of its plan, because the start-up's ramp and fade capacitors and the amplifier's output rows grew with the start-up repair. `signoff/pending` lists it.
+The macro is 0.047 mm2, 12% over the 0.042 mm2 budget of its plan, because the start-up's ramp and fade capacitors and the amplifier's output rows grew with the start-up repair. `signoff/pending` lists it.
 
 ## Views
 
