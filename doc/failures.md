@@ -120,4 +120,4 @@ With the late units' gates on PBIAS, their channel charge changed as the soft sw
 
 ## Narrow mirror fingers matched worse
 
-The amplifier's load mirror was first drawn as four W=18 L=12 fingers a device, which keeps every part of the diffusion within Magic's latch-up reach of a tap. In the kit's mismatch model such fingers match worse than one W=72 device of the same area: over 12 mismatch samples at tt the test-mode estimate error had a sigma of 0.167 mV with the fingered mirror and 0.100 mV with the single device (`signoff sim signoff/eggref.toml offset --corner tt --samples 12` on copies of the project), and in the whole sign-off run with the amplifier extracted one sample of 150 read -0.504 mV against the specification's 0.5 mV.
+The amplifier's load mirror was first drawn as four W=18 L=12 fingers a device, which keeps every part of the diffusion within Magic's latch-up reach of a tap. In the kit's mismatch model such fingers match worse than one W=72 device of the same area: over 12 mismatch samples at tt the test-mode estimate error had a sigma of 0.167 mV with the fingered mirror and 0.100 mV with the single device (`signoff sim signoff/eggref.toml offset --corner tt --samples 12` on copies of the project), and in the whole sign-off run with the amplifier extracted one sample of 150 read -0.504 mV against the specification's 0.5 mV. The mirror and the driver copies are now two W=36 fingers a device, in islands of two columns between vertical taps so that the latch-up reach still holds, and the same 12 samples read a sigma of 0.107 mV.
