@@ -2,7 +2,7 @@
 
 from itertools import groupby
 
-from kit import IMPLANT, cut, cut_array, li_to_met3, port_label, rect, sd_contacts, strap, tap_strip, write_cell
+from kit import SD, cut, cut_array, li_to_met3, mos_row, port_label, rect, strap, tap_strip, write_cell
 
 
 # Output source split between VREF and LATE
@@ -10,7 +10,6 @@ OUTPUT_UNITS = 22
 EARLY_UNITS = 11
 
 # Device dimensions (um)
-SD = 0.6
 HEAD = 0.6  # gate contact centre beyond the diffusion
 POLY_HEAD = 0.8  # poly beyond the diffusion on a contacted side
 ENDCAP = 0.2  # poly beyond the diffusion on the other side
@@ -85,23 +84,6 @@ def track_y(net):
     return TRACK_Y + TRACKS.index(net) * TRACK_PITCH
 
 
-def mos_row(cell, x0, y0, width, lengths, nets, implant):
-    """A diffusion of gates with a contacted, strapped strip between them: strip centres, gate spans."""
-    strips, gates = [], []
-    x = x0
-    for length in lengths:
-        strips.append(x + SD / 2)
-        gates.append((x + SD, x + SD + length))
-        x += SD + length
-    strips.append(x + SD / 2)
-    rect(cell, "diff", x0, y0, x + SD, y0 + width)
-    rect(cell, implant, x0 - IMPLANT, y0 - IMPLANT, x + SD + IMPLANT, y0 + width + IMPLANT)
-    assert len(nets) == len(strips)
-    for x in strips:
-        sd_contacts(cell, x, y0, y0 + width)
-        strap(cell, x, y0 + 0.04, y0 + width - 0.04)
-    return strips, gates
-
 
 def poly_gate(cell, gate, y0, width, head_below):
     x1, x2 = gate
@@ -158,7 +140,7 @@ def draw_mirror(cell):
     x = MIRROR_X
     for index, island in enumerate(MIRROR_ISLANDS):
         lengths = [MIRROR_L] * (len(island) - 1)
-        island_strips, island_gates = mos_row(cell, x, MIRROR_Y, MIRROR_W, lengths, island, "nsdm")
+        island_strips, island_gates = mos_row(cell, x, MIRROR_Y, MIRROR_W, lengths, "nsdm", nets=island)
         strips += island_strips
         gates += island_gates
         nets += island
@@ -223,7 +205,7 @@ def draw_tail(cell):
     for net in TAIL_UNITS:
         nets += [net, "VDD"]
     nets.append("VDD")
-    strips, gates = mos_row(cell, TAIL_X, y0, TAIL_W, [TAIL_L] * len(gate_nets), nets, "psdm")
+    strips, gates = mos_row(cell, TAIL_X, y0, TAIL_W, [TAIL_L] * len(gate_nets), "psdm", nets=nets)
     head_y = y0 - HEAD
     tap_y = top + POLY_HEAD + TAP_GAP
     for gate, net in zip(gates, gate_nets):
@@ -265,8 +247,8 @@ def draw_logic(cell, tap_y):
     ptap_y = nmos_y + 2.0 + POLY_HEAD + TAP_GAP
 
     # draw XMENP and XMTAILOFF on one VDD strip, XMENN under XMENP's gate
-    p_strips, p_gates = mos_row(cell, 10.0, pmos_y, LOGIC_W, [1.0, 0.5], ["EN_B", "VDD", "PTAIL"], "psdm")
-    n_strips, _ = mos_row(cell, 10.0, nmos_y, LOGIC_W, [1.0], ["EN_B", "VSS"], "nsdm")
+    p_strips, p_gates = mos_row(cell, 10.0, pmos_y, LOGIC_W, [1.0, 0.5], "psdm", nets=["EN_B", "VDD", "PTAIL"])
+    n_strips, _ = mos_row(cell, 10.0, nmos_y, LOGIC_W, [1.0], "nsdm", nets=["EN_B", "VSS"])
     enable, tail_off = p_gates
     rect(cell, "poly", enable[0], pmos_y - ENDCAP, enable[1], nmos_y + LOGIC_W + ENDCAP)
     rect(cell, "poly", tail_off[0], pmos_y - ENDCAP, tail_off[1], pmos_y + LOGIC_W + POLY_HEAD)
@@ -279,7 +261,7 @@ def draw_logic(cell, tap_y):
     strap(cell, p_strips[1], tap_y, pmos_y + LOGIC_W - 0.04)
 
     # draw XMLATEOFF on its own strips, its gate on the EN strip
-    late_strips, late_gates = mos_row(cell, 26.0, pmos_y, LOGIC_W, [0.5], ["VDD", "PLATE"], "psdm")
+    late_strips, late_gates = mos_row(cell, 26.0, pmos_y, LOGIC_W, [0.5], "psdm", nets=["VDD", "PLATE"])
     late_off = late_gates[0]
     poly_gate(cell, late_off, pmos_y, LOGIC_W, False)
     gate_contact(cell, late_off, en_y)
@@ -288,7 +270,7 @@ def draw_logic(cell, tap_y):
     strap(cell, late_strips[0], tap_y, pmos_y + LOGIC_W - 0.04)
 
     # draw XMOFF, its gate on EN_B in li from the inverter output
-    off_strips, off_gates = mos_row(cell, 14.0, nmos_y, 1.0, [0.5], ["VREF", "VSS"], "nsdm")
+    off_strips, off_gates = mos_row(cell, 14.0, nmos_y, 1.0, [0.5], "nsdm", nets=["VREF", "VSS"])
     off_y = nmos_y + 1.0 + HEAD
     poly_gate(cell, off_gates[0], nmos_y, 1.0, False)
     gate_contact(cell, off_gates[0], off_y)
@@ -301,8 +283,8 @@ def draw_logic(cell, tap_y):
     cut(cell, "via2", LEFT_TRUNKS["VREF"], nmos_y + 0.5)
 
     # draw XMTAILFEED and XMLATEFEED, one NBIAS unit each on one head strip
-    feed_strips, feed_gates = mos_row(cell, 18.0, nmos_y, 2.0, [4.0], ["VSS", "PTAIL"], "nsdm")
-    late_feed_strips, late_feed_gates = mos_row(cell, 26.0, nmos_y, 2.0, [4.0], ["VSS", "PLATE"], "nsdm")
+    feed_strips, feed_gates = mos_row(cell, 18.0, nmos_y, 2.0, [4.0], "nsdm", nets=["VSS", "PTAIL"])
+    late_feed_strips, late_feed_gates = mos_row(cell, 26.0, nmos_y, 2.0, [4.0], "nsdm", nets=["VSS", "PLATE"])
     feed_y = nmos_y + 2.0 + HEAD
     for gate in feed_gates + late_feed_gates:
         poly_gate(cell, gate, nmos_y, 2.0, False)
@@ -369,7 +351,7 @@ def draw_outputs(cell):
         for net in slots:
             nets += [net, "VDD"]
         nets.append("VDD")
-        strips, gates = mos_row(cell, OUTPUT_X, y0, OUTPUT_W, [OUTPUT_L] * len(gate_nets), nets, "psdm")
+        strips, gates = mos_row(cell, OUTPUT_X, y0, OUTPUT_W, [OUTPUT_L] * len(gate_nets), "psdm", nets=nets)
         next_tap = tap_y + ROW_PITCH
         heads = {"PBIAS": y0 - HEAD, "PLATE": top + HEAD}
         live = {"PBIAS": [], "PLATE": []}

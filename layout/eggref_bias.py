@@ -1,10 +1,9 @@
 # Eggref beta-multiplier bias
 
-from kit import IMPLANT, cut, cut_array, li_to_met3, port_label, rect, sd_contacts, strap, tap_strip, write_cell
+from kit import IMPLANT, SD, cut, cut_array, li_to_met3, mos_row, port_label, rect, strap, tap_strip, write_cell
 
 
 # Device dimensions (um)
-SD = 0.6
 HEAD = 0.6  # gate contact centre beyond the diffusion
 POLY_HEAD = 0.8  # poly beyond the diffusion on a contacted side
 ENDCAP = 0.2  # poly beyond the diffusion on the other side
@@ -52,23 +51,6 @@ LOGIC_P_Y = ENABLE_Y + 0.45
 EN_Y = LOGIC_N_Y - HEAD
 
 
-def row(cell, x0, y0, width, lengths, implant):
-    """A diffusion row of gates with contacted strips between them: strip centres, gate spans."""
-    strips, gates = [], []
-    x = x0
-    for length in lengths:
-        strips.append(x + SD / 2)
-        gates.append((x + SD, x + SD + length))
-        x += SD + length
-    strips.append(x + SD / 2)
-    x_end = x + SD
-    rect(cell, "diff", x0, y0, x_end, y0 + width)
-    rect(cell, implant, x0 - IMPLANT, y0 - IMPLANT, x_end + IMPLANT, y0 + width + IMPLANT)
-    for x in strips:
-        sd_contacts(cell, x, y0, y0 + width)
-        strap(cell, x, y0 + 0.04, y0 + width - 0.04)
-    return strips, gates
-
 
 def gate_contacts(cell, x1, x2, y):
     cut_array(cell, "licon", x1 + 0.1, y - 0.085, x2 - 0.1, y + 0.085)
@@ -97,7 +79,7 @@ def via2_on(cell, x, y):
 def unit_row(cell, y0, nets, tied, buses):
     """NMOS row of W=2 L=4 units, the gates in tied held on top to their outer strips: the strips of each bus."""
     lengths = [UNIT_L] * (len(nets) - 1)
-    strips, gates = row(cell, ARRAY_X + (4 - len(lengths)) / 2 * (SD + UNIT_L), y0, UNIT_W, lengths, "nsdm")
+    strips, gates = mos_row(cell, ARRAY_X + (4 - len(lengths)) / 2 * (SD + UNIT_L), y0, UNIT_W, lengths, "nsdm")
     top = y0 + UNIT_W
     bottom = y0
 
@@ -146,7 +128,7 @@ def draw_units(cell):
 def draw_mirror(cell):
     """XMP1 (A) and XMP2 (B) as A B B A, PBIAS dummies at the ends, all gates on PBIAS."""
     nets = ["PBIAS", "PBIAS", "VDD", "NBIAS", "VDD", "PBIAS", "PBIAS"]
-    strips, gates = row(cell, ARRAY_X, MIRROR_Y, MIRROR_W, [MIRROR_L] * 6, "psdm")
+    strips, gates = mos_row(cell, ARRAY_X, MIRROR_Y, MIRROR_W, [MIRROR_L] * 6, "psdm")
     top = MIRROR_Y + MIRROR_W
     for x1, x2 in gates:
         rect(cell, "poly", x1, MIRROR_Y - POLY_HEAD, x2, top + ENDCAP)
@@ -217,11 +199,11 @@ def draw_legs(cell):
 def draw_logic(cell):
     """Enable buffer and clamps: NMOS over PMOS, the two inverters' gates shared."""
     # draw clamp and buffer in one row, the input inverter beside them
-    n_strips, n_gates = row(cell, LOGIC_X, LOGIC_N_Y, LOGIC_W, [0.5, 1.0], "nsdm")
-    p_strips, p_gates = row(cell, LOGIC_X, LOGIC_P_Y, LOGIC_W, [0.5, 1.0], "psdm")
+    n_strips, n_gates = mos_row(cell, LOGIC_X, LOGIC_N_Y, LOGIC_W, [0.5, 1.0], "nsdm")
+    p_strips, p_gates = mos_row(cell, LOGIC_X, LOGIC_P_Y, LOGIC_W, [0.5, 1.0], "psdm")
     x_inv = n_strips[-1] + SD / 2 + 0.4
-    n_inv, n_inv_gates = row(cell, x_inv, LOGIC_N_Y, LOGIC_W, [1.0], "nsdm")
-    p_inv, _ = row(cell, x_inv, LOGIC_P_Y, LOGIC_W, [1.0], "psdm")
+    n_inv, n_inv_gates = mos_row(cell, x_inv, LOGIC_N_Y, LOGIC_W, [1.0], "nsdm")
+    p_inv, _ = mos_row(cell, x_inv, LOGIC_P_Y, LOGIC_W, [1.0], "psdm")
     n_top = LOGIC_N_Y + LOGIC_W
     p_top = LOGIC_P_Y + LOGIC_W
 

@@ -2,11 +2,10 @@
 
 import klayout.db as db
 
-from kit import IMPLANT, cut, cut_array, kit_cell, li_to_met3, port_label, rect, sd_contacts, strap, tap_strip, write_cell
+from kit import IMPLANT, SD, cut, cut_array, kit_cell, li_to_met3, mos_row, port_label, rect, strap, tap_strip, write_cell
 
 
 # Device dimensions (um)
-SD = 0.6
 HEAD = 0.6  # gate contact centre beyond the diffusion
 POLY_HEAD = 0.8  # poly beyond the diffusion on a contacted side
 ENDCAP = 0.2  # poly beyond the diffusion on the other side
@@ -86,22 +85,6 @@ def track_y(net):
     row = next(index for index, nets in enumerate(TRACKS) if net in nets)
     return TRACK_Y + row * TRACK_PITCH
 
-
-def mos_row(cell, x0, y0, width, lengths, implant):
-    """A diffusion of gates with a contacted, strapped strip between them: strip centres, gate spans."""
-    strips, gates = [], []
-    x = x0
-    for length in lengths:
-        strips.append(x + SD / 2)
-        gates.append((x + SD, x + SD + length))
-        x += SD + length
-    strips.append(x + SD / 2)
-    rect(cell, "diff", x0, y0, x + SD, y0 + width)
-    rect(cell, implant, x0 - IMPLANT, y0 - IMPLANT, x + SD + IMPLANT, y0 + width + IMPLANT)
-    for x in strips:
-        sd_contacts(cell, x, y0, y0 + width)
-        strap(cell, x, y0 + 0.04, y0 + width - 0.04)
-    return strips, gates
 
 
 def poly(cell, gate, y1, y2):

@@ -49,6 +49,7 @@ CUTS = {
 }
 GRID = 0.005
 IMPLANT = 0.125
+SD = 0.6
 
 
 def rect(cell, name, x1, y1, x2, y2):
@@ -122,6 +123,24 @@ def sd_contacts(cell, x, y1, y2):
 
 def strap(cell, x, y1, y2):
     rect(cell, "met1", x - 0.16, y1, x + 0.16, y2)
+
+
+def mos_row(cell, x0, y0, width, lengths, implant, nets=None):
+    """A diffusion of gates with a contacted, strapped strip between them: strip centres, gate spans."""
+    strips, gates = [], []
+    x = x0
+    for length in lengths:
+        strips.append(x + SD / 2)
+        gates.append((x + SD, x + SD + length))
+        x += SD + length
+    strips.append(x + SD / 2)
+    rect(cell, "diff", x0, y0, x + SD, y0 + width)
+    rect(cell, implant, x0 - IMPLANT, y0 - IMPLANT, x + SD + IMPLANT, y0 + width + IMPLANT)
+    assert nets is None or len(nets) == len(strips)
+    for x in strips:
+        sd_contacts(cell, x, y0, y0 + width)
+        strap(cell, x, y0 + 0.04, y0 + width - 0.04)
+    return strips, gates
 
 
 def li_to_met3(cell, x, y):
