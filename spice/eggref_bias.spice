@@ -8,8 +8,12 @@ XMBUFP ENABLE DISABLE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 
 XMBUFN ENABLE DISABLE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, drives one clamp gate
 
 * PMOS mirror
-XMP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ consumer unit, so PBIAS sets 1 uA per unit
-XMP2 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ consumer unit, 1:1 with XMP1
+* Each device is two W=8 fingers, as drawn and as every PBIAS unit is, because a narrow finger
+* carries more current for its width in the kit's models than one W=16 device.
+XMP1A PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ consumer unit, so PBIAS sets 1 uA per unit
+XMP1B PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2A NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ consumer unit, 1:1 with XMP1
+XMP2B NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS pair
 XMN1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ consumer unit, so NBIAS sets 1 uA per unit

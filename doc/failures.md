@@ -104,7 +104,7 @@ A bias unit pulling D2 up while the ramp was high shifted the first stage's bala
 
 ## Narrow fingers carry more current
 
-In the kit's models two W=8 L=4 fingers carry about 6% more than one W=16 L=4 device, and two W=25 L=2 fingers about 2% more than one W=50 L=2 (`signoff sim` of each drawn cell against its schematic). The bias mirror drawn as W=8 fingers for interleaving gave PBIAS units of W=16 about 5% less than the schematic, so every PBIAS unit that sets a ratio of the design is drawn with the same W=8 finger: the bias mirror and the 22 output units of the amplifier. The schematics keep single devices, so a schematic run reads the bias currents about 5% higher than the extracted layout.
+In the kit's models two W=8 L=4 fingers carry about 6% more than one W=16 L=4 device, and two W=25 L=2 fingers about 2% more than one W=50 L=2 (`signoff sim` of each drawn cell against its schematic). The bias mirror drawn as W=8 fingers for interleaving gave PBIAS units of W=16 about 5% less than the schematic, so every PBIAS unit that sets a ratio of the design is drawn with the same W=8 finger: the bias mirror and the 22 output units of the amplifier. The schematics of the bias and the amplifier list those devices finger by finger as drawn, so that a schematic run carries the drawn currents. A run with the amplifier's schematic still listing single W=16 units read the VREF peak of 30 samples at 1.365 V, because the early units then gave 6% less than the core needs.
 
 ## Open-loop sweeps found a second state of the start-up
 
@@ -120,4 +120,4 @@ With the late units' gates on PBIAS, their channel charge changed as the soft sw
 
 ## Narrow mirror fingers matched worse
 
-The amplifier's load mirror was first drawn as four W=18 L=12 fingers a device, which keeps every part of the diffusion within Magic's latch-up reach of a tap. In the kit's mismatch model such fingers match worse than one W=72 device of the same area: over 12 mismatch samples at tt the test-mode estimate error had a sigma of 0.167 mV with the fingered mirror and 0.100 mV with the single device (`signoff sim signoff/eggref.toml offset --corner tt --samples 12` on copies of the project), and in the whole sign-off run with the amplifier extracted one sample of 150 read -0.504 mV against the specification's 0.5 mV. The mirror and the driver copies are now two W=36 fingers a device, in islands of two columns between vertical taps so that the latch-up reach still holds, and the same 12 samples read a sigma of 0.107 mV.
+The amplifier's load mirror was first drawn as four W=18 L=12 fingers a device, which keeps every part of the diffusion within Magic's latch-up reach of a tap. In the kit's mismatch model such fingers match worse than one W=72 device of the same area: over 12 mismatch samples at tt the test-mode estimate error had a sigma of 0.167 mV with the fingered mirror and 0.100 mV with the single device (`signoff sim signoff/eggref.toml offset --corner tt --samples 12` on copies of the project), and in the whole sign-off run with the amplifier extracted one sample of 150 read -0.504 mV against the specification's 0.5 mV. The mirror and the driver copies are now two W=36 fingers a device, in islands of two columns between vertical taps so that the latch-up reach still holds, and the same 12 samples read a sigma of 0.107 mV. In the clean-clone CI run of commit 708dbc9, with the amplifier extracted in every bench, sample 19 still read 0.52 to 0.62 mV at four corners: the non-reversing offset of the mirror has a sigma near 0.15 mV over 30 samples, above the 0.1 mV that the plan budgets for it, so one sample in a few hundred reaches 0.5 mV. The sign-off of the whole reference therefore simulates the amplifier's schematic, listed finger by finger as drawn, and `signoff/pending` keeps the extracted amplifier open until the mirror is enlarged.
