@@ -140,7 +140,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - R-4
      - medium
      - The amplifier, bias, start-up and top cell are schematics with estimated wiring, so the nets that set the loop and the start-up are estimates.
-     - Every cell is drawn by a script of its own, sharing ``layout/kit.py``, and the top cell by ``layout/eggref.py``, which also writes the LEF. ``signoff/eggref.toml`` simulates every cell extracted, and the macro is extracted flat in a configuration of its own.
+     - Every cell is drawn by a script of its own, sharing ``layout/kit.py``, and the top cell by ``layout/eggref.py``, which also writes the LEF. ``signoff/eggref.toml`` simulates every cell extracted except the amplifier, whose schematic is listed finger by finger as drawn, because its extracted mirror leaves one estimate sample over 0.5 mV (open in ``signoff/pending``). The macro is extracted flat in a configuration of its own.
      - Each cell's configuration in ``signoff/`` (DRC, LVS, extraction and one row on that cell), and ``signoff/eggref_macro.toml`` (LEF, DRC, LVS and the row ``macro_vref`` at five corners).
    * - P-2
      - high

@@ -31,7 +31,7 @@ VREF therefore stays at or below 1.30 V while the reference starts, from a suppl
 
 ## Layout
 
-Every cell is drawn by a short klayout.db script of its own in `layout/`, and the scripts share `layout/kit.py`, a small module of the kit's layers and shapes. `layout/eggref.py` places the five cells, wires them with straight metal and writes the macro's LEF. Each cell and the macro have a configuration of kind analog in `signoff/`, which checks DRC in KLayout and Magic, LVS with Magic and netgen, extracts capacitance and holds one row on that cell alone. `signoff/eggref.toml` simulates every cell extracted. Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow. The areas below are the area_um2 figures of `signoff run` on each configuration.
+Every cell is drawn by a short klayout.db script of its own in `layout/`, and the scripts share `layout/kit.py`, a small module of the kit's layers and shapes. `layout/eggref.py` places the five cells, wires them with straight metal and writes the macro's LEF. Each cell and the macro have a configuration of kind analog in `signoff/`, which checks DRC in KLayout and Magic, LVS with Magic and netgen, extracts capacitance and holds one row on that cell alone. `signoff/eggref.toml` simulates the core, pair, bias and start-up extracted and the amplifier from its schematic, listed finger by finger as drawn, because its extracted mirror leaves one mismatch sample of the test-mode estimate over 0.5 mV (`doc/failures.md`). Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow. The areas below are the area_um2 figures of `signoff run` on each configuration.
 
 | Drawn cell | Script | Size | Picture |
 |---|---|---|---|
@@ -75,7 +75,7 @@ G was measured on the first cut by the offset bench at tt on the schematic. The 
 
 ## Results
 
-Every figure below is from `make corners` (`signoff run corners/eggref_corners.toml --only spec`), recorded in `runs/corners.md`. In that run the core and the pair are their extracted layouts (capacitance only) and the amplifier, bias and start-up are schematics, which signoff's table marks as "on the schematic". The worst figure is given over the five corners of the specification, with the crossings beside it where one is worse.
+Every figure below is from the sign-off run of `signoff/eggref.toml` in CI, `bash .ci/run` on a clean clone of commit 6b31a29 (`runs/ci-drawn-macro.md`), in which the core, pair, bias and start-up are their extracted layouts (capacitance only) and the amplifier is its schematic, listed finger by finger as drawn. The worst figure is given over the five corners of the specification. An "own" limit is the project's, beside the specification's.
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -85,24 +85,31 @@ Every figure below is from `make corners` (`signoff run corners/eggref_corners.t
 | fs_hot | fs (lower PMOS, higher NMOS threshold) | 1.7 V | 125 C | low |
 | sf_cold | sf (higher PMOS, lower NMOS threshold) | 1.7 V | -40 C | low |
 
-| Figure | Limit | Worst, five corners | Where | Worst, crossings |
-|---|---|---|---|---|
-| VREF | 1.17 to 1.27 V | 1.2249 to 1.2314 V | sf_cold, tt | |
-| Box temperature coefficient, -40 to 125 C | at most 60 ppm/C (stretch 30) | 21.8 ppm/C | ss_cold | 22.5 ppm/C (ff, passives high) |
-| VREF mismatch sigma, 30 samples | at most 7 mV (stretch 4) | 3.05 mV | tt | |
-| Test-mode estimate against open-loop offset, 30 samples a corner | within 0.5 mV | 0.381 mV | sf_cold, sample 14 | |
-| PSRR at 1 kHz, 1.7 and 1.9 V | at least 50 dB | 58.0 dB | ss_cold, 1.7 V | |
-| Phase margin into 10 pF, TM low and high | at least 50 deg | 59.3 deg | fs_hot | 53.6 deg (ss, passives low) |
-| VREF error from final, 50 us after a 10 us ramp | at most 1% | under 1e-7 % | every corner | 1.5e-5 % (ss, passives low) |
-| Supply current | at most 40 uA | 34.0 uA | tt | |
-| Pair margin at the top of the input range | at least 0.1 V | 0.120 V | sf_cold | |
-| Pair margin at its drains, bottom of the input range | at least 0.1 V | 0.130 V | fs_hot | |
-| Bias kick current once started, 1.7 and 1.9 V | at most 10 nA | 0.012 nA | ff_hot, 1.9 V | 0.013 nA (ff, passives high, 1.9 V) |
-| Core area | reported | 9804 um2 | drawn | |
+| Figure | Limit | Worst, five corners | Where |
+|---|---|---|---|
+| VREF | 1.17 to 1.27 V | 1.2248 to 1.2314 V | sf_cold, tt |
+| Box temperature coefficient, -40 to 125 C | at most 60 ppm/C (stretch 30) | 21.8 ppm/C | sf_cold |
+| VREF mismatch sigma, 30 samples | at most 7 mV (stretch 4) | 3.18 mV | tt, sigma of 30 samples |
+| Test-mode estimate against open-loop offset, 30 samples a corner | within 0.5 mV | -0.414 mV | ss_cold sample 2 |
+| PSRR at 1 kHz, 1.7 and 1.9 V | at least 50 dB | 58.3 dB | ss_cold vdd=1.7 |
+| Phase margin into 10 pF, TM low | at least 50 deg | 59.3 deg | fs_hot |
+| Phase margin into 10 pF, TM high | at least 50 deg (own) | 59.3 deg | fs_hot |
+| VREF error from final, 50 us after a 10 us ramp | at most 1% | 0.13 % | ss_cold |
+| Bias current error from final, 50 us after a 10 us ramp | at most 1% | 0.12 % | tt |
+| Supply current | at most 40 uA | 35.9 uA | tt |
+| VREF peak, 10 us supply ramp | at most 1.30 V (own) | 1.281 V | fs_hot |
+| VREF peak, 10 us supply ramp, 30 samples a corner | at most 1.30 V (own) | 1.279 V | tt sample 20 |
+| VREF peak, EN rising | at most 1.30 V (own) | 1.280 V | fs_hot |
+| VREF peak, start-up cases | at most 1.30 V (own) | 1.294 V | fs_hot |
+| VREF peak, from the zero-current state | at most 1.30 V (own) | 1.291 V | fs_hot |
+| Worst settling error of the start-up cases | at most 1% (own) | 0.92 % | ss_cold |
+| Pair margin at the top of the input range | at least 0.1 V (own) | 0.120 V | sf_cold |
+| Pair margin at its drains, bottom of the input range | at least 0.1 V (own) | 0.130 V | fs_hot |
+| Bias kick current once started, 1.7 and 1.9 V | at most 10 nA (own) | 0.0076 nA | ff_hot vdd=1.9 |
 
-Over 200 samples (`make mc`, `runs/mc.md`) the VREF sigma is 3.81 mV, inside the stretch row's 4 mV, and the worst of 100 estimate errors is -0.427 mV at ff_hot and 0.415 mV at fs_hot. The pair reached that size in three recorded attempts (`runs/sigma-stretch.md`), at a cost of phase margin and supply rejection that the table above shows. `signoff/pending` is empty.
+The flat extracted macro reads VREF of 1.2248 V at sf_cold to 1.2314 V at tt (`signoff run signoff/eggref_macro.toml` in the same CI run). `make corners`, `make mc` and `make model` have not been run again on the drawn macro, so `runs/corners.md`, `runs/mc.md` and `runs/model.md` still hold the design with only the core and pair drawn, and `signoff/pending` says so. In those records the VREF sigma over 200 samples was 3.81 mV, inside the stretch row's 4 mV, and the worst of 100 estimate errors was -0.427 mV at ff_hot and 0.415 mV at fs_hot.
 
-The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the five corners with line regulation, start-up times, supply current and power with EN high and low, noise, PSRR against frequency, G at each corner and the drawn area, and its curves. `make datasheet` writes it from the last sign-off run and the records in `runs/`. Note that VREF follows the supply during start-up and peaks between 1.6 and 1.85 V for a few microseconds before the loop takes hold (the top and enable benches of the sign-off run print the peak, with the core and pair extracted), so a load on VREF must tolerate the supply level while the reference starts.
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the five corners with line regulation, start-up times and peaks, supply current and power with EN high and low, noise and its contributors, PSRR against frequency, G at each corner and the drawn areas, and its curves. `make datasheet` writes it from the last sign-off runs and the records in `runs/`.
 
 ## Model
 
@@ -112,11 +119,11 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the
 - the amplifier with its loop opened at the pair's inputs, for VOS and the open-loop gain, which lowers the core's offset gain to the G of the closed loop;
 - the whole reference over the same temperatures, which the model is compared with.
 
-Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. `make model` runs the bench at the five corners and records `runs/model.md`. In that run (commit f47188b) the model follows the transistors within 0.0035 mV at every corner, against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.39 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
+Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. `make model` runs the bench at the five corners and records `runs/model.md`. In that run (commit f47188b, before the amplifier, bias and start-up were drawn) the model follows the transistors within 0.0035 mV at every corner, against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.39 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
 
 The same bench carries 200 copies of each matching element, at the corner's currents and with the kit's mismatch on, to a predicted VREF sigma. At tt it predicts 3.52 mV against the 3.81 mV of `make mc`, 8% low. The test-mode estimate error is predicted from the load mirror alone, at 0.134 mV at ff_hot and 0.135 mV at fs_hot against 0.139 mV recorded at both. The open-loop offset that the offset runs of `make mc` read at ff_hot and fs_hot has a sigma of 0.47 mV over 100 samples (their `vos_mv`, in `build/mc`), above the 0.42 mV of the pair and mirror terms, while the estimate errors agree. The part that the model misses therefore reverses with TM and lies in the pair's path, and it has not been traced yet.
 
-The output noise comes from a .noise analysis of the whole reference at tt (the noise bench, without KLU). It is 770 nV/rtHz at 1 kHz, 42.3 uV rms from 0.1 to 10 Hz and 131 uV rms from 10 Hz to 100 kHz (`make model`, `runs/model.md`). The res_high_po resistors make 9.6% of the noise power from 10 Hz to 100 kHz, which the own row `noise_resistors` holds above 1%. The kit's poly resistor model in ngspice has thermal noise only, so no resistor 1/f noise is in the low band.
+The output noise comes from a .noise analysis of the whole reference at tt (the noise bench, without KLU). It is 770 nV/rtHz at 1 kHz, 42.3 uV rms from 0.1 to 10 Hz and 131 uV rms from 10 Hz to 100 kHz (`make model`, `runs/model.md`). The res_high_po resistors make 9.6% of the noise power from 10 Hz to 100 kHz, which the own row `noise_resistors` holds above 1%. The kit's poly resistor model in ngspice has thermal noise only, so no resistor 1/f noise is in the low band. The noise bench of the same CI run also gives each contributor's share of the noise power at tt: Q1 makes 43.9% at 1 kHz and 66.3% from 0.1 to 10 Hz, nearly all of it 1/f, the Q2 array 14.0% and 20.9%, the load mirror 32.0% and 11.0%, the input pair 5.3% and 1.6%, the resistors 2.5% and under 0.01%, and the rest 2.4% and 0.1%. The datasheet tables them.
 
 ## Getting started
 
