@@ -155,7 +155,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - P-6
      - low
      - The macro does not fit 0.035 mm2 at the density that the drawn pair reached.
-     - The macro is budgeted at 0.042 mm2. As drawn it is 46,949 um2, 12% over, because the start-up repair added the ramp and fade capacitors and the amplifier's output rows.
+     - The macro is budgeted at 0.042 mm2. As drawn it is 46,949 um2, 12% over, because the start-up repair added the ramp and fade capacitors and the amplifier's mirror grew to wider fingers.
      - The macro's area figure ``eggref.area_um2``, and the open item ``macro_area`` in ``signoff/pending``.
 
 The reviewers found these points sound: loop polarity in both TM states, the VREF level once R2/R3 is set, the range of the swap gates, supply current, Miller capacitor area, resistor area and CI time.

@@ -42,7 +42,7 @@ Every cell is drawn by a short klayout.db script of its own in `layout/`, and th
 | eggref_startup | `layout/eggref_startup.py` | 90.0 um by 59.3 um, 5337 um2 | `doc/eggref_startup.png` |
 | eggref (macro) | `layout/eggref.py` | 255.1 um by 184.1 um, 46949 um2 | `doc/eggref.png` |
 
-The macro is 0.047 mm2, 12% over the 0.042 mm2 budget of its plan, because the start-up's ramp and fade capacitors and the amplifier's output rows grew with the start-up repair. `signoff/pending` lists it.
+The macro is 0.047 mm2, 12% over the 0.042 mm2 budget of its plan, because the start-up cell grew with its ramp and fade capacitors and the amplifier with its wider mirror fingers. `signoff/pending` lists it.
 
 ## Views
 
@@ -113,13 +113,13 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the
 
 ## Model
 
-`eggref/model.py` computes VREF(T) = VBE2 + (1 + R2/R3) delta VBE - G VOS from block runs that its bench makes at the corner, with the core and pair extracted:
+`eggref/model.py` computes VREF(T) = VBE2 + (1 + R2/R3) delta VBE - G VOS from block runs that its bench makes at the corner, with the cells as `signoff/eggref.toml` simulates them:
 
 - the core alone, with VREF swept by a source at every temperature and read where V(X) = V(Y), for VBE1, VBE2, R2/R3, the branch current, the pnp units' beta and the core's own offset gain;
 - the amplifier with its loop opened at the pair's inputs, for VOS and the open-loop gain, which lowers the core's offset gain to the G of the closed loop;
 - the whole reference over the same temperatures, which the model is compared with.
 
-Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. `make model` runs the bench at the five corners and records `runs/model.md`. In that run (commit f47188b, before the amplifier, bias and start-up were drawn) the model follows the transistors within 0.0035 mV at every corner, against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.39 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
+Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. In the CI run of `runs/ci-drawn-macro.md` the model follows the transistors within 0.013 mV at tt (row model_vref). `make model` runs the bench at the five corners and records `runs/model.md`. In that run (commit f47188b, before the amplifier, bias and start-up were drawn) the model follows the transistors within 0.0035 mV at every corner, against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.39 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
 
 The same bench carries 200 copies of each matching element, at the corner's currents and with the kit's mismatch on, to a predicted VREF sigma. At tt it predicts 3.52 mV against the 3.81 mV of `make mc`, 8% low. The test-mode estimate error is predicted from the load mirror alone, at 0.134 mV at ff_hot and 0.135 mV at fs_hot against 0.139 mV recorded at both. The open-loop offset that the offset runs of `make mc` read at ff_hot and fs_hot has a sigma of 0.47 mV over 100 samples (their `vos_mv`, in `build/mc`), above the 0.42 mV of the pair and mirror terms, while the estimate errors agree. The part that the model misses therefore reverses with TM and lies in the pair's path, and it has not been traced yet.
 
