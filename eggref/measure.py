@@ -508,33 +508,6 @@ def _definitions(top_text, library_texts):
     return subcircuits, top
 
 
-def model_instances(top_text, library_texts, model):
-    """Hierarchical names (xdut.xcore.x0) of every instance of the subcircuit model below the top deck.
-
-    Subcircuits are defined in the top deck and the library texts; an instance of one that is not
-    defined there (a kit device) ends its branch.
-    """
-    model = model.lower()
-    definitions, top = _definitions(top_text, library_texts)
-    subcircuits = {name: [(instance, cell) for instance, _, cell in body] for name, (_, body) in definitions.items()}
-    top = [(instance, cell) for instance, _, cell in top]
-
-    found = []
-
-    def walk(instances, prefix, depth):
-        if depth > 50:
-            raise MeasureError("the netlist nests deeper than 50 levels, so a subcircuit includes itself")
-        for name, cell in instances:
-            path = f"{prefix}{name}"
-            if cell == model:
-                found.append(path)
-            elif cell in subcircuits:
-                walk(subcircuits[cell], path + ".", depth + 1)
-
-    walk(top, "", 0)
-    return found
-
-
 def _checked_totals(columns):
     """Frequency, total output noise and the per-device vectors of a noise plot, which must add up to the total."""
     for name in ("frequency", "onoise_spectrum"):
@@ -608,6 +581,10 @@ class Netlist:
         """Net of the whole circuit that the local net name of the instance at path is."""
         name = name.lower()
         return self.cells[path][1].get(name, f"{path}.{name}")
+
+    def of_model(self, model):
+        """Paths of the devices of model, in the order of the netlist."""
+        return [device.path for device in self.devices if device.model == model.lower()]
 
     def inside(self, path):
         return [device for device in self.devices if path in device.cells]

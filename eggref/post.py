@@ -307,8 +307,8 @@ def noise(where):
     columns = measure.read_named_columns(where / "noise_devices.txt")
     if "frequency" not in columns or not np.allclose(columns["frequency"], frequency, rtol=1e-9, atol=0):
         raise measure.MeasureError("the spectrum and the per-device contributions have different frequencies")
-    deck, cells = _read_text(where / "run.sp"), _read_text(where / "cells.spice")
-    resistors = measure.model_instances(deck, [cells], RESISTOR_MODEL)
+    netlist = measure.Netlist(_read_text(where / "run.sp"), [_read_text(where / "cells.spice")])
+    resistors = netlist.of_model(RESISTOR_MODEL)
     if not resistors:
         raise measure.MeasureError(f"the netlist holds no {RESISTOR_MODEL}")
     share, matched = measure.noise_share(columns, resistors, *SHARE_BAND)
@@ -319,7 +319,6 @@ def noise(where):
 
     # Find the contributors by model and by the nets their terminals reach, because only the nets
     # labelled in a drawn cell keep their names. Magic lists drain and source in either order.
-    netlist = measure.Netlist(deck, [cells])
     core, pair = netlist.only("eggref_core"), netlist.only("eggref_pair")
     x, y = netlist.net(core, "x"), netlist.net(core, "y")
     r3_end = netlist.reached(y, RESISTOR_MODEL, {netlist.net(core, port) for port in ("x", "vref", "vss")}) - {y}
@@ -329,7 +328,7 @@ def noise(where):
     groups = {
         "q1": [device.path for device in pnps if device.nets[2] == x],
         "q2": [device.path for device in pnps if device.nets[2] in r3_end],
-        "resistors": [device.path for device in netlist.devices if device.model == RESISTOR_MODEL],
+        "resistors": resistors,
         "pair": [device.path for device in netlist.inside(pair) if device.model == PAIR_MODEL and device.nets[1] in gates],
         "mirror": [device.path for device in netlist.devices
                    if device.model in MIRROR_MODELS and device.nets[1] == d1 and {device.nets[0], device.nets[2]} & {d1, d2}],

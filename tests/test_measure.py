@@ -450,17 +450,17 @@ XR2 A B B sky130_fd_pr__res_high_po w=2 l=10
 
 
 def test_model_instances_walks_the_hierarchy():
-    found = measure.model_instances(TOP_DECK, [CELLS], "sky130_fd_pr__res_high_po")
+    found = measure.Netlist(TOP_DECK, [CELLS]).of_model("sky130_fd_pr__res_high_po")
     assert sorted(found) == ["xdut.xbias.xr1", "xdut.xcore.x1", "xload"]
-    assert measure.model_instances(TOP_DECK, [CELLS], "sky130_fd_pr__pnp_05v5_W3p40L3p40") == ["xdut.xcore.x10"]
-    assert measure.model_instances(TOP_DECK, [], "sky130_fd_pr__res_high_po") == ["xload"]
+    assert measure.Netlist(TOP_DECK, [CELLS]).of_model("sky130_fd_pr__pnp_05v5_W3p40L3p40") == ["xdut.xcore.x10"]
+    assert measure.Netlist(TOP_DECK, []).of_model("sky130_fd_pr__res_high_po") == ["xload"]
 
 
 def test_model_instances_garbled_fails():
     with pytest.raises(measure.MeasureError):
-        measure.model_instances("+ w=2\n", [], "sky130_fd_pr__res_high_po")
+        measure.Netlist("+ w=2\n", [])
     with pytest.raises(measure.MeasureError):
-        measure.model_instances("xdut w=2\n", [], "sky130_fd_pr__res_high_po")
+        measure.Netlist("xdut w=2\n", [])
 
 
 def noise_columns(resistor=3e-9, pnp=4e-9):
