@@ -2,7 +2,7 @@
 
 from itertools import groupby
 
-from kit import SD, cut, cut_array, li_to_met3, mos_row, port_label, rect, strap, tap_strip, write_cell
+from kit import ENDCAP, HEAD, POLY_HEAD, SD, TAP, cut, cut_array, li_to_met3, mos_row, port_label, rect, strap, tap_strip, write_cell
 
 
 # Output source split between VREF and LATE
@@ -10,10 +10,6 @@ OUTPUT_UNITS = 22
 EARLY_UNITS = 11
 
 # Device dimensions (um)
-HEAD = 0.6  # gate contact centre beyond the diffusion
-POLY_HEAD = 0.8  # poly beyond the diffusion on a contacted side
-ENDCAP = 0.2  # poly beyond the diffusion on the other side
-TAP = 0.45
 TAP_GAP = 0.6  # poly end or diffusion to a tap
 TAP_SPACE = 0.3  # diffusion to a tap beside it
 MIRROR_W = 36.0  # a W=72 device is two fingers

@@ -1,13 +1,9 @@
 # Eggref beta-multiplier bias
 
-from kit import IMPLANT, SD, cut, cut_array, li_to_met3, mos_row, port_label, rect, strap, tap_strip, write_cell
+from kit import ENDCAP, HEAD, IMPLANT, POLY_HEAD, SD, TAP, cut, cut_array, li_to_met3, mos_row, port_label, rect, strap, tap_strip, write_cell
 
 
 # Device dimensions (um)
-HEAD = 0.6  # gate contact centre beyond the diffusion
-POLY_HEAD = 0.8  # poly beyond the diffusion on a contacted side
-ENDCAP = 0.2  # poly beyond the diffusion on the other side
-TAP = 0.45
 MIRROR_W = 8.0  # XMP1 and XMP2 as two fingers each
 MIRROR_L = 4.0
 UNIT_W = 2.0  # XMN1 and the K units

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from kit import cut_array, kit_cell, port_label, rect, tap_ring, write_cell
+from kit import cut_array, kit_cell, pnp_ring_straps, port_label, rect, tap_ring, write_cell
 
 
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
@@ -97,31 +97,6 @@ def string_nodes(path):
     return nodes
 
 
-def pnp_grounds(cell, x, y, dummy):
-    """Strap a pnp unit's base and collector rings to ground, and its emitter too if a dummy."""
-    half = PNP_SIZE / 2
-    if dummy:
-        rect(cell, "met1", x - half + 0.13, y - half + 0.13, x + half - 0.13, y + half - 0.13)
-    else:
-        for a, b, c, d in ring_sides(x, y, half - 0.13, half - 1.305):
-            rect(cell, "met1", a, b, c, d)
-
-    # contact the collector and base li rings along their middles
-    for distance in (half - 0.3775, half - 1.125):
-        for a, b, c, d in ring_sides(x, y, distance + 0.085, distance - 0.085, inset=0.2):
-            cut_array(cell, "mcon", a, b, c, d)
-
-
-def ring_sides(x, y, outer, inner, inset=0.0):
-    """Bottom and top of a square ring at full width, then its left and right sides."""
-    return [
-        (x - outer, y - outer, x + outer, y - inner),
-        (x - outer, y + inner, x + outer, y + outer),
-        (x - outer, y - inner + inset, x - inner, y + inner - inset),
-        (x + inner, y - inner + inset, x + outer, y + inner - inset),
-    ]
-
-
 def draw_core(layout):
     cell = layout.create_cell("eggref_core")
     pnp = kit_cell(layout, PNP_CELL)
@@ -141,7 +116,7 @@ def draw_core(layout):
             origin = db.DVector(x - PNP_SIZE / 2, y - PNP_SIZE / 2)
             cell.insert(db.DCellInstArray(pnp.cell_index(), db.DTrans(origin)))
             dummy = column in (0, PNP_GRID - 1) or row in (0, PNP_GRID - 1)
-            pnp_grounds(cell, x, y, dummy)
+            pnp_ring_straps(cell, x, y, PNP_SIZE / 2, whole=dummy)
 
     # Q2 emitters onto metal 2 row buses, open round Q1
     first_q2, last_q2 = 1, PNP_GRID - 2

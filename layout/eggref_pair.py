@@ -1,6 +1,6 @@
 # Eggref input pair with its swap gates
 
-from kit import IMPLANT, cut, cut_array, li_to_met3, port_label, rect, sd_contacts, strap, tap_strip, write_cell
+from kit import IMPLANT, TAP, cut, cut_array, li_to_met3, port_label, rect, sd_contacts, strap, tap_strip, write_cell
 
 
 # Device dimensions (um)
@@ -12,7 +12,6 @@ UNIT_FINGERS = 4
 SWITCH_L = 0.5
 SWITCH_SD = 0.6
 INVERTER_L = 0.15
-TAP = 0.45
 
 # Floor plan (um)
 CELL_LEFT = 0.0

@@ -2,14 +2,10 @@
 
 import klayout.db as db
 
-from kit import IMPLANT, SD, cut, cut_array, kit_cell, li_to_met3, mos_row, port_label, rect, strap, tap_strip, write_cell
+from kit import ENDCAP, HEAD, IMPLANT, POLY_HEAD, SD, TAP, cut, cut_array, kit_cell, li_to_met3, mos_row, pnp_ring_straps, port_label, rect, ring_sides, strap, tap_strip, write_cell
 
 
 # Device dimensions (um)
-HEAD = 0.6  # gate contact centre beyond the diffusion
-POLY_HEAD = 0.8  # poly beyond the diffusion on a contacted side
-ENDCAP = 0.2  # poly beyond the diffusion on the other side
-TAP = 0.45
 TAP_GAP = 0.6  # poly end or diffusion to a tap
 LOGIC_W = 0.42
 UNIT_W = 2.0
@@ -350,11 +346,7 @@ def draw_sense(cell, risers):
     rect(cell, "psdm", x - outer - 0.13, TAP_B_Y, x + outer + 0.13, y - outer)
 
     # strap base and collector rings together in metal 1
-    for a, b, c, d in ring_sides(x, y, half - 0.13, half - 1.305):
-        rect(cell, "met1", a, b, c, d)
-    for distance in (half - 0.3775, half - 1.125):
-        for a, b, c, d in ring_sides(x, y, distance + 0.085, distance - 0.085, inset=0.2):
-            cut_array(cell, "mcon", a, b, c, d)
+    pnp_ring_straps(cell, x, y, half)
 
     # lift the emitter to metal 3
     rect(cell, "met2", x - 1.5, y - 0.6, x + 1.5, y + 0.6)
@@ -362,15 +354,6 @@ def draw_sense(cell, risers):
     cut(cell, "via2", x, y)
     risers.append(("SENSE", x, y))
 
-
-def ring_sides(x, y, outer, inner, inset=0.0):
-    """Bottom and top of a square ring at full width, then its left and right sides."""
-    return [
-        (x - outer, y - outer, x + outer, y - inner),
-        (x - outer, y + inner, x + outer, y + outer),
-        (x - outer, y - inner + inset, x - inner, y + inner - inset),
-        (x + inner, y - inner + inset, x + outer, y + inner - inset),
-    ]
 
 
 def draw_bias_units(cell, risers):

@@ -49,7 +49,13 @@ CUTS = {
 }
 GRID = 0.005
 IMPLANT = 0.125
+
+# MOS rows and taps (um)
 SD = 0.6
+HEAD = 0.6  # gate contact centre beyond the diffusion
+POLY_HEAD = 0.8  # poly beyond the diffusion on a contacted side
+ENDCAP = 0.2  # poly beyond the diffusion on the other side
+TAP = 0.45
 
 
 def rect(cell, name, x1, y1, x2, y2):
@@ -103,6 +109,30 @@ def tap_ring(cell, x1, y1, x2, y2, width):
         cut_array(cell, "licon", a, b, c, d, margin=0.1)
         cut_array(cell, "mcon", a, b, c, d, margin=0.1)
     rect(cell, "psdm", x1 - width - 0.13, y1 - width - 0.13, x2 + width + 0.13, y2 + width + 0.13)
+
+
+def ring_sides(x, y, outer, inner, inset=0.0):
+    """Bottom and top of a square ring at full width, then its left and right sides."""
+    return [
+        (x - outer, y - outer, x + outer, y - inner),
+        (x - outer, y + inner, x + outer, y + outer),
+        (x - outer, y - inner + inset, x - inner, y + inner - inset),
+        (x + inner, y - inner + inset, x + outer, y + inner - inset),
+    ]
+
+
+def pnp_ring_straps(cell, x, y, half, whole=False):
+    """Strap a kit pnp unit's collector and base rings together in metal 1, over its emitter too if whole."""
+    if whole:
+        rect(cell, "met1", x - half + 0.13, y - half + 0.13, x + half - 0.13, y + half - 0.13)
+    else:
+        for a, b, c, d in ring_sides(x, y, half - 0.13, half - 1.305):
+            rect(cell, "met1", a, b, c, d)
+
+    # contact the collector and base li rings along their middles
+    for distance in (half - 0.3775, half - 1.125):
+        for a, b, c, d in ring_sides(x, y, distance + 0.085, distance - 0.085, inset=0.2):
+            cut_array(cell, "mcon", a, b, c, d)
 
 
 def kit_cell(layout, name):
