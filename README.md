@@ -25,7 +25,7 @@ VREF = VBE2 + (1 + R2/R3)(VT ln 24 - VOS), where VOS is V(X) - V(Y) at which the
 
 ## Start-up
 
-The output source is split. Eleven units on PBIAS drive VREF from the moment the bias runs, and give a little more current than the core draws at every corner, so the driver conducts and the loop holds VREF on its own. The other eleven units have their own gate line (PLATE) and join through a PMOS switch in the start-up cell once the core current is sensed. The switch's gate (RAMP) is pulled down by a small NBIAS current into a PMOS capacitor, so the late current comes in over 15 to 25 us while the loop keeps VREF at its target. A weak bias kick starts the bias and the first stage's tail together, and while it runs it also pulls D2 high. D2 is then released over several microseconds, so VREF rises only as fast as the driver lets go. The sense compares Q1 with a pnp unit at one bias unit, and a push of 0.5 uA into X releases the loop from the zero-current state.
+The output source is split. Eleven units on PBIAS drive VREF from the moment the bias runs, and give a little more current than the core draws at every corner, so the driver conducts and the loop holds VREF on its own. The other eleven units have their own gate line (PLATE) and join through a PMOS switch in the start-up cell once the core current is sensed. The switch's gate (RAMP) is pulled down by a small NBIAS current into a PMOS capacitor, so the late current comes in over 15 to 25 us while the loop keeps VREF at its target (trial decks of `runs/startup-peak.md`, start-up as a schematic beside the extracted core and pair). A weak bias kick starts the bias and the first stage's tail together, and while it runs it also pulls D2 high. D2 is then released over several microseconds, so VREF rises only as fast as the driver lets go. The sense compares Q1 with a pnp unit at one bias unit, and a push of 0.5 uA into X releases the loop from the zero-current state.
 
 VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN and after a brown-out. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal and 30 mismatch samples), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs) and from the held zero-current state, at every corner. The attempts that led to this design are in `runs/startup-peak.md`.
 
