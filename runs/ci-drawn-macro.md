@@ -15,3 +15,5 @@ This record is from `bash .ci/run` with CI=true and an empty HOME, run in a fres
 In `signoff/eggref.toml` the core, pair, bias and start-up were simulated from their extracted layouts (capacitance only) and the amplifier from its schematic, listed finger by finger as drawn. `signoff/pending` listed three open items and no row: the macro's area over its budget, the records not rerun on the drawn macro, and the amplifier's extracted layout in the reference's benches.
 
 The run before it, of commit 708dbc9 with the amplifier extracted in every bench, ended SIGNOFF FAIL on `signoff/eggref.toml` only: tm_estimate read 0.615 mV at sf_cold on sample 19, against 0.5 mV, with every other row met (`doc/failures.md`).
+
+The same `bash .ci/run` was repeated on a fresh clone of commit 4267595, after two behaviour-preserving commits that share layout helpers (with unchanged GDS) and walk the noise bench's netlist once. It took 17 min 46 s, every configuration ended SIGNOFF PASS with the same items, and `make datasheet` wrote doc/datasheet.md and its curves byte for byte as committed.
