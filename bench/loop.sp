@@ -11,7 +11,7 @@ rtm TM TM_SOURCE 1k
 * cells as in the top cell, with VREF split into the amplifier side and the core side
 xcore CORE_VREF X Y 0 eggref_core
 xpair X Y TAIL D1 D2 TM VDD 0 eggref_pair
-xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
+xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN TM VDD 0 eggref_amp
 xbias PBIAS NBIAS EN VDD 0 eggref_bias
 xstartup PBIAS NBIAS PTAIL D2 VREF LATE X EN VDD 0 eggref_startup
 cload VREF 0 10p
@@ -20,6 +20,9 @@ iinject 0 CORE_VREF dc 0 ac 0
 .nodeset v(VREF)=1.23 v(CORE_VREF)=1.23 v(X)=0.72 v(Y)=0.72
 
 .control
+* Let an operating point that Newton, gmin and source stepping miss fall back to a 200 us power-up,
+* which the start-up finishes, rather than ngspice's 10 us, which can end in the zero-current state.
+optran 1 1 1 100n 200u 0
 save v(VREF) v(CORE_VREF) v(X) v(Y) v(D1) v(VDD) i(vinject) i(vdd)
 op
 echo vref_op = $&v(VREF)

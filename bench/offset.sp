@@ -16,7 +16,7 @@ xcore VREF X Y 0 eggref_core
 xpair X_LINK Y_LINK TAIL D1 D2 TM VDD 0 eggref_pair
 * The late units are tied to VREF as the start-up's soft switch leaves them once started, because
 * an open-loop sweep drives VREF far enough from its target to turn them off and back on.
-xamp TAIL D1 D2 VREF VREF PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
+xamp TAIL D1 D2 VREF VREF PTAIL PBIAS NBIAS EN TM VDD 0 eggref_amp
 xbias PBIAS NBIAS EN BIAS_VDD 0 eggref_bias
 vbias VDD BIAS_VDD 0
 xstartup PBIAS NBIAS PTAIL D2 VREF VREF X EN VDD 0 eggref_startup
@@ -32,6 +32,9 @@ rdrivey Y_DRIVE Y_LINK 1e12
 .nodeset v(VREF)=1.23 v(X)=0.72 v(Y)=0.72
 
 .control
+* Let an operating point that Newton, gmin and source stepping miss fall back to a 200 us power-up,
+* which the start-up finishes, rather than ngspice's 10 us, which can end in the zero-current state.
+optran 1 1 1 100n 200u 0
 * closed-loop reads printed to twelve digits, since echo keeps only six
 set numdgt=12
 save v(VREF) v(X) v(Y) v(X_DRIVE) v(Y_LINK) v(VDD) i(vdd) i(vbias)
@@ -65,6 +68,6 @@ alter vdrivey dc = $y_center
 * comparator trips and the DC solution can jump to its other state.
 let low = $x_center - 0.2m
 let high = $x_center + 0.2m
-dc vdrivex $&low $&high 5u
+dc vdrivex $&low $&high 20u
 wrdata offset_open.txt v(VREF) v(X_DRIVE) v(Y_LINK) i(vbias)
 .endc

@@ -14,7 +14,7 @@ rtm TM TM_SOURCE 1k
 
 * pair, its next stage, and the core as the VREF load
 xpair X Y TAIL D1 D2 TM VDD 0 eggref_pair
-xamp TAIL D1 D2 VREF VREF PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
+xamp TAIL D1 D2 VREF VREF PTAIL PBIAS NBIAS EN TM VDD 0 eggref_amp
 xbias PBIAS NBIAS EN VDD 0 eggref_bias
 xcore VREF X_CORE Y_CORE 0 eggref_core
 cload VREF 0 10p
@@ -29,6 +29,9 @@ rdrivey Y_DRIVE Y 1e12
 .nodeset v(VREF)=1.23 v(X)=0.72 v(Y)=0.72
 
 .control
+* Let an operating point that Newton, gmin and source stepping miss fall back to a 200 us power-up,
+* which the start-up finishes, rather than ngspice's 10 us, which can end in the zero-current state.
+optran 1 1 1 100n 200u 0
 save v(VREF) v(X) v(Y) v(VDD) i(vdd)
 
 * close the loop at TM low

@@ -17,7 +17,7 @@ rtm TM TM_SOURCE 1k
 xcore VREF X Y 0 eggref_core
 vshift X X_AMP {shift}
 xpair X_AMP Y TAIL D1 D2 TM VDD 0 eggref_pair
-xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
+xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN TM VDD 0 eggref_amp
 xbias PBIAS NBIAS EN VDD 0 eggref_bias
 xstartup PBIAS NBIAS PTAIL D2 VREF LATE X_STARTUP EN VDD 0 eggref_startup
 vstartx X_STARTUP X 0

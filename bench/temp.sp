@@ -15,6 +15,9 @@ cload VREF 0 10p
 .nodeset v(VREF)=1.23 v(xdut.X)=0.72 v(xdut.Y)=0.72
 
 .control
+* Let an operating point that Newton, gmin and source stepping miss fall back to a 200 us power-up,
+* which the start-up finishes, rather than ngspice's 10 us, which can end in the zero-current state.
+optran 1 1 1 100n 200u 0
 save v(VREF) i(vdd)
 * sweep out from 27 C each way so that each point starts from a started neighbour
 dc temp 27 125 1

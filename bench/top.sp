@@ -11,7 +11,7 @@ rtm TM TM_SOURCE 1k
 * cells as in the top cell, with an ammeter in the bias cell's supply, which carries its two branches
 xcore VREF X Y 0 eggref_core
 xpair X Y TAIL D1 D2 TM VDD 0 eggref_pair
-xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
+xamp TAIL D1 D2 VREF LATE PTAIL PBIAS NBIAS EN TM VDD 0 eggref_amp
 xbias PBIAS NBIAS EN BIAS_VDD 0 eggref_bias
 vbias VDD BIAS_VDD 0
 xstartup PBIAS NBIAS PTAIL D2 VREF LATE X EN VDD 0 eggref_startup

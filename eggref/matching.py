@@ -15,8 +15,9 @@ AMP_CELL = "eggref_amp"
 CORE_CELL = "eggref_core"
 PAIR_GATE = "GATE_A"
 OTHER_GATE = "GATE_B"
-MIRROR_DIODE = "D1"
-MIRROR_OUTPUT = "D2"
+MIRROR_GATE = "D1"
+MIRROR_DIODE = "MIRROR_1"
+MIRROR_OUTPUT = "MIRROR_2"
 GROUND = "VSS"
 RECORD = Path("runs/mc.md")
 COPIES = 200
@@ -88,7 +89,6 @@ class Terms:
     r3: float
     resistor: float
     vref: float
-    estimate: float
     thermal_voltage: float
     ratio: float
     model_gain: float
@@ -185,12 +185,16 @@ def pair_side(devices):
 
 
 def mirror_device(devices):
-    """Model and parameters of the load mirror's diode, checked against its output device."""
+    """Model and parameters of the load mirror's diode, checked against its output device.
+
+    The mirror's gates are on D1 and its drains on MIRROR_1 and MIRROR_2, which the test mode's
+    switches take to D1 and D2. Device 1 is the diode with TM low.
+    """
     def on(device, node):
         drain, _, source, _ = device.nodes
         return {drain, source} == {node, GROUND}
 
-    gated = [d for d in devices if is_model(d, "nfet_01v8") and len(d.nodes) == 4 and d.nodes[1] == MIRROR_DIODE]
+    gated = [d for d in devices if is_model(d, "nfet_01v8") and len(d.nodes) == 4 and d.nodes[1] == MIRROR_GATE]
     diodes = [d for d in gated if on(d, MIRROR_DIODE)]
     outputs = [d for d in gated if on(d, MIRROR_OUTPUT)]
     if not diodes or len(diodes) != len(outputs):
@@ -450,10 +454,10 @@ def combine(arrays, cells, gain):
     r3 = (vt + k * delta_vbe) * string(cells.r3_units)
     resistor = math.sqrt(r1 ** 2 + r2 ** 2 + r3 ** 2)
 
-    # The mirror's offset does not reverse with TM, so it is the estimate's error. The second
-    # stage's offset is divided by the first stage's gain and is left out.
+    # The mirror's offset reverses with TM, as the pair's does, so neither is the estimate's error.
+    # What does not reverse (the second stage's offset over the first stage's gain) has no term here.
     return Terms(pair=pair, mirror=mirror, vos=vos, offset=offset, pnp=pnp, r1=r1, r2=r2, r3=r3, resistor=resistor,
-                 vref=math.sqrt(offset ** 2 + pnp ** 2 + resistor ** 2), estimate=mirror, thermal_voltage=vt, ratio=k,
+                 vref=math.sqrt(offset ** 2 + pnp ** 2 + resistor ** 2), thermal_voltage=vt, ratio=k,
                  model_gain=s * (1 + vt / (k * delta_vbe)))
 
 

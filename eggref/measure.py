@@ -127,6 +127,21 @@ def final_mean(x, y, window):
     return float(np.trapezoid(values, span) / window)
 
 
+def sample_mean(x, y, window):
+    """Average of y by the trapezoid rule from the first sample inside the last window of x to the end.
+
+    The span starts on a sample, so that a value that alternates from step to step (an integrator's
+    ringing) cancels pair by pair instead of leaving a share of one step at an interpolated start.
+    """
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if window <= 0 or x[-1] - window < x[0]:
+        raise MeasureError(f"the run ({x[0]:g} to {x[-1]:g}) is shorter than the window of {window:g}")
+    keep = x >= x[-1] - window
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"the last window of {window:g} holds fewer than two samples")
+    return float(np.trapezoid(y[keep], x[keep]) / (x[keep][-1] - x[keep][0]))
+
+
 def started(vref, window=STARTED_WINDOW_V):
     """True where a final VREF lies in the window of a started reference."""
     return window[0] <= vref <= window[1]
@@ -313,6 +328,15 @@ def open_loop_offset(drive, vref, held, bias, target, bias_closed, rising=True):
     return single_crossing(drive, vref, target, rising) - float(np.mean(held)), bias_walk
 
 
+def tracking(follower, leader, least=1e-5):
+    """Ratio of a shift to the shift that it should follow; the leader must have moved."""
+    if not np.isfinite(follower) or not np.isfinite(leader):
+        raise MeasureError("a shift is not a number")
+    if abs(leader) < least:
+        raise MeasureError(f"the leading shift of {leader:g} is too small to compare with")
+    return follower / leader
+
+
 def headroom_bottom(tail, drain_a, drain_b, celsius):
     """Pair VSD beyond 4 kT/q on the side whose drain sits higher."""
     return tail - max(drain_a, drain_b) - 4 * thermal_voltage(celsius)
@@ -350,6 +374,47 @@ def start_time(x, y, start, tolerance, window=STARTED_WINDOW_V):
     if not started(float(y[-1]), window):
         return float(x[-1]) - start
     return settle_time(x, y, start, tolerance)
+
+
+def supply_dips(x, supply, full, margin):
+    """Dips of the supply below full less margin, as (fall, return, lowest) in time order.
+
+    A dip begins where the supply falls through the level and ends where it rises back through
+    it. The first rise of a ramp from zero is not a dip, and a dip still open at the run's end is
+    an error.
+    """
+    x, supply = np.asarray(x, float), np.asarray(supply, float)
+    level = full - margin
+    above = supply >= level
+    rises = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0] + 1
+    if len(rises) == 0:
+        raise MeasureError(f"the supply never reaches {level:g} V")
+    falls = falls[falls > rises[0]]
+    rises = rises[1:]
+    if len(falls) != len(rises) or np.any(rises <= falls):
+        raise MeasureError("a supply dip does not end before the run does")
+    return [(float(x[fall]), float(x[rise]), float(supply[fall:rise].min())) for fall, rise in zip(falls, rises)]
+
+
+def dip_recovery(x, vref, dips, settle, window):
+    """Peak of VREF from each dip's fall to the next, and its error settle after the supply returns.
+
+    The error is taken against VREF's mean over the window before the next dip (or the run's end),
+    in percent, and is 100% where that mean lies outside the started window.
+    """
+    x, vref = np.asarray(x, float), np.asarray(vref, float)
+    results = []
+    for k, (fall, back, _) in enumerate(dips):
+        until = dips[k + 1][0] if k + 1 < len(dips) else float(x[-1])
+        if back + settle > until - window:
+            raise MeasureError(f"the dip returning at {back:g} s leaves less than {settle + window:g} s before the next event")
+        span = (x >= fall) & (x <= until)
+        before = x <= until
+        final = final_mean(x[before], vref[before], window)
+        error = 100.0 if not started(final) else 100 * abs(value_at(x, vref, back + settle) - final) / final
+        results.append((float(vref[span].max()), error))
+    return results
 
 
 def read_named_columns(path):

@@ -92,6 +92,9 @@ cload VREF 0 10p
 .nodeset v(VREF)=1.23 v(xdut.X)=0.72 v(xdut.Y)=0.72
 
 .control
+* Let an operating point that Newton, gmin and source stepping miss fall back to a 200 us power-up,
+* which the start-up finishes, rather than ngspice's 10 us, which can end in the zero-current state.
+optran 1 1 1 100n 200u 0
 save v(VREF) v(xdut.X) v(xdut.Y)
 * sweep out from the corner's temperature each way, so that each point starts from a started neighbour
 dc temp <start> 125 5
@@ -120,7 +123,7 @@ xcore VREF CORE_X CORE_Y 0 eggref_core
 xpair X Y PAIR_TAIL D1 D2 TM VDD 0 eggref_pair
 * The late units are tied to VREF as the start-up's soft switch leaves them once started, because
 * an open-loop sweep drives VREF far enough from its target to turn them off and back on.
-xamp TAIL D1 D2 VREF VREF PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
+xamp TAIL D1 D2 VREF VREF PTAIL PBIAS NBIAS EN TM VDD 0 eggref_amp
 xbias PBIAS NBIAS EN VDD 0 eggref_bias
 xstartup PBIAS NBIAS PTAIL D2 VREF VREF CORE_X EN VDD 0 eggref_startup
 cload VREF 0 10p
@@ -130,6 +133,9 @@ vdifference X Y dc 0
 .nodeset v(VREF)=1.23 v(CORE_X)=0.72 v(CORE_Y)=0.72
 
 .control
+* Let an operating point that Newton, gmin and source stepping miss fall back to a 200 us power-up,
+* which the start-up finishes, rather than ngspice's 10 us, which can end in the zero-current state.
+optran 1 1 1 100n 200u 0
 save v(VREF) i(vtail)
 <sweeps>
 .endc
@@ -402,7 +408,6 @@ def spread_figures(arrays, spread, tail):
         "sigma_pnp_mv": 1e3 * spread.pnp,
         "sigma_resistor_mv": 1e3 * spread.resistor,
         "sigma_vref_mv": 1e3 * spread.vref,
-        "sigma_estimate_uv": 1e6 * spread.estimate,
     }
 
 

@@ -199,15 +199,17 @@ def offset(where):
 SIGN_SHIFT = 1e-3
 
 
-def sign(where):
-    names = ["vref_tm0", "x_tm0", "y_tm0", "bias_tm0", "applied", "vref_tm1", "bias_tm1"]
+def _sign_reads(where, shifts):
+    """Closed- and open-loop reads of the sign deck's two steps, the second with (pair, mirror) shifts applied."""
+    names = ["vref_tm0", "x_tm0", "y_tm0", "bias_tm0", "applied", "applied_mirror", "vref_tm1", "bias_tm1"]
     reads, walks, loop_signs = [], [], []
-    for step, shift in enumerate((0.0, SIGN_SHIFT)):
+    for step, (shift, shift_mirror) in enumerate(((0.0, 0.0), shifts)):
         path = where / f"sign_closed{step}"
         closed = _closed_loop(path, names[:-2])
         closed.update(measure.read_values(path, names[-2:]))
-        if abs(closed["applied"] - shift) > 1e-3 * SIGN_SHIFT:
-            raise measure.MeasureError(f"{path}: the gate source holds {1e3 * closed['applied']:g} mV, not {1e3 * shift:g} mV")
+        for name, value in (("applied", shift), ("applied_mirror", shift_mirror)):
+            if abs(closed[name] - value) > 1e-3 * SIGN_SHIFT:
+                raise measure.MeasureError(f"{path}: the gate source ({name}) holds {1e3 * closed[name]:g} mV, not {1e3 * value:g} mV")
         open_tm0, walk_tm0, _ = _open_loop(where / f"sign_open_tm0_{step}", closed["vref_tm0"], closed["bias_tm0"])
         walks.append(walk_tm0)
 
@@ -219,21 +221,36 @@ def sign(where):
             walks.append(walk_tm1)
         loop_signs.append(loop_sign_tm1)
         reads.append({"open_tm0": open_tm0, "open_tm1": open_tm1, **closed})
-
-    plain, shifted = reads
     emit("loop_sign_tm1", min(loop_signs))
+    emit("bias_walk_pct", 100 * max(walks))
+
+    # estimates only from TM-high reads that settled in the started window
+    if any(read["open_tm1"] is None for read in reads):
+        return reads, None
+    return reads, [measure.offset_estimate(read["vref_tm1"], read["vref_tm0"], measure.OFFSET_GAIN) for read in reads]
+
+
+def sign(where):
+    (plain, shifted), estimates = _sign_reads(where, (SIGN_SHIFT, 0.0))
     emit("vos_shift_mv", 1e3 * (shifted["open_tm0"] - plain["open_tm0"]))
     emit("offset_gain", -(shifted["vref_tm0"] - plain["vref_tm0"]) / SIGN_SHIFT)
     emit("vref_tm0", plain["vref_tm0"])
     emit("vref_tm1", plain["vref_tm1"])
-    emit("bias_walk_pct", 100 * max(walks))
-
-    # estimate only from TM-high reads that settled in the started window
-    if plain["open_tm1"] is None or shifted["open_tm1"] is None:
+    if estimates is None:
         return
-    estimates = [measure.offset_estimate(read["vref_tm1"], read["vref_tm0"], measure.OFFSET_GAIN) for read in reads]
     emit("estimate_shift_mv", 1e3 * (estimates[1] - estimates[0]))
     emit("vos_shift_tm1_mv", 1e3 * (shifted["open_tm1"] - plain["open_tm1"]))
+
+
+def mirror_sign(where):
+    """The estimate must follow the open-loop offset under a shift of mirror device 1, as a mirror that swaps with TM makes it."""
+    (plain, shifted), estimates = _sign_reads(where, (0.0, SIGN_SHIFT))
+    vos = shifted["open_tm0"] - plain["open_tm0"]
+    emit("vos_shift_mirror_mv", 1e3 * vos)
+    if estimates is None:
+        return
+    emit("estimate_shift_mirror_mv", 1e3 * (estimates[1] - estimates[0]))
+    emit("mirror_tracking", measure.tracking(estimates[1] - estimates[0], vos))
 
 
 # start-up cases: (scenario, settling point), 50 us after the last event of each
@@ -249,9 +266,9 @@ def _start_cases(where, cases):
         errors.append(measure.start_error_pct(time, vref, point))
         finals.append(float(vref[-1]))
         vref_peaks.append(float(vref.max()))
-        # Average the pin current over the final window, because from step to step it carries
-        # tens of pA of the integrator's ringing about a DC value near 1 pA.
-        left.append(abs(measure.final_mean(time, push, FINAL_WINDOW)))
+        # Average the pin current over the final window from a sample on, because from step to step
+        # it carries up to hundreds of nA of the integrator's ringing about a DC value near 10 pA.
+        left.append(abs(measure.sample_mean(time, push, FINAL_WINDOW)))
         peak.append(float(np.max(np.abs(push))))
         emit(f"case{name}_error_pct", errors[-1])
     emit("worst_settle_error_pct", max(errors))
@@ -270,6 +287,35 @@ def startup(where):
 
 def hold(where):
     _start_cases(where, [(f"{tm}{polarity}", f"hold_{tm}{polarity}", HOLD_SETTLE_TIME) for tm in (0, 1) for polarity in (1, 2)])
+
+
+# supply dips of the dip bench: the level that marks a dip, its count a run, and the reads after each
+DIP_MARGIN = 0.05
+DIP_COUNT = 12
+DIP_SETTLE = 50e-6
+DIP_FINAL_WINDOW = 5e-6
+
+
+def dip(where):
+    full = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if full != full:
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    peaks, errors, worst = [], [], None
+    for tm in (0, 1):
+        time, (vref, vdd) = measure.read_wrdata(where / f"dip_{tm}", 2)
+        dips = measure.supply_dips(time, vdd, full, DIP_MARGIN)
+        if len(dips) != DIP_COUNT:
+            raise measure.MeasureError(f"dip_{tm}: found {len(dips)} supply dips, not {DIP_COUNT}")
+        for (fall, back, lowest), (peak, error) in zip(dips, measure.dip_recovery(time, vref, dips, DIP_SETTLE, DIP_FINAL_WINDOW)):
+            if worst is None or peak > worst[0]:
+                worst = (peak, lowest, back - fall, tm)
+            peaks.append(peak)
+            errors.append(error)
+    emit("vref_peak", max(peaks))
+    emit("peak_dip_low_v", worst[1])
+    emit("peak_dip_us", 1e6 * worst[2])
+    emit("peak_dip_tm", worst[3])
+    emit("worst_settle_error_pct", max(errors))
 
 
 def off(where):
@@ -323,7 +369,9 @@ def noise(where):
     x, y = netlist.net(core, "x"), netlist.net(core, "y")
     r3_end = netlist.reached(y, RESISTOR_MODEL, {netlist.net(core, port) for port in ("x", "vref", "vss")}) - {y}
     gates = {netlist.net(pair, name) for name in ("gate_a", "gate_b", "x", "y")}
-    d1, d2 = netlist.net(pair, "d1"), netlist.net(pair, "d2")
+    d1 = netlist.net(pair, "d1")
+    amp = netlist.only("eggref_amp")
+    mirror_drains = {netlist.net(amp, "mirror_1"), netlist.net(amp, "mirror_2")}
     pnps = [device for device in netlist.inside(core) if device.model.startswith(PNP_MODEL)]
     groups = {
         "q1": [device.path for device in pnps if device.nets[2] == x],
@@ -331,7 +379,7 @@ def noise(where):
         "resistors": resistors,
         "pair": [device.path for device in netlist.inside(pair) if device.model == PAIR_MODEL and device.nets[1] in gates],
         "mirror": [device.path for device in netlist.devices
-                   if device.model in MIRROR_MODELS and device.nets[1] == d1 and {device.nets[0], device.nets[2]} & {d1, d2}],
+                   if device.model in MIRROR_MODELS and device.nets[1] == d1 and {device.nets[0], device.nets[2]} & mirror_drains],
     }
     print(", ".join(f"{name} {len(paths)}" for name, paths in groups.items()) + " instances", file=sys.stderr)
 
@@ -379,8 +427,8 @@ def enable(where):
     emit("idd_ua", -1e6 * measure.final_mean(time, supply, FINAL_WINDOW))
 
 
-BENCHES = {"top": top, "amp": amp, "temp": temp, "loop": loop, "psrr": psrr, "mismatch": mismatch, "offset": offset, "sign": sign, "startup": startup, "off": off, "hold": hold,
-           "noise": noise, "line": line, "enable": enable}
+BENCHES = {"top": top, "amp": amp, "temp": temp, "loop": loop, "psrr": psrr, "mismatch": mismatch, "offset": offset, "sign": sign, "mirror_sign": mirror_sign, "startup": startup, "off": off, "hold": hold,
+           "noise": noise, "line": line, "enable": enable, "dip": dip}
 
 
 def main(argv):

@@ -11,6 +11,11 @@ PAIR_CELL = "eggref_pair"
 GATE_NET = "GATE_A"
 SHIFTED_NET = "SIGN_GATE_A"
 SHIFT_SOURCE = "VSIGN"
+AMP_CELL = "eggref_amp"
+MIRROR_GATE_NET = "D1"
+MIRROR_DRAIN_NET = "MIRROR_1"
+MIRROR_SHIFTED_NET = "SIGN_MIRROR_1"
+MIRROR_SHIFT_SOURCE = "VSIGNMIRROR"
 MOS_MODEL = re.compile(r"[np]fet", re.IGNORECASE)
 
 DECK = """* Eggref test-mode sign check
@@ -32,7 +37,7 @@ xcore VREF X Y 0 eggref_core
 xpair X_LINK Y_LINK TAIL D1 D2 TM VDD 0 eggref_pair
 * The late units are tied to VREF as the start-up's soft switch leaves them once started, because
 * an open-loop sweep drives VREF far enough from its target to turn them off and back on.
-xamp TAIL D1 D2 VREF VREF PTAIL PBIAS NBIAS EN VDD 0 eggref_amp
+xamp TAIL D1 D2 VREF VREF PTAIL PBIAS NBIAS EN TM VDD 0 eggref_amp
 xbias PBIAS NBIAS EN BIAS_VDD 0 eggref_bias
 vbias VDD BIAS_VDD 0
 xstartup PBIAS NBIAS PTAIL D2 VREF VREF X EN VDD 0 eggref_startup
@@ -49,16 +54,22 @@ rdrivey Y_DRIVE Y_LINK 1e12
 
 .control
 set num_threads=1
+* Let an operating point that Newton, gmin and source stepping miss fall back to a 200 us power-up,
+* which the start-up finishes, rather than ngspice's 10 us, which can end in the zero-current state.
+optran 1 1 1 100n 200u 0
 * closed-loop reads printed to twelve digits, since echo keeps only six
 set numdgt=12
-save v(VREF) v(X) v(Y) v(X_DRIVE) v(Y_LINK) v(VDD) v(xpair.<shifted>) v(xpair.<gate>) i(vbias)
+save v(VREF) v(X) v(Y) v(X_DRIVE) v(Y_LINK) v(VDD) v(D1) v(xpair.<shifted>) v(xpair.<gate>) v(xamp.<mirror_shifted>) i(vbias)
 * supply level for TM high
 op
 set vdd_level = "$&v(VDD)"
 
+* step 1 shifts pair A's gates or mirror device 1's
 foreach step 0 1
-  let shift = <shift> * $step
-  alter @v.xpair.<source>[dc] = $&shift
+  let pair_shift = <pair_shift> * $step
+  let mirror_shift = <mirror_shift> * $step
+  alter @v.xpair.<source>[dc] = $&pair_shift
+  alter @v.xamp.<mirror_source>[dc] = $&mirror_shift
 
   * closed loop, TM low
   alter vtm dc = 0
@@ -68,7 +79,8 @@ foreach step 0 1
   let y_tm0 = v(Y)
   let bias_tm0 = i(vbias)
   let applied = v(xpair.<shifted>) - v(xpair.<gate>)
-  print vref_tm0 x_tm0 y_tm0 bias_tm0 applied > sign_closed$step
+  let applied_mirror = v(xamp.<mirror_shifted>) - v(D1)
+  print vref_tm0 x_tm0 y_tm0 bias_tm0 applied applied_mirror > sign_closed$step
   set x_center_tm0 = "$&v(X)"
   set y_center_tm0 = "$&v(Y)"
 
@@ -92,13 +104,13 @@ foreach step 0 1
   * comparator trips and the DC solution can jump to its other state.
   let low = $x_center_tm0 - 0.2m
   let high = $x_center_tm0 + 0.2m
-  dc vdrivex $&low $&high 5u
+  dc vdrivex $&low $&high 20u
   wrdata sign_open_tm0_$step v(VREF) v(X_DRIVE) v(Y_LINK) i(vbias)
   alter vtm dc = $vdd_level
   alter vdrivey dc = $y_center_tm1
   let low = $x_center_tm1 - 0.2m
   let high = $x_center_tm1 + 0.2m
-  dc vdrivex $&low $&high 5u
+  dc vdrivex $&low $&high 20u
   wrdata sign_open_tm1_$step v(VREF) v(X_DRIVE) v(Y_LINK) i(vbias)
 
   * close the loop again for the next step
@@ -122,30 +134,35 @@ def logical_lines(lines):
     return joined
 
 
-def shift_pair_gates(netlist):
-    """Copy of netlist with a source in series with the gates of the pair devices on GATE_A.
-
-    Returns the new text and the number of devices moved. A device is moved where it is a MOS
-    subcircuit call whose second node is GATE_A. Only the net's label is relied on, because an
-    extracted pair has renumbered devices and may split fingers.
-    """
-    lines = logical_lines(netlist.splitlines())
-    starts = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{PAIR_CELL}\s", line, re.IGNORECASE)]
+def _cell_span(lines, cell):
+    starts = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.IGNORECASE)]
     if len(starts) != 1:
-        raise measure.MeasureError(f"the netlist defines {PAIR_CELL} {len(starts)} times, not once")
+        raise measure.MeasureError(f"the netlist defines {cell} {len(starts)} times, not once")
     start = starts[0]
     ends = [k for k in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[k], re.IGNORECASE)]
     if not ends:
-        raise measure.MeasureError(f"{PAIR_CELL} has no .ends")
-    end = ends[0]
+        raise measure.MeasureError(f"{cell} has no .ends")
+    return start, ends[0]
+
+
+def shift_gates(netlist, cell, gate_net, shifted_net, source, channel_net=None):
+    """Copy of netlist with a source in series with the gates of cell's MOS devices on gate_net.
+
+    Where channel_net is given, only devices with a drain or source on it are moved. Returns the new
+    text and the number of devices moved. Only net labels are relied on, because an extracted cell
+    has renumbered devices, may split fingers and lists drain and source in either order. The
+    source's positive node is the devices' side, so their gates sit at gate_net plus its value.
+    """
+    lines = logical_lines(netlist.splitlines())
+    start, end = _cell_span(lines, cell)
 
     # refuse names the cell already uses
     body = " ".join(lines[start:end]).upper()
-    for name in (SHIFTED_NET, SHIFT_SOURCE):
+    for name in (shifted_net, source):
         if re.search(rf"(?<![\w.]){name}(?![\w.])", body):
-            raise measure.MeasureError(f"{PAIR_CELL} already uses the name {name}")
+            raise measure.MeasureError(f"{cell} already uses the name {name}")
 
-    # move the gates of MOS calls on GATE_A
+    # move the gates of the chosen MOS calls
     moved = 0
     for k in range(start + 1, end):
         words = re.split(r"\s\$", lines[k], maxsplit=1)[0].split()
@@ -157,35 +174,65 @@ def shift_pair_gates(netlist):
         if not MOS_MODEL.search(model):
             continue
         if len(nodes) != 4:
-            raise measure.MeasureError(f"{PAIR_CELL}: cannot read the MOS call {lines[k].strip()!r}")
+            raise measure.MeasureError(f"{cell}: cannot read the MOS call {lines[k].strip()!r}")
         gate = nodes[1].upper()
-        if gate.startswith(GATE_NET + "__"):
-            raise measure.MeasureError(f"{PAIR_CELL}: {words[0]} has its gate on a piece of {GATE_NET} ({nodes[1]}), which needs a source a piece")
-        if gate == GATE_NET:
-            words[2] = SHIFTED_NET
+        channel = {nodes[0].upper(), nodes[2].upper()}
+        if channel_net is not None and any(node.startswith(channel_net + "__") for node in channel):
+            raise measure.MeasureError(f"{cell}: {words[0]} has its channel on a piece of {channel_net}, which the selection cannot read")
+        if channel_net is not None and channel_net not in channel:
+            continue
+        if gate.startswith(gate_net + "__"):
+            raise measure.MeasureError(f"{cell}: {words[0]} has its gate on a piece of {gate_net} ({nodes[1]}), which needs a source a piece")
+        if gate == gate_net:
+            words[2] = shifted_net
             lines[k] = " ".join(words)
             moved += 1
     if moved == 0:
-        raise measure.MeasureError(f"{PAIR_CELL} has no MOS device with its gate on {GATE_NET}")
-
-    # With TM low GATE_A carries Y and GATE_B carries X, and the pair balances where its device gates
-    # are equal. The source lifts pair A's gates 1 mV above GATE_A, so balance needs X = Y + 1 mV and
-    # VOS = V(X) - V(Y) moves by +1 mV. With TM high the same devices sit on X, VOS moves by -1 mV, and
-    # the estimate (VREF(TM=1) - VREF(TM=0)) / (2 G) moves by +1 mV.
-    lines.insert(end, f"{SHIFT_SOURCE} {SHIFTED_NET} {GATE_NET} dc 0")
+        where = f" and its channel on {channel_net}" if channel_net else ""
+        raise measure.MeasureError(f"{cell} has no MOS device with its gate on {gate_net}{where}")
+    lines.insert(end, f"{source} {shifted_net} {gate_net} dc 0")
     return "\n".join(lines) + "\n", moved
 
 
-def deck(header):
-    names = {"<header>": str(header), "<shift>": f"{post.SIGN_SHIFT:g}", "<shifted>": SHIFTED_NET, "<gate>": GATE_NET,
-             "<source>": SHIFT_SOURCE.lower()}
+def shift_pair_gates(netlist):
+    """Copy of netlist with a source in series with the gates of the pair devices on GATE_A.
+
+    With TM low GATE_A carries Y and GATE_B carries X, and the pair balances where its device gates
+    are equal. The source lifts pair A's gates 1 mV above GATE_A, so balance needs X = Y + 1 mV and
+    VOS = V(X) - V(Y) moves by +1 mV. With TM high the same devices sit on X, VOS moves by -1 mV, and
+    the estimate (VREF(TM=1) - VREF(TM=0)) / (2 G) moves by +1 mV.
+    """
+    return shift_gates(netlist, PAIR_CELL, GATE_NET, SHIFTED_NET, SHIFT_SOURCE)
+
+
+def shift_mirror_gates(netlist):
+    """Copy of netlist with a source in series with the gates of mirror device 1, the devices on MIRROR_1.
+
+    The shift moves the open-loop offset by the mirror's gain over the pair's. Where the mirror's
+    drains swap with TM, the estimate moves by the same amount; where they do not, it stays put.
+    """
+    return shift_gates(netlist, AMP_CELL, MIRROR_GATE_NET, MIRROR_SHIFTED_NET, MIRROR_SHIFT_SOURCE, MIRROR_DRAIN_NET)
+
+
+def deck(header, device):
+    """The sign deck, whose step 1 shifts pair A's gates (device "pair") or mirror device 1's ("mirror")."""
+    shifts = {"pair": (post.SIGN_SHIFT, 0.0), "mirror": (0.0, post.SIGN_SHIFT)}[device]
+    names = {"<header>": str(header), "<pair_shift>": f"{shifts[0]:g}", "<mirror_shift>": f"{shifts[1]:g}", "<shifted>": SHIFTED_NET, "<gate>": GATE_NET,
+             "<source>": SHIFT_SOURCE.lower(), "<mirror_shifted>": MIRROR_SHIFTED_NET, "<mirror_source>": MIRROR_SHIFT_SOURCE.lower()}
     text = DECK
     for placeholder, value in names.items():
         text = text.replace(placeholder, value)
     return text
 
 
-def main():
+DEVICES = ("pair", "mirror")
+
+
+def main(argv):
+    device = argv[1] if len(argv) > 1 else "pair"
+    if len(argv) > 2 or device not in DEVICES:
+        print(f"usage: python3 -m eggref.sign [{'|'.join(DEVICES)}]", file=sys.stderr)
+        return 2
     try:
         where = post.folder()
         try:
@@ -196,17 +243,23 @@ def main():
         except OSError as error:
             raise measure.MeasureError(str(error)) from None
 
-        # shift pair A's gates in a copy
+        # put both sources in a copy, so that one deck serves either shift
         shifted, moved = shift_pair_gates(text)
         print(f"sign: {moved} devices of {PAIR_CELL} have their gates on {GATE_NET}", file=sys.stderr)
+        shifted, moved_mirror = shift_mirror_gates(shifted)
+        print(f"sign: {moved_mirror} devices of {AMP_CELL} have their gates on {MIRROR_GATE_NET} and a drain on {MIRROR_DRAIN_NET}", file=sys.stderr)
         (where / "sign_cells.spice").write_text(shifted)
-        (where / "sign.sp").write_text(deck(header))
+        (where / "sign.sp").write_text(deck(header, device))
 
         # simulate and read the figures
-        print(f"sign: running ngspice in {where}", file=sys.stderr)
+        print(f"sign: running ngspice in {where} with {device} shifted", file=sys.stderr)
         measure.run_ngspice(where, "sign.sp")
-        post.sign(where)
-        post.emit("shifted_devices", moved)
+        if device == "pair":
+            post.sign(where)
+            post.emit("shifted_devices", moved)
+        else:
+            post.mirror_sign(where)
+            post.emit("shifted_devices", moved_mirror)
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -214,4 +267,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

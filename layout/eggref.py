@@ -19,7 +19,7 @@ PAD = {"met1": 0.4, "met2": 0.4, "met3": 0.5, "met4": 0.5}
 # square that a port must cover around the via above it to need no pad
 ENCLOSED = {"met1": 0.32, "met2": 0.37, "met3": 0.38}
 WIRE = 0.4
-VIA_PITCH = 0.4  # least distance between the two columns of a jog, whose via3 cuts must not overlap
+JOG_PITCH = 0.8  # least distance between the two columns of a jog, whose pads on the track must keep their spacing
 RIBBON_WIRE = 0.3
 STEP = 0.05
 
@@ -296,7 +296,7 @@ class Macro:
     def amplifier_lines(self):
         """Collect the amplifier's port lines, and carry EN and VREF on to the right edge for their pins."""
         self.lines = {}
-        for net in ("VREF", "LATE", "PBIAS", "D2", "TAIL", "D1", "PTAIL", "NBIAS", "EN"):
+        for net in ("VREF", "LATE", "PBIAS", "D2", "TAIL", "D1", "PTAIL", "NBIAS", "EN", "TM"):
             self.lines[net] = [self.amp.port(net)]
         for net in ("EN", "VREF"):
             metal, polygon = self.lines[net][0]
@@ -357,7 +357,7 @@ class Macro:
             for track in self.tracks:
                 for line_metal, line in self.lines[net]:
                     for line_x, line_y in wiring.spots(line, (x, 0)):
-                        if abs(line_x - x) < VIA_PITCH:
+                        if abs(line_x - x) < JOG_PITCH:
                             continue
                         pieces = [
                             ("met4", segment(x, y, x, track)),
@@ -383,7 +383,7 @@ class Macro:
         """Join the pair, start-up and bias to the amplifier's lines on met4 columns."""
         print("drawing the row up to the amplifier")
         left = self.pair.outline.left + 1.0
-        wanted = [(net, self.pair, left) for net in ("D1", "D2", "TAIL")]
+        wanted = [(net, self.pair, left) for net in ("D1", "D2", "TAIL", "TM")]
         wanted += [(net, self.startup, None) for net in ("NBIAS", "EN", "PBIAS", "VREF", "LATE", "PTAIL", "D2")]
         wanted += [(net, self.bias, None) for net in ("PBIAS", "NBIAS", "EN")]
 

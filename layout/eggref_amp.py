@@ -2,7 +2,8 @@
 
 from itertools import groupby
 
-from kit import ENDCAP, HEAD, POLY_HEAD, SD, TAP, cut, cut_array, li_to_met3, mos_row, port_label, rect, strap, tap_strip, write_cell
+from kit import (ENDCAP, HEAD, IMPLANT, POLY_HEAD, SD, TAP, cut, cut_array, li_to_met3, mos_row, port_label, rect, sd_contacts,
+                 strap, tap_strip, write_cell)
 
 
 # Output source split between VREF and LATE
@@ -12,13 +13,20 @@ EARLY_UNITS = 11
 # Device dimensions (um)
 TAP_GAP = 0.6  # poly end or diffusion to a tap
 TAP_SPACE = 0.3  # diffusion to a tap beside it
-MIRROR_W = 36.0  # a W=72 device is two fingers
-MIRROR_L = 12.0
+MIRROR_W = 24.0  # a W=48 device is two fingers
+MIRROR_L = 8.0
 TAIL_W = 25.0  # a W=50 device is two fingers
 TAIL_L = 2.0
 OUTPUT_W = 8.0  # a W=16 unit is two fingers round its drain
 OUTPUT_L = 4.0
 LOGIC_W = 0.42
+SWITCH_L = 0.5
+SWITCH_SD = 0.6
+SWITCH_WIDTHS = (1.0, 4.0)  # PMOS and NMOS finger, doubled by two fingers to W=2 and W=8
+INVERTER_L = 0.15
+FLOOR_N = (2.0, 4.0)  # W and L of the NBIAS-sized units
+FLOOR_P = (4.0, 2.0)
+FLOOR_REF = (16.0, 4.0)
 
 # Miller capacitor and nulling resistor
 CAP_SIDE = 45.0
@@ -28,14 +36,17 @@ RZ_W = 1.0
 RZ_L = 40.0  # marker length, which Magic extracts as l
 RZ_HEAD = 2.08
 
-# Mirror row: dummy, two drivers, the mirror pair as A B B A, two drivers, dummy. A W=36 finger's
-# middle is beyond the 15 um latch-up reach of the taps above and below it, so the row is split into
-# islands of at most two columns with a substrate tap between neighbouring islands.
-MIRROR_GATES = ["VSS"] + ["D2"] * 4 + ["D1"] * 4 + ["D2"] * 4 + ["VSS"]
+# Mirror row: dummies, two driver islands, the mirror pair as A B B A, two driver islands, then the
+# replica beside the drivers and a dummy at the row end. The taps above and below reach the middle
+# of a W=24 finger, but the row keeps its islands of two fingers between substrate taps, so that
+# every mirror, driver and replica finger has the same diffusion on each side. The left end holds
+# two dummies to keep the row symmetric about the mirror.
 DRIVER_ISLAND = ["VSS", "VREF", "VSS"]
-MIRROR_ISLANDS = [["VSS", "VSS"], DRIVER_ISLAND, DRIVER_ISLAND, ["D1", "VSS", "D2"], ["D2", "VSS", "D1"],
-                  DRIVER_ISLAND, DRIVER_ISLAND, ["VSS", "VSS"]]  # strip nets
-MIRROR_BUSES = {"VREF": 9.0, "D2": 18.0, "D1": 27.0}  # above the diffusion's bottom edge
+MIRROR_ISLANDS = [["VSS", "VSS", "VSS"], DRIVER_ISLAND, DRIVER_ISLAND, ["MIRROR_1", "VSS", "MIRROR_2"],
+                  ["MIRROR_2", "VSS", "MIRROR_1"], DRIVER_ISLAND, DRIVER_ISLAND, ["FLOOR_SENSE", "VSS", "VSS"]]  # strip nets
+MIRROR_GATES = ["VSS"] * 2 + ["D2"] * 4 + ["D1"] * 4 + ["D2"] * 5 + ["VSS"]
+MIRROR_BUSES = {"VREF": 6.0, "MIRROR_2": 12.0, "MIRROR_1": 18.0}  # above the diffusion's bottom edge
+FLOOR_BUS = 1.0  # FLOOR_SENSE and FLOOR_PULL, above the diffusion's bottom edge
 
 # Tail row: dummy, three units, the diode, three units, dummy, two fingers each
 TAIL_UNITS = ["TAIL"] * 3 + ["PTAIL"] + ["TAIL"] * 3
@@ -51,9 +62,42 @@ BOTTOM_TAP_Y = 0.3
 MIRROR_Y = BOTTOM_TAP_Y + TAP + TAP_GAP + ENDCAP
 TOP_TAP_Y = MIRROR_Y + MIRROR_W + POLY_HEAD + TAP_GAP
 
-# channel tracks over the mirror row, bottom up, with D2 kept off VREF and D1
-TRACKS = ["VREF", "LATE", "PBIAS", "D2", "TAIL", "D1", "PTAIL", "NBIAS", "EN", "PLATE"]
-TRACK_Y = TOP_TAP_Y + TAP + 0.95
+# swap band over the mirror row, from its top tap up, as the pair's switch strip
+BOTTOM_FAR_Y = TOP_TAP_Y + 1.15
+BOTTOM_NEAR_Y = TOP_TAP_Y + 1.85
+NMOS_TOP = TOP_TAP_Y + 6.4
+NWELL_BOTTOM = NMOS_TOP + 0.5
+PMOS_BOTTOM = NWELL_BOTTOM + 0.4
+TOP_NEAR_Y = PMOS_BOTTOM + 1.6
+TOP_FAR_Y = TOP_NEAR_Y + 0.7
+BAND_TAP_Y = TOP_FAR_Y + 0.5
+SWAP_BUS_Y = BAND_TAP_Y + TAP + 0.8
+SWAP_TRUNK = 6.5  # mirror drain trunks either side of the row's centre
+
+# Swap gates, from the centre out: (outer net, inner net, on with TM high)
+# The right half mirrors the left with MIRROR_1 and MIRROR_2, D1 and D2 exchanged.
+SWAPS_LEFT = [
+    ("D1", "MIRROR_1", False),
+    ("D2", "MIRROR_1", True),
+]
+SWAPS_RIGHT = [
+    ("D2", "MIRROR_2", False),
+    ("D1", "MIRROR_2", True),
+]
+
+# driver floor right of the mirror row: NMOS units on the bottom tap, PMOS in a well over them
+FLOOR_X = 152.4
+FLOOR_NETS_N = ["FLOOR_SENSE", "VSS", "FLOOR_PULL", "VSS", "FLOOR_PULL", "VSS"]  # diode, then four mirror units
+FLOOR_NETS_P = ["FLOOR_PULL", "VDD", "D2", "VDD", "D2", "VDD"]  # diode, then four outputs
+FLOOR_WELL_Y = MIRROR_Y + FLOOR_N[0] + 1.0
+FLOOR_LOW_TAP_Y = FLOOR_WELL_Y + 0.3
+FLOOR_REF_Y = FLOOR_WELL_Y + 1.6
+FLOOR_P_Y = FLOOR_REF_Y + FLOOR_REF[0] - FLOOR_P[0]
+FLOOR_TAP_Y = FLOOR_REF_Y + FLOOR_REF[0] + POLY_HEAD + TAP_GAP
+
+# channel tracks over the swap band, bottom up, with D2 kept off VREF and D1
+TRACKS = ["VREF", "LATE", "PBIAS", "D2", "TAIL", "D1", "PTAIL", "NBIAS", "EN", "PLATE", "TM"]
+TRACK_Y = SWAP_BUS_Y + 1.2
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 
@@ -69,7 +113,7 @@ RIGHT_TAP_X = (111.8, RAIL_RIGHT)
 ROW_PITCH = TAP + TAP_GAP + POLY_HEAD + OUTPUT_W + POLY_HEAD + TAP_GAP
 
 # metal 3 trunks (x)
-MIRROR_TRUNKS = {"D2": (1, 12), "D1": (6, 7), "VREF": (3, 10)}  # gate columns
+MIRROR_TRUNKS = {"D2": (3, 12), "D1": (6, 9), "VREF": (2, 13)}  # gate columns
 LEFT_TRUNKS = {"EN": 8.0, "VREF": 16.5, "NBIAS": 20.6, "PTAIL": 24.0, "PLATE": 32.0, "TAIL": 34.8}
 # Each gate trunk stands on a gate of its own net.
 OUTPUT_TRUNKS = {"PLATE": 1, "VREF": 2, "PBIAS": 3, "LATE": 5}  # gate columns
@@ -78,7 +122,6 @@ OUTPUT_GATES = {"VREF": "PBIAS", "LATE": "PLATE", "PLATE": "PLATE", "VDD": "VDD"
 
 def track_y(net):
     return TRACK_Y + TRACKS.index(net) * TRACK_PITCH
-
 
 
 def poly_gate(cell, gate, y0, width, head_below):
@@ -129,7 +172,7 @@ def met1_to_met3(cell, x, y):
 
 
 def draw_mirror(cell):
-    """Mirror load and drivers, a row of fourteen columns in islands between substrate taps."""
+    """Mirror load, drivers and replica, a row of sixteen columns in islands between substrate taps."""
     top = MIRROR_Y + MIRROR_W
     head_y = top + HEAD
     strips, gates, nets = [], [], []
@@ -148,7 +191,10 @@ def draw_mirror(cell):
         tap_left = x + TAP_SPACE
         tap_strip(cell, tap_left, BOTTOM_TAP_Y + TAP, tap_left + TAP, top, "psdm", contact_from=BOTTOM_TAP_Y + TAP + 0.2)
         x = tap_left + TAP + TAP_SPACE
+    row_right = x
     gate_x = [(x1 + x2) / 2 for x1, x2 in gates]
+    mirror_gates = [gate for gate, net in zip(gates, MIRROR_GATES) if net == "D1"]
+    centre = (mirror_gates[0][0] + mirror_gates[-1][1]) / 2
     for gate in gates:
         poly_gate(cell, gate, MIRROR_Y, MIRROR_W, False)
 
@@ -164,21 +210,31 @@ def draw_mirror(cell):
             head_bus(cell, run, head_y)
     nitride(cell, gates[0][0] - 0.1, gates[-1][1] + 0.1, head_y)
 
-    # run the drain buses and their trunks to the channel
+    # Run the drain buses, VREF up to its track and the mirror drains up to the swap band. Both mirror
+    # buses span the whole mirror, so that each crosses the same D1 gates and strips.
+    mirror_nets = ("MIRROR_1", "MIRROR_2")
+    mirror = [x for x, net in zip(strips, nets) if net in mirror_nets]
+    trunks = {
+        "VREF": [(gate_x[column], track_y("VREF")) for column in MIRROR_TRUNKS["VREF"]],
+        "MIRROR_1": [(centre - SWAP_TRUNK, SWAP_BUS_Y)],
+        "MIRROR_2": [(centre + SWAP_TRUNK, SWAP_BUS_Y)],
+    }
     for net, offset in MIRROR_BUSES.items():
         y = MIRROR_Y + offset
         taps = [x for x, strip_net in zip(strips, nets) if strip_net == net]
-        ends = taps + [gate_x[column] for column in MIRROR_TRUNKS[net]]
+        ends = taps + [x for x, _ in trunks[net]] + (mirror if net in mirror_nets else [])
         bus(cell, y, min(ends) - 0.3, max(ends) + 0.3, taps)
-        for column in MIRROR_TRUNKS[net]:
-            cut(cell, "via2", gate_x[column], y)
-            trunk(cell, gate_x[column], y, track_y(net))
-            cut(cell, "via2", gate_x[column], track_y(net))
+        for x, end in trunks[net]:
+            cut(cell, "via2", x, y)
+            trunk(cell, x, y, end)
+            cut(cell, "via2", x, end)
 
-    # lift the gate heads to the trunks
+    # lift the gate heads to their tracks
     for net in ("D1", "D2"):
         for column in MIRROR_TRUNKS[net]:
             li_to_met3(cell, gate_x[column], head_y)
+            trunk(cell, gate_x[column], head_y, track_y(net))
+            cut(cell, "via2", gate_x[column], track_y(net))
 
     # strap the sources to the bottom tap, the outer ones to the top tap too
     for x, net in zip(strips, nets):
@@ -187,9 +243,197 @@ def draw_mirror(cell):
     for x in (strips[0], strips[-1]):
         strap(cell, x, BOTTOM_TAP_Y, TOP_TAP_Y + TAP)
 
-    # tap the substrate under and over the row
+    # tap the substrate under the row and the floor, and over the row
     tap_strip(cell, RAIL_LEFT, BOTTOM_TAP_Y, RAIL_RIGHT, BOTTOM_TAP_Y + TAP, "psdm")
-    tap_strip(cell, RAIL_LEFT, TOP_TAP_Y, RAIL_RIGHT, TOP_TAP_Y + TAP, "psdm")
+    tap_strip(cell, RAIL_LEFT, TOP_TAP_Y, row_right + TAP_SPACE, TOP_TAP_Y + TAP, "psdm")
+    return centre, strips[nets.index("FLOOR_SENSE")]
+
+
+def draw_switch(cell, x0, leftward, outer, inner, on_high):
+    """A transmission gate of two fingers: PMOS over NMOS, straps shared by both. Returns its width and inner strip."""
+    pmos_w, nmos_w = SWITCH_WIDTHS
+    width = 3 * SWITCH_SD + 2 * SWITCH_L
+    pitch = SWITCH_SD + SWITCH_L
+    left = x0 - width if leftward else x0
+    nmos_bottom = NMOS_TOP - nmos_w
+    pmos_top = PMOS_BOTTOM + pmos_w
+    rect(cell, "diff", left, nmos_bottom, left + width, NMOS_TOP)
+    rect(cell, "diff", left, PMOS_BOTTOM, left + width, pmos_top)
+
+    # The near buses carry TM over the PMOS and TM_B under the NMOS, the far buses the reverse.
+    if on_high:
+        pmos_gate, nmos_gate = TOP_FAR_Y, BOTTOM_FAR_Y
+    else:
+        pmos_gate, nmos_gate = TOP_NEAR_Y, BOTTOM_NEAR_Y
+    for finger in range(2):
+        x = left + SWITCH_SD + finger * pitch
+        rect(cell, "poly", x, PMOS_BOTTOM - 0.13, x + SWITCH_L, pmos_gate + 0.2)
+        cut_array(cell, "licon", x + 0.1, pmos_gate - 0.085, x + SWITCH_L - 0.1, pmos_gate + 0.085)
+        rect(cell, "poly", x, nmos_gate - 0.2, x + SWITCH_L, NMOS_TOP + 0.13)
+        cut_array(cell, "licon", x + 0.1, nmos_gate - 0.085, x + SWITCH_L - 0.1, nmos_gate + 0.085)
+
+    # strap the outer strips up to their track, the inner one to the swap bus
+    for index, net in enumerate((outer, inner, outer)):
+        x = left + index * pitch + SWITCH_SD / 2
+        y = SWAP_BUS_Y if net == inner else track_y(net)
+        sd_contacts(cell, x, nmos_bottom, NMOS_TOP)
+        sd_contacts(cell, x, PMOS_BOTTOM, pmos_top)
+        strap(cell, x, nmos_bottom + 0.04, y + 0.2)
+        cut(cell, "via1", x, y)
+    return width, left + pitch + SWITCH_SD / 2
+
+
+def draw_inverter(cell, x0):
+    """TM inverter, gate on TM, output strap on TM_B. Returns its VDD strip."""
+    width = 2 * SWITCH_SD + INVERTER_L
+    nmos_bottom = NMOS_TOP - 0.42
+    pmos_top = PMOS_BOTTOM + 0.84
+    rect(cell, "diff", x0, nmos_bottom, x0 + width, NMOS_TOP)
+    rect(cell, "diff", x0, PMOS_BOTTOM, x0 + width, pmos_top)
+
+    # gate from the bottom TM bus to the top TM bus
+    x = x0 + SWITCH_SD
+    centre = x + INVERTER_L / 2
+    rect(cell, "poly", x, BOTTOM_FAR_Y - 0.2, x + INVERTER_L, TOP_NEAR_Y + 0.2)
+    for y in (BOTTOM_FAR_Y, TOP_NEAR_Y):
+        rect(cell, "poly", centre - 0.185, y - 0.2, centre + 0.185, y + 0.2)
+        cut(cell, "licon", centre, y)
+
+    # NMOS source to the row's top tap
+    source = x0 + SWITCH_SD / 2
+    sd_contacts(cell, source, nmos_bottom, NMOS_TOP)
+    sd_contacts(cell, source, PMOS_BOTTOM, pmos_top)
+    strap(cell, source, TOP_TAP_Y, NMOS_TOP - 0.04)
+
+    # output to the TM_B buses
+    drain = x0 + width - SWITCH_SD / 2
+    sd_contacts(cell, drain, nmos_bottom, NMOS_TOP)
+    sd_contacts(cell, drain, PMOS_BOTTOM, pmos_top)
+    strap(cell, drain, BOTTOM_NEAR_Y - 0.2, TOP_FAR_Y + 0.2)
+    cut(cell, "mcon", drain, BOTTOM_NEAR_Y)
+    cut(cell, "mcon", drain, TOP_FAR_Y)
+    return source
+
+
+def draw_swap(cell, centre):
+    """Mirror drain swap gates mirrored about the row's centre, the TM inverter between them."""
+    inverter_x = centre - 1.55
+    vdd_x = draw_inverter(cell, inverter_x)
+    tm_x = centre + 0.8
+    strap(cell, tm_x, BOTTOM_FAR_Y - 0.2, track_y("TM") + 0.2)
+    cut(cell, "mcon", tm_x, BOTTOM_FAR_Y)
+    cut(cell, "mcon", tm_x, TOP_NEAR_Y)
+    cut(cell, "via1", tm_x, track_y("TM"))
+    inner = {}
+    for swaps, leftward in ((SWAPS_LEFT, True), (SWAPS_RIGHT, False)):
+        x = centre - 2.5 if leftward else centre + 2.5
+        for outer, net, on_high in swaps:
+            width, strip = draw_switch(cell, x, leftward, outer, net, on_high)
+            inner.setdefault(net, []).append(strip)
+            x = x - width - 1.5 if leftward else x + width + 1.5
+        if leftward:
+            left_edge = x + 1.5
+        else:
+            right_edge = x - 1.5
+
+    # gate buses, implants and nitride cut of the band
+    for y in (BOTTOM_FAR_Y, BOTTOM_NEAR_Y, TOP_NEAR_Y, TOP_FAR_Y):
+        rect(cell, "li", left_edge - 0.5, y - 0.2, right_edge + 0.5, y + 0.2)
+    rect(cell, "npc", left_edge - 0.3, BOTTOM_FAR_Y - 0.185, right_edge + 0.3, BOTTOM_NEAR_Y + 0.185)
+    rect(cell, "npc", left_edge - 0.3, TOP_NEAR_Y - 0.185, right_edge + 0.3, TOP_FAR_Y + 0.185)
+    pmos_w, nmos_w = SWITCH_WIDTHS
+    rect(cell, "nsdm", left_edge - IMPLANT, NMOS_TOP - nmos_w - IMPLANT, right_edge + IMPLANT, NMOS_TOP + IMPLANT)
+    rect(cell, "psdm", left_edge - IMPLANT, PMOS_BOTTOM - IMPLANT, right_edge + IMPLANT, PMOS_BOTTOM + pmos_w + IMPLANT)
+
+    # Tap the well in li only, so that the straps cross it in metal 1. The inverter's VDD strap contacts it.
+    tap_left, tap_right = left_edge - 0.3, right_edge + 0.3
+    rect(cell, "tap", tap_left, BAND_TAP_Y, tap_right, BAND_TAP_Y + TAP)
+    rect(cell, "nsdm", tap_left - IMPLANT, BAND_TAP_Y - IMPLANT, tap_right + IMPLANT, BAND_TAP_Y + TAP + IMPLANT)
+    cut_array(cell, "licon", tap_left + 0.1, BAND_TAP_Y + 0.14, tap_right - 0.1, BAND_TAP_Y + TAP - 0.14)
+    rect(cell, "li", tap_left, BAND_TAP_Y, tap_right, BAND_TAP_Y + TAP)
+    cut(cell, "mcon", vdd_x, BAND_TAP_Y + TAP / 2)
+    rect(cell, "nwell", left_edge - 0.6, NWELL_BOTTOM, right_edge + 0.6, BAND_TAP_Y + TAP + 0.3)
+
+    # join each mirror drain's switches on its own half of the swap bus
+    for net, sign in (("MIRROR_1", -1), ("MIRROR_2", 1)):
+        ends = inner[net] + [centre + sign * SWAP_TRUNK]
+        rect(cell, "met2", min(ends) - 0.3, SWAP_BUS_Y - TRACK_WIDTH / 2, max(ends) + 0.3, SWAP_BUS_Y + TRACK_WIDTH / 2)
+        port_label(cell, "met2", net, centre + sign * SWAP_TRUNK, SWAP_BUS_Y, pin=False)
+    return vdd_x
+
+
+def draw_floor(cell, replica_x):
+    """Driver floor: the NMOS diode and mirror on the bottom tap, the reference and PMOS mirror over them."""
+    n_w, n_l = FLOOR_N
+    p_w, p_l = FLOOR_P
+    ref_w, ref_l = FLOOR_REF
+    n_strips, n_gates = mos_row(cell, FLOOR_X, MIRROR_Y, n_w, [n_l] * 5, "nsdm", nets=FLOOR_NETS_N)
+    ref_strips, ref_gates = mos_row(cell, FLOOR_X, FLOOR_REF_Y, ref_w, [ref_l], "psdm", nets=["FLOOR_SENSE", "VDD"])
+    p_strips, p_gates = mos_row(cell, n_strips[2] - SD / 2, FLOOR_P_Y, p_w, [p_l] * 5, "psdm", nets=FLOOR_NETS_P)
+
+    # contact the NMOS heads above the row and tie them to the diode's drain
+    n_head = MIRROR_Y + n_w + HEAD
+    for gate in n_gates:
+        poly_gate(cell, gate, MIRROR_Y, n_w, False)
+        gate_contact(cell, gate, n_head)
+    x = n_strips[0]
+    rect(cell, "li", x - 0.145, n_head - 0.2, n_gates[-1][1], n_head + 0.2)
+    rect(cell, "li", x - 0.145, MIRROR_Y + n_w - 0.02, x + 0.145, n_head)
+    nitride(cell, n_gates[0][0] - 0.1, n_gates[-1][1] + 0.1, n_head)
+
+    # contact the PMOS heads below their row and tie them to the diode's drain
+    p_head = FLOOR_P_Y - HEAD
+    for gate in p_gates:
+        poly_gate(cell, gate, FLOOR_P_Y, p_w, True)
+        gate_contact(cell, gate, p_head)
+    x = p_strips[0]
+    rect(cell, "li", x - 0.145, p_head - 0.2, p_gates[-1][1], p_head + 0.2)
+    rect(cell, "li", x - 0.145, p_head, x + 0.145, FLOOR_P_Y + 0.02)
+    nitride(cell, p_gates[0][0] - 0.1, p_gates[-1][1] + 0.1, p_head)
+
+    # take the reference's PBIAS head up to its track
+    ref_head = FLOOR_REF_Y + ref_w + HEAD
+    poly_gate(cell, ref_gates[0], FLOOR_REF_Y, ref_w, False)
+    head_bus(cell, ref_gates, ref_head)
+    nitride(cell, ref_gates[0][0] - 0.1, ref_gates[0][1] + 0.1, ref_head)
+    x = (ref_gates[0][0] + ref_gates[0][1]) / 2
+    li_to_met3(cell, x, ref_head)
+    trunk(cell, x, ref_head, track_y("PBIAS"))
+    cut(cell, "via2", x, track_y("PBIAS"))
+
+    # join FLOOR_SENSE from the replica and FLOOR_PULL between the rows
+    bus_y = MIRROR_Y + FLOOR_BUS
+    bus(cell, bus_y, replica_x - 0.3, n_strips[0] + 0.3, [replica_x, n_strips[0]])
+    port_label(cell, "met2", "FLOOR_SENSE", (replica_x + n_strips[0]) / 2, bus_y, pin=False)
+    bus(cell, bus_y, n_strips[2] - 0.3, n_strips[4] + 0.3, [n_strips[2], n_strips[4]])
+    port_label(cell, "met2", "FLOOR_PULL", (n_strips[2] + n_strips[4]) / 2, bus_y, pin=False)
+    strap(cell, n_strips[0], MIRROR_Y + n_w - 0.04, FLOOR_REF_Y + 0.04)
+    strap(cell, n_strips[2], MIRROR_Y + n_w - 0.04, FLOOR_P_Y + 0.04)
+
+    # take the outputs' drains onto D2 and up to its track
+    taps = [x for x, net in zip(p_strips, FLOOR_NETS_P) if net == "D2"]
+    x = p_strips[3]
+    y = FLOOR_P_Y + p_w / 2
+    bus(cell, y, taps[0] - 0.3, taps[-1] + 0.3, taps)
+    cut(cell, "via2", x, y)
+    trunk(cell, x, y, track_y("D2"))
+    cut(cell, "via2", x, track_y("D2"))
+
+    # strap the sources to their taps and tap the well
+    for x, net in zip(n_strips, FLOOR_NETS_N):
+        if net == "VSS":
+            strap(cell, x, BOTTOM_TAP_Y, MIRROR_Y + n_w - 0.04)
+    top = FLOOR_REF_Y + ref_w
+    for x, net in list(zip(p_strips, FLOOR_NETS_P)) + [(ref_strips[1], "VDD")]:
+        if net == "VDD":
+            strap(cell, x, top - 0.04, FLOOR_TAP_Y + TAP)
+    tap_strip(cell, FLOOR_X, FLOOR_TAP_Y, RAIL_RIGHT, FLOOR_TAP_Y + TAP, "nsdm")
+    rect(cell, "nwell", FLOOR_X - 0.6, FLOOR_WELL_Y, CELL_RIGHT, FLOOR_TAP_Y + TAP + 0.3)
+
+    # Tap the well under the reference too, because its diffusion's far edge is beyond the
+    # latch-up reach of the tap above. The tap stays clear of the FLOOR_SENSE and FLOOR_PULL straps.
+    tap_strip(cell, n_strips[0] + 0.6, FLOOR_LOW_TAP_Y, n_strips[2] - 0.6, FLOOR_LOW_TAP_Y + TAP, "nsdm")
+    strap(cell, ref_strips[1], FLOOR_LOW_TAP_Y, FLOOR_REF_Y + 0.04)
 
 
 def draw_tail(cell):
@@ -447,8 +691,12 @@ def draw_compensation(cell):
 def draw_amp(layout):
     cell = layout.create_cell("eggref_amp")
 
-    print("drawing the mirror and driver row")
-    draw_mirror(cell)
+    print("drawing the mirror, driver and replica row")
+    centre, replica_x = draw_mirror(cell)
+    print("drawing the mirror swap gates")
+    band_vdd_x = draw_swap(cell, centre)
+    print("drawing the driver floor")
+    draw_floor(cell, replica_x)
     print("drawing the tail row and the enable logic")
     tail_tap = draw_tail(cell)
     well_top = draw_logic(cell, tail_tap)
@@ -466,11 +714,12 @@ def draw_amp(layout):
         rect(cell, "met2", RAIL_LEFT, y - TRACK_WIDTH / 2, RAIL_RIGHT, y + TRACK_WIDTH / 2)
         port_label(cell, "met2", net, RAIL_LEFT + 1.5, y, pin=net != "PLATE")
 
-    # join both wells with a VDD rail over the top
+    # join every well to a VDD rail over the top
     rail_y = max(cap_top, output_top) + 0.3
     rect(cell, "met1", LEFT_TAP_X[1] - 0.3, rail_y, RAIL_RIGHT, rail_y + 0.45)
     strap(cell, LEFT_TAP_X[1] - 0.16, REGION_TAP_Y, rail_y + 0.45)
-    strap(cell, RAIL_RIGHT - 0.16, REGION_TAP_Y, rail_y + 0.45)
+    strap(cell, RAIL_RIGHT - 0.16, FLOOR_TAP_Y, rail_y + 0.45)
+    strap(cell, band_vdd_x, PMOS_BOTTOM + 0.04, rail_y + 0.45)
 
     port_label(cell, "met1", "VDD", RAIL_RIGHT - 5.0, rail_y + 0.225)
     port_label(cell, "met1", "VSS", RAIL_LEFT + 5.0, BOTTOM_TAP_Y + TAP / 2)

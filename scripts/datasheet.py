@@ -76,7 +76,6 @@ MODEL_TERMS = [
     ("sigma_pnp_mv", "Mismatch sigma, pnp units (mV)", ".2f"),
     ("sigma_resistor_mv", "Mismatch sigma, resistor strings (mV)", ".2f"),
     ("sigma_vref_mv", "Mismatch sigma, VREF (mV)", ".2f"),
-    ("sigma_estimate_uv", "Test-mode estimate error sigma (uV)", ".0f"),
 ]
 
 
@@ -117,6 +116,9 @@ BENCH_ROWS = [
         ("startup_cases_peak",)),
     Row("VREF peak from the held zero-current state, both TM levels and offset signs", "hold.vref_peak", "V", ".3f",
         ("startup_hold_peak",)),
+    Row("VREF peak after supply dips to 0.9 through 1.6 V, both TM levels", "dip.vref_peak", "V", ".3f", ("dip_peak",)),
+    Row("VREF error from final, 50 us after the supply returns from a dip", "dip.worst_settle_error_pct", "%", ".1e",
+        ("dip_recovery",)),
     Row("VREF error from final, 50 us after a 10 us supply ramp", "top.settle_error_pct", "%", ".1e", ("startup",)),
     Row("Test-mode gain G", "sign.offset_gain", "", ".3f"),
     Row("Pair margin at the top of the input range", "top.headroom_top_v", "V", ".3f", ("headroom_top",)),
@@ -145,7 +147,6 @@ MODEL_ROWS = [
     Row("Test-mode gain G, model", "gain", "", ".3f"),
     Row("Model against the transistors, VREF over -40 to 125 C", "vref_error_mv", "mV", ".4f", ("model_vref",), "typical"),
     Row("VREF mismatch sigma, model", "sigma_vref_mv", "mV", ".2f", (), "typical"),
-    Row("Test-mode estimate error sigma, model", "sigma_estimate_uv", "uV", ".0f", (), "typical"),
 ]
 
 

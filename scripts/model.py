@@ -104,17 +104,23 @@ def finish(command, process, log):
 
 
 def mismatch_comparison(rows, results):
-    """Predicted sigma against each row of the mismatch record, at the record's own corner: (row, predicted mV, %)."""
+    """Predicted VREF sigma against the VREF row of the mismatch record, at its own corner: (row, predicted mV, %).
+
+    The estimate error rows have no model term, because the mirror's offset reverses with TM as the pair's does.
+    """
     compared = []
     for row in rows:
+        if row.figure != "VREF":
+            continue
         if row.corner not in results:
             raise RecordError(f"the mismatch record has a row at {row.corner}, where the model did not run")
         figures = results[row.corner]["figures"]
-        name = "sigma_vref_mv" if row.figure == "VREF" else "sigma_estimate_uv"
-        if name not in figures:
-            raise RecordError(f"the model printed no {name} at {row.corner}")
-        predicted = figures[name] if row.figure == "VREF" else 1e-3 * figures[name]
+        if "sigma_vref_mv" not in figures:
+            raise RecordError(f"the model printed no sigma_vref_mv at {row.corner}")
+        predicted = figures["sigma_vref_mv"]
         compared.append((row, predicted, 100 * (predicted - row.sigma_mv) / row.sigma_mv))
+    if not compared:
+        raise RecordError("the mismatch record has no VREF row")
     return compared
 
 
@@ -125,8 +131,9 @@ def mismatch_lines(compared, results):
         "",
         "The model bench runs 200 copies of each matching element (a side of the input pair, a mirror device, "
         "a resistor unit and a pnp unit) at the corner's currents with the kit's mismatch on, and carries their "
-        "spreads to VREF through the core's equations. The test-mode estimate's error is the part that does "
-        "not reverse with TM, which is the load mirror. The terms at tt are:",
+        "spreads to VREF through the core's equations. The load mirror's offset reverses with TM as the pair's "
+        "does, so the test-mode estimate's error is what is left (the second stage's offset over the first "
+        "stage's gain, leakage into D2 and the error of G), which the model has no term for. The terms at tt are:",
         "",
         "| Term | Sigma at tt |",
         "|---|---|",

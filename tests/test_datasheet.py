@@ -306,10 +306,11 @@ def test_every_peak_row_holds_the_project_limit(monkeypatch):
     specs, own = record.specs(datasheet.CONFIG), datasheet.own_rows(datasheet.CONFIG)
     corners = [corner["name"] for corner in record.corners(datasheet.CONFIG)]
     peaks = [row for row in datasheet.BENCH_ROWS if row.figure.endswith(".vref_peak")]
-    assert sorted({row.figure for row in peaks}) == ["enable.vref_peak", "hold.vref_peak", "startup.vref_peak", "top.vref_peak"]
+    assert sorted({row.figure for row in peaks}) == ["dip.vref_peak", "enable.vref_peak", "hold.vref_peak", "startup.vref_peak", "top.vref_peak"]
     for row in peaks:
         print(row.label, row.limits)
-        assert datasheet.limit_text(specs, row.limits, corners, own) == "at most 1.3 (own)"
+        expected = "at most 1.3 at tt and fs_hot (own)" if row.samples else "at most 1.3 (own)"
+        assert datasheet.limit_text(specs, row.limits, corners, own) == expected
     assert datasheet.limit_text(specs, ("vref",), corners, own) == "1.17 to 1.27"
 
 

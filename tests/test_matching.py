@@ -78,7 +78,7 @@ def test_schematic_units():
     assert len(cells.pair_fingers) == 4
     assert all("W=106" in finger and "L=2.8" in finger for finger in cells.pair_fingers)
     assert cells.mirror_model == "sky130_fd_pr__nfet_01v8"
-    assert "W=72" in cells.mirror_parameters and "L=12" in cells.mirror_parameters
+    assert "W=48" in cells.mirror_parameters and "L=8" in cells.mirror_parameters
     assert cells.resistor_parameters == "w=2 l=10"
     assert cells.pnp_model == "sky130_fd_pr__pnp_05v5_W3p40L3p40"
     assert (cells.q1_units, cells.q2_units) == (1, 24)
@@ -229,7 +229,6 @@ def test_offset_known_answer():
     assert terms.mirror == pytest.approx(0.25e-3)
     assert terms.vos == pytest.approx(math.sqrt(1.0625) * 1e-3)
     assert terms.offset == pytest.approx(7.75 * math.sqrt(1.0625) * 1e-3)
-    assert terms.estimate == pytest.approx(0.25e-3)
 
 
 def test_mirror_scales_with_its_own_gm():
@@ -243,14 +242,14 @@ def test_mirror_scales_with_its_own_gm():
 
 @pytest.mark.parametrize("field, moved", [
     ("sigma_pair_side", {"pair"}),
-    ("sigma_mirror_device", {"mirror", "estimate"}),
+    ("sigma_mirror_device", {"mirror"}),
     ("sigma_unit_resistance", {"r1", "r2", "r3", "resistor"}),
 ])
 def test_doubled_spread_doubles_its_terms_only(field, moved):
     print(f"doubling {field}")
     base = matching.combine(typical_arrays(), typical_cells(), 7.75)
     doubled = matching.combine(typical_arrays(**{field: 2 * getattr(typical_arrays(), field)}), typical_cells(), 7.75)
-    for name in ("pair", "mirror", "r1", "r2", "r3", "resistor", "pnp", "estimate"):
+    for name in ("pair", "mirror", "r1", "r2", "r3", "resistor", "pnp"):
         factor = 2 if name in moved else 1
         assert getattr(doubled, name) == pytest.approx(factor * getattr(base, name), rel=1e-12), name
     assert doubled.vref > base.vref
@@ -328,10 +327,10 @@ def test_bad_record_fails(name):
 def mirror_fingers(diodes, outputs, output_width=18):
     devices = []
     for index in range(diodes):
-        devices.append(matching.Device(f"X{index}", ["D1", "D1", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8",
+        devices.append(matching.Device(f"X{index}", ["MIRROR_1", "D1", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8",
                                        {"w": "18", "l": "12"}, "w=18 l=12 ad=5 as=5"))
     for index in range(outputs):
-        devices.append(matching.Device(f"X{10 + index}", ["VSS", "D1", "D2", "VSS"], "sky130_fd_pr__nfet_01v8",
+        devices.append(matching.Device(f"X{10 + index}", ["VSS", "D1", "MIRROR_2", "VSS"], "sky130_fd_pr__nfet_01v8",
                                        {"w": str(output_width), "l": "12"}, f"w={output_width} l=12"))
     return devices
 

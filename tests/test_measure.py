@@ -514,7 +514,7 @@ def test_netlist_names_nets_from_the_top():
     assert devices["xdut.xcore.x2"].nets == ("0", "0", "xdut.x")
     assert devices["xdut.xcore.x1"].nets == ("0", "0", "xdut.xcore.net_7_5_101")
     assert devices["xdut.xcore.x1"].model == "sky130_fd_pr__pnp_05v5_w3p40l3p40"
-    assert devices["xdut.xamp.xmload2"].nets == ("0", "xdut.d1", "xdut.d2", "0")
+    assert devices["xdut.xamp.xmload2"].nets == ("0", "xdut.d1", "xdut.xamp.mirror_2", "0")
     assert devices["xdut.xpair.x0"].cells == ("xdut", "xdut.xpair")
     assert devices["xdut.xamp.xmtail1"].nets[2:] == ("vdd", "vdd")
     assert "xdut.xcore.c0" not in devices
@@ -639,3 +639,106 @@ def test_pole_for_lag_known_answer_and_range():
         measure.pole_for_lag(2e5, -3)
     with pytest.raises(measure.MeasureError):
         measure.pole_for_lag(2e5, 95)
+
+
+# Supply dips and recovery
+def dip_supply(full=1.8, dips=((100e-6, 10e-6, 1.2), (250e-6, 100e-6, 0.9))):
+    time = np.arange(0, 500e-6, 50e-9)
+    supply = np.minimum(time / 10e-6, 1.0) * full
+    for start, length, low in dips:
+        inside = (time >= start) & (time <= start + length)
+        supply = np.where(inside, low, supply)
+    return time, supply
+
+
+def test_supply_dips_known_answer():
+    time, supply = dip_supply()
+    found = measure.supply_dips(time, supply, 1.8, 0.05)
+    assert len(found) == 2
+    assert found[0][0] == pytest.approx(100e-6, abs=1e-7)
+    assert found[0][1] == pytest.approx(110e-6, abs=1e-7)
+    assert found[0][2] == pytest.approx(1.2)
+    assert found[1][1] - found[1][0] == pytest.approx(100e-6, abs=1e-7)
+    assert found[1][2] == pytest.approx(0.9)
+
+
+def test_supply_dip_open_at_the_end_fails():
+    time, supply = dip_supply(dips=((480e-6, 100e-6, 1.2),))
+    with pytest.raises(measure.MeasureError, match="does not end"):
+        measure.supply_dips(time, supply, 1.8, 0.05)
+
+
+def test_supply_that_never_rises_fails():
+    time, supply = dip_supply(full=1.0)
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        measure.supply_dips(time, supply, 1.8, 0.05)
+
+
+def dip_vref(time, bumps, final=1.23):
+    vref = np.full_like(time, final)
+    for start, height, width in bumps:
+        vref = vref + height * np.exp(-((time - start) / width) ** 2)
+    return vref
+
+
+def test_dip_recovery_known_answer():
+    time, supply = dip_supply()
+    dips = measure.supply_dips(time, supply, 1.8, 0.05)
+    vref = dip_vref(time, [(112e-6, 0.05, 1e-6), (360e-6, 0.02, 1e-6)])
+    vref = np.where((time > 150e-6) & (time < 170e-6), 1.23 * 1.004, vref)
+    (peak_first, error_first), (peak_second, error_second) = measure.dip_recovery(time, vref, dips, 50e-6, 5e-6)
+    assert peak_first == pytest.approx(1.28, abs=1e-4)
+    assert peak_second == pytest.approx(1.25, abs=1e-4)
+    assert error_first == pytest.approx(0.4, rel=1e-3)
+    assert error_second == pytest.approx(0, abs=1e-6)
+
+
+def test_dip_recovery_dead_reference_counts_in_full():
+    time, supply = dip_supply()
+    dips = measure.supply_dips(time, supply, 1.8, 0.05)
+    vref = np.where(time > 250e-6, 0.01, 1.23)
+    _, (_, error) = measure.dip_recovery(time, vref, dips, 50e-6, 5e-6)
+    assert error == 100.0
+
+
+def test_dip_recovery_without_room_fails():
+    time, supply = dip_supply(dips=((100e-6, 10e-6, 1.2), (140e-6, 10e-6, 1.2)))
+    dips = measure.supply_dips(time, supply, 1.8, 0.05)
+    with pytest.raises(measure.MeasureError, match="before the next event"):
+        measure.dip_recovery(time, dip_vref(time, []), dips, 50e-6, 5e-6)
+
+
+# Shift tracking
+def test_tracking_known_answer_and_sign():
+    assert measure.tracking(0.6e-3, 0.6e-3) == pytest.approx(1.0)
+    assert measure.tracking(-0.3e-3, 0.6e-3) == pytest.approx(-0.5)
+    assert measure.tracking(1.2e-3, 0.6e-3) == pytest.approx(2.0)
+
+
+def test_tracking_without_a_leading_shift_fails():
+    with pytest.raises(measure.MeasureError, match="too small"):
+        measure.tracking(0.6e-3, 1e-7)
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.tracking(float("nan"), 0.6e-3)
+
+
+# Mean over samples
+def ringing(level, amplitude, steps=400, step=50e-9):
+    time = np.arange(steps) * step
+    return time, level + amplitude * (-1.0) ** np.arange(steps)
+
+
+def test_sample_mean_cancels_ringing_from_a_sample():
+    time, current = ringing(17e-12, 560e-9)
+    assert measure.sample_mean(time, current, 10e-6 - 27e-9) == pytest.approx(17e-12, abs=1e-12)
+    assert measure.sample_mean(time, current, 5e-6) == pytest.approx(17e-12, abs=1e-12)
+    assert measure.sample_mean(time, 2 * current, 5e-6) == pytest.approx(34e-12, abs=2e-12)
+    assert measure.sample_mean(time, -current, 5e-6) == pytest.approx(-17e-12, abs=1e-12)
+
+
+def test_sample_mean_short_run_fails():
+    time, current = ringing(1e-12, 0.0, steps=10)
+    with pytest.raises(measure.MeasureError, match="shorter than the window"):
+        measure.sample_mean(time, current, 1e-6)
+    with pytest.raises(measure.MeasureError, match="fewer than two samples"):
+        measure.sample_mean(time, current, 1e-9)

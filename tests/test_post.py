@@ -327,16 +327,19 @@ def test_offset_missing_closed_loop_fails(tmp_path):
         post.offset(tmp_path)
 
 
-def sign_files(folder, shift_tm0=1e-3, shift_tm1=-1e-3, applied=1e-3, gain_tm0=1000.0, gain_tm1=1000.0, walk_tm0=0.0, walk_tm1=0.0, latched_tm1=None):
-    """Sign-check results of a pair whose offset moves by shift_tm0 at TM low and shift_tm1 at TM high."""
+def sign_files(folder, shift_tm0=1e-3, shift_tm1=-1e-3, applied=1e-3, gain_tm0=1000.0, gain_tm1=1000.0, walk_tm0=0.0, walk_tm1=0.0, latched_tm1=None,
+               device="pair", applied_mirror=1e-3):
+    """Sign-check results of a pair whose offset moves by shift_tm0 at TM low and shift_tm1 at TM high under the
+    shift of device, pair A or mirror device 1."""
     gain = 7.8
+    sources = (applied, 0.0) if device == "pair" else (0.0, applied_mirror)
     for step, scale in enumerate((0.0, 1.0)):
         vos_tm0, vos_tm1 = 0.1e-3 + scale * shift_tm0, -0.1e-3 + scale * shift_tm1
         vref_tm0, vref_tm1 = 1.2314 - gain * vos_tm0, 1.2314 - gain * vos_tm1
         if latched_tm1 is not None:
             vref_tm1 = latched_tm1
         closed_file(folder / f"sign_closed{step}", vref_tm0=vref_tm0, x_tm0=0.7202, y_tm0=0.7201, bias_tm0=-1.02e-6,
-                    applied=scale * applied, vref_tm1=vref_tm1, bias_tm1=-1.02e-6)
+                    applied=scale * sources[0], applied_mirror=scale * sources[1], vref_tm1=vref_tm1, bias_tm1=-1.02e-6)
         sweep_file(folder / f"sign_open_tm0_{step}", vos_tm0, target=vref_tm0, gain=gain_tm0, bias=-1.02e-6 * (1 + walk_tm0))
         sweep_file(folder / f"sign_open_tm1_{step}", vos_tm1, target=vref_tm1, gain=gain_tm1, bias=-1.02e-6 * (1 + walk_tm1))
 
@@ -350,6 +353,45 @@ def test_sign_known_answer(tmp_path, capsys):
     assert found["vos_shift_tm1_mv"] == pytest.approx(-1.0, abs=1e-6)
     assert found["offset_gain"] == pytest.approx(7.8)
     assert found["bias_walk_pct"] == 0
+
+
+def test_mirror_sign_known_answer(tmp_path, capsys):
+    sign_files(tmp_path, shift_tm0=0.6e-3, shift_tm1=-0.6e-3, device="mirror")
+    post.mirror_sign(tmp_path)
+    found = figures(capsys)
+    assert found["vos_shift_mirror_mv"] == pytest.approx(0.6, abs=1e-6)
+    assert found["estimate_shift_mirror_mv"] == pytest.approx(0.6 * 7.8 / measure.OFFSET_GAIN, rel=1e-5)
+    assert found["mirror_tracking"] == pytest.approx(7.8 / measure.OFFSET_GAIN, rel=1e-5)
+    assert found["loop_sign_tm1"] == 1
+
+
+def test_mirror_unswapped_reads_no_tracking(tmp_path, capsys):
+    sign_files(tmp_path, shift_tm0=0.6e-3, shift_tm1=0.6e-3, device="mirror")
+    post.mirror_sign(tmp_path)
+    assert figures(capsys)["mirror_tracking"] == pytest.approx(0, abs=1e-6)
+
+
+def test_mirror_sign_follows_the_shift(tmp_path, capsys):
+    sign_files(tmp_path, shift_tm0=-0.3e-3, shift_tm1=0.3e-3, device="mirror")
+    post.mirror_sign(tmp_path)
+    found = figures(capsys)
+    assert found["vos_shift_mirror_mv"] == pytest.approx(-0.3, abs=1e-6)
+    assert found["mirror_tracking"] == pytest.approx(7.8 / measure.OFFSET_GAIN, rel=1e-5)
+
+
+def test_mirror_without_shift_fails(tmp_path):
+    sign_files(tmp_path, shift_tm0=0.0, shift_tm1=0.0, device="mirror")
+    with pytest.raises(measure.MeasureError, match="too small"):
+        post.mirror_sign(tmp_path)
+
+
+def test_mirror_source_not_applied_fails(tmp_path):
+    sign_files(tmp_path, shift_tm0=0.6e-3, shift_tm1=-0.6e-3, device="mirror", applied_mirror=0.0)
+    with pytest.raises(measure.MeasureError, match="gate source .applied_mirror"):
+        post.mirror_sign(tmp_path)
+    sign_files(tmp_path, device="pair")
+    with pytest.raises(measure.MeasureError, match="gate source"):
+        post.mirror_sign(tmp_path)
 
 
 def test_sign_bias_walk_worst_in_both_orders(tmp_path, capsys):
@@ -402,6 +444,9 @@ def test_sign_source_not_applied_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="gate source"):
         post.sign(tmp_path)
     sign_files(tmp_path, applied=-1e-3)
+    with pytest.raises(measure.MeasureError, match="gate source"):
+        post.sign(tmp_path)
+    sign_files(tmp_path, device="mirror")
     with pytest.raises(measure.MeasureError, match="gate source"):
         post.sign(tmp_path)
 
@@ -582,7 +627,7 @@ def test_noise_groups_follow_their_devices(tmp_path, capsys):
     ("X2 VSS VSS X ", "X2 VSS VSS net_2_1_40 ", "q1"),
     ("net_7_5_101 sky130_fd_pr__pnp", "VSS sky130_fd_pr__pnp", "q2"),
     ("gate_", "net_gate_", "pair"),
-    ("sky130_fd_pr__nfet_01v8 W=72", "sky130_fd_pr__nfet_05v0_nvt W=72", "mirror"),
+    ("sky130_fd_pr__nfet_01v8 W=48", "sky130_fd_pr__nfet_05v0_nvt W=48", "mirror"),
 ])
 def test_noise_group_found_empty_fails(tmp_path, old, new, group):
     noise_files(tmp_path, cells=NOISE_CELLS.replace(old, new))
@@ -765,3 +810,78 @@ def test_amp_missing_operating_point_fails(tmp_path):
     (tmp_path / "amp_op.txt").unlink()
     with pytest.raises(measure.MeasureError):
         post.amp(tmp_path)
+
+
+# supply dips: twelve dips a run, as the dip bench draws them
+DIP_SCHEDULE = [(1.6, 10e-6), (1.5, 10e-6), (1.4, 10e-6), (1.3, 10e-6), (1.2, 10e-6), (1.1, 10e-6), (0.9, 10e-6),
+                (1.4, 100e-6), (1.3, 100e-6), (0.9, 100e-6), (1.3, 100e-6), (1.2, 10e-6)]
+
+
+def dip_file(path, bumps=(), schedule=DIP_SCHEDULE, full=1.8, settle=None):
+    """A run of the dip bench whose VREF rises by height after the supply returns from dip index."""
+    time = np.arange(0, 2100e-6, 100e-9)
+    supply = np.minimum(time / 10e-6, 1.0) * full
+    vref = np.full_like(time, 1.23)
+    start = 80e-6
+    for index, (low, length) in enumerate(schedule):
+        supply = np.where((time >= start + 0.5e-6) & (time <= start + 0.5e-6 + length), low, supply)
+        back = start + 1e-6 + length
+        for bump_index, height in bumps:
+            if bump_index == index:
+                vref = vref + height * np.exp(-((time - back - 1e-6) / 0.5e-6) ** 2)
+        if settle is not None and settle[0] == index:
+            vref = np.where((time > back) & (time < back + 60e-6), 1.23 * (1 + settle[1] / 100), vref)
+        start = back + 120e-6
+    write_wrdata(path, time, [vref, supply])
+
+
+def test_dip_known_answer(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    dip_file(tmp_path / "dip_0", bumps=[(3, 0.04)], settle=(5, 0.3))
+    dip_file(tmp_path / "dip_1", bumps=[(8, 0.02)])
+    post.dip(tmp_path)
+    found = figures(capsys)
+    assert found["vref_peak"] == pytest.approx(1.27, abs=2e-4)
+    assert found["peak_dip_low_v"] == pytest.approx(1.3)
+    assert found["peak_dip_us"] == pytest.approx(10, abs=0.3)
+    assert found["peak_dip_tm"] == 0
+    assert found["worst_settle_error_pct"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_dip_worst_in_both_orders(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    dip_file(tmp_path / "dip_0", bumps=[(9, 0.05)], settle=(1, 0.2))
+    dip_file(tmp_path / "dip_1", bumps=[(0, 0.03)], settle=(2, 0.6))
+    post.dip(tmp_path)
+    found = figures(capsys)
+    assert found["vref_peak"] == pytest.approx(1.28, abs=2e-4)
+    assert (found["peak_dip_low_v"], found["peak_dip_tm"]) == (pytest.approx(0.9), 0)
+    assert found["peak_dip_us"] == pytest.approx(100, abs=0.3)
+    assert found["worst_settle_error_pct"] == pytest.approx(0.6, rel=1e-3)
+    dip_file(tmp_path / "dip_0", bumps=[(0, 0.03)], settle=(2, 0.6))
+    dip_file(tmp_path / "dip_1", bumps=[(9, 0.05)], settle=(1, 0.2))
+    post.dip(tmp_path)
+    found = figures(capsys)
+    assert found["vref_peak"] == pytest.approx(1.28, abs=2e-4)
+    assert found["peak_dip_tm"] == 1
+    assert found["worst_settle_error_pct"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_dip_count_must_match(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    dip_file(tmp_path / "dip_0")
+    dip_file(tmp_path / "dip_1", schedule=DIP_SCHEDULE[:-1])
+    with pytest.raises(measure.MeasureError, match="found 11 supply dips"):
+        post.dip(tmp_path)
+
+
+def test_dip_missing_run_or_supply_fails(tmp_path, monkeypatch):
+    dip_file(tmp_path / "dip_0")
+    dip_file(tmp_path / "dip_1")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_VDD"):
+        post.dip(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (tmp_path / "dip_1").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.dip(tmp_path)

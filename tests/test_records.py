@@ -159,10 +159,18 @@ def test_model_table_refuses_missing_figure():
 
 def test_model_mismatch_comparison_signs_and_corners():
     rows = [samples_row("VREF", "tt", 5.0), samples_row("Estimate error", "ff_hot", 0.2)]
-    results = {"tt": {"figures": {"sigma_vref_mv": 5.5}}, "ff_hot": {"figures": {"sigma_estimate_uv": 150.0}}}
+    results = {"tt": {"figures": {"sigma_vref_mv": 5.5}}, "ff_hot": {"figures": {}}}
     compared = model_record.mismatch_comparison(rows, results)
-    assert [round(difference, 6) for _, _, difference in compared] == [10.0, -25.0]
-    assert compared[1][1] == pytest.approx(0.15)
+    assert [round(difference, 6) for _, _, difference in compared] == [10.0]
+    results = {"tt": {"figures": {"sigma_vref_mv": 4.0}}}
+    compared = model_record.mismatch_comparison(rows, results)
+    assert [round(difference, 6) for _, _, difference in compared] == [-20.0]
+    assert compared[0][1] == pytest.approx(4.0)
+
+
+def test_model_mismatch_comparison_needs_a_vref_row():
+    with pytest.raises(RecordError, match="no VREF row"):
+        model_record.mismatch_comparison([samples_row("Estimate error", "ff_hot", 0.2)], {"ff_hot": {"figures": {}}})
 
 
 def test_model_mismatch_comparison_refuses_missing_corner():

@@ -100,12 +100,16 @@ def test_gate_on_a_net_piece_fails():
 
 
 def test_deck_names_its_inputs():
-    text = sign.deck(Path("/somewhere/header.spice"))
+    text = sign.deck(Path("/somewhere/header.spice"), "pair")
     assert text.startswith("* Eggref test-mode sign check\n")
     assert ".include /somewhere/header.spice" in text
-    assert "alter @v.xpair.vsign[dc] = $&shift" in text
-    assert "let shift = 0.001 * $step" in text
+    assert "alter @v.xpair.vsign[dc] = $&pair_shift" in text
+    assert "alter @v.xamp.vsignmirror[dc] = $&mirror_shift" in text
+    assert "let pair_shift = 0.001 * $step" in text and "let mirror_shift = 0 * $step" in text
+    mirror = sign.deck(Path("/somewhere/header.spice"), "mirror")
+    assert "let pair_shift = 0 * $step" in mirror and "let mirror_shift = 0.001 * $step" in mirror
     assert "let applied = v(xpair.SIGN_GATE_A) - v(xpair.GATE_A)" in text
+    assert "let applied_mirror = v(xamp.SIGN_MIRROR_1) - v(D1)" in text
     assert "<" not in text.replace("<=", "")
 
 
@@ -113,12 +117,61 @@ def test_main_without_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert sign.main() == 1
+    assert sign.main(["sign"]) == 1
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
-    assert sign.main() == 1
+    assert sign.main(["sign", "mirror"]) == 1
+    assert sign.main(["sign", "other"]) == 2
 
 
 def test_simulation_error_fails(tmp_path):
     (tmp_path / "sign.sp").write_text("* broken deck\nr1 a 0 1k\n.control\nop\nlet v = nosuchvector\nprint v\n.endc\n.end\n")
     with pytest.raises(measure.MeasureError, match="ngspice failed"):
         measure.run_ngspice(tmp_path, "sign.sp")
+
+
+# mirror device 1
+def amp_lines(text):
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt eggref_amp"))
+    end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
+    return lines[start:end + 1]
+
+
+def test_schematic_moves_mirror_device_1_only():
+    text, moved = sign.shift_mirror_gates((CASES / "amp_schematic.spice").read_text())
+    assert moved == 2
+    amp = amp_lines(text)
+    for unit in ("XMLOAD1A", "XMLOAD1B"):
+        assert gate_of(amp, unit) == "SIGN_MIRROR_1"
+    for unit in ("XMLOAD2A", "XMLOAD2B", "XMDRIVE1A", "XSM1_1N"):
+        assert gate_of(amp, unit) != "SIGN_MIRROR_1"
+    assert amp[-2].split()[:3] == ["VSIGNMIRROR", "SIGN_MIRROR_1", "D1"]
+    assert "XMOTHER MIRROR_1 D1 VSS VSS" in text
+
+
+def test_extracted_mirror_fingers_either_way_round():
+    text, moved = sign.shift_mirror_gates((CASES / "amp_extracted.spice").read_text())
+    assert moved == 2
+    amp = amp_lines(text)
+    assert gate_of(amp, "X0") == "SIGN_MIRROR_1" and gate_of(amp, "X1") == "SIGN_MIRROR_1"
+    for device in ("X2", "X3", "X4", "X5"):
+        assert gate_of(amp, device) != "SIGN_MIRROR_1"
+    assert "C0 D1 mirror_1 8.6e-15" in text
+
+
+def test_mirror_without_its_drain_net_fails():
+    text = (CASES / "amp_extracted.spice").read_text().replace("mirror_1", "d1")
+    with pytest.raises(measure.MeasureError, match="channel on MIRROR_1"):
+        sign.shift_mirror_gates(text)
+
+
+def test_mirror_drain_on_a_net_piece_fails():
+    text = (CASES / "amp_extracted.spice").read_text().replace("X0 mirror_1 D1", "X0 mirror_1__2 D1")
+    with pytest.raises(measure.MeasureError, match="piece of MIRROR_1"):
+        sign.shift_mirror_gates(text)
+
+
+def test_missing_amplifier_fails():
+    text = (CASES / "amp_extracted.spice").read_text().replace("eggref_amp", "eggref_other")
+    with pytest.raises(measure.MeasureError, match="defines eggref_amp 0 times"):
+        sign.shift_mirror_gates(text)

@@ -28,9 +28,11 @@ X7 drain_b tm_b D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
 X8 tm_b TM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends eggref_pair
 * eggref_amp
-.subckt eggref_amp TAIL D1 D2 VREF PBIAS NBIAS EN VDD VSS
-XMLOAD1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=12
-XMLOAD2 VSS D1 D2 VSS sky130_fd_pr__nfet_01v8 W=72 L=12
+.subckt eggref_amp TAIL D1 D2 VREF PBIAS NBIAS EN TM VDD VSS
+XMLOAD1 MIRROR_1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=8
+XMLOAD2 VSS D1 MIRROR_2 VSS sky130_fd_pr__nfet_01v8 W=48 L=8
+XSM1_1N MIRROR_1 TM_B D1 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5
+XSM2_2N MIRROR_2 TM_B D2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5
 XMDRIVE1 VREF D2 VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=12
 XMTAIL1 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=4
 XRZ D2 MILLER VSS sky130_fd_pr__res_high_po w=1 l=40

@@ -3,7 +3,7 @@
 .subckt eggref VDD VSS EN TM VREF
 Xcore VREF X Y VSS eggref_core
 Xpair X Y TAIL D1 D2 TM VDD VSS eggref_pair
-Xamp TAIL D1 D2 VREF PBIAS NBIAS EN VDD VSS eggref_amp
+Xamp TAIL D1 D2 VREF PBIAS NBIAS EN TM VDD VSS eggref_amp
 Xstartup PBIAS NBIAS VREF X EN VDD VSS eggref_startup
 .ends eggref
 vdd VDD 0 dc 1.8 ac 1

@@ -121,3 +121,19 @@ With the late units' gates on PBIAS, their channel charge changed as the soft sw
 ## Narrow mirror fingers matched worse
 
 The amplifier's load mirror was first drawn as four W=18 L=12 fingers a device, which keeps every part of the diffusion within Magic's latch-up reach of a tap. In the kit's mismatch model such fingers match worse than one W=72 device of the same area: over 12 mismatch samples at tt the test-mode estimate error had a sigma of 0.167 mV with the fingered mirror and 0.100 mV with the single device (`signoff sim signoff/eggref.toml offset --corner tt --samples 12` on copies of the project), and in the whole sign-off run with the amplifier extracted one sample of 150 read -0.504 mV against the specification's 0.5 mV. The mirror and the driver copies are now two W=36 fingers a device, in islands of two columns between vertical taps so that the latch-up reach still holds, and the same 12 samples read a sigma of 0.107 mV. In the clean-clone CI run of commit 708dbc9, with the amplifier extracted in every bench, sample 19 still read 0.52 to 0.62 mV at four corners: the non-reversing offset of the mirror has a sigma near 0.15 mV over 30 samples, above the 0.1 mV that the plan budgets for it, so one sample in a few hundred reaches 0.5 mV. The sign-off of the whole reference therefore simulates the amplifier's schematic, listed finger by finger as drawn, and `signoff/pending` keeps the extracted amplifier open until the mirror is enlarged.
+
+## The loop wound the driver off in a supply dip
+
+While VDD was too low to hold VREF, the loop wound D2 to the bottom and the driver turned off, but the sense still read "started", so all 22 output units stayed joined. When VDD came back the output source returned with it while the first stage slewed D2 up through the driver's gates, and VREF peaked at 1.672 V after a 10 us dip to 1.2 V at ff_hot, 1.415 V after a dip to 1.3 V there and 1.37 V at tt (trial decks, `runs/dip-peak.md`). A floor now holds the driver near half its regulated current whenever it falls below that, and is off in regulation, and the mirror and driver moved from L = 12 to L = 8, so the Miller capacitor turns the driver on as VREF rises.
+
+## A switched floor left a node to leakage
+
+The first floor was a comparator on a copy of a driver finger that switched eight bias units into D2 through a PMOS. With the switch off, the node between it and the bias units was held only by leakage, and the DC benches' operating points fell back to ngspice's transient method. On one sample at ss_cold the offset bench took 245 s and found the zero-current state at TM high (`signoff sim` of the offset bench with the amplifier's schematic). Switching the floor device's gate between PBIAS and VDD instead tied PBIAS to the switch's state and left the bias at a lower current, or the reference at zero, on 3 of 12 samples, and a resistor pull-up with a full PMOS switch on 6 of 8. The floor is now a current mirror with a gain of sixteen from the copy's shortfall against a bias reference, which has no switching stage (`runs/dip-peak.md`).
+
+## Operating points that ended in the zero-current state
+
+With the extracted amplifier, the loop and PSRR benches at ss_cold could not find their operating point by Newton, gmin or source stepping, and ngspice's transient fallback, which runs 10 us from zero with the supply on, ended before the start-up had finished, so the loop was read about VREF = 4.5 mV and PSRR read 43 dB (whole `signoff run` of this change). Every DC and AC bench now lets that fallback run for 200 us, which the start-up finishes at every corner, and the same decks found the started state at ss_cold and sf_cold.
+
+## The driver floor at half its current left slow supply edges
+
+With the floor's reference at three quarters of a bias unit, the driver was held at about half its regulated current, and a dip to 1.2 V whose supply came back over 20 us peaked at 1.294 V at tt, because the first stage wakes slowly as the supply rises while the output source returns with it (trial decks, `runs/dip-peak.md`). The reference is now one bias unit, so the floor holds the driver nearer two thirds of its current, and the same dip peaks at 1.272 V.
