@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and DR-1 to DR-8 were found by working it by hand. The first cut was then run at the two crossings that its three corners left out (fs_hot and sf_cold, now corners of their own) and at both supply ends, which found DR-9 to DR-18, and the plan for the five corners and the drawn cells was read once more, which found DR-19 to DR-22. The finished design was then read as netlists, layout pictures and sign-off waveforms (R-1 to R-4), and the plan beyond the specification by a review that ran short trials on the extracted core and pair (P-1 to P-7, of which P-2, P-3 and P-6 bear on the start-up and the drawn macro). Each finding is covered by a row of ``signoff/eggref.toml`` or by a recorded run, named in the last column. Rows marked *own* are the project's, beside the specification's.
+The plan was reviewed before design work began, and DR-1 to DR-8 were found by working it by hand. The first cut was then run at the two crossings that its three corners left out (fs_hot and sf_cold, now corners of their own) and at both supply ends, which found DR-9 to DR-18, and the plan for the five corners and the drawn cells was read once more, which found DR-19 to DR-22. The finished design was then read as netlists, layout pictures and sign-off waveforms (R-1 to R-4), and the plan beyond the specification by a review that ran short trials on the extracted core and pair (P-1 to P-7, of which P-2, P-3 and P-6 bear on the start-up and the drawn macro). The drawn macro was then read and run beyond its benches (supply dips, the extracted amplifier in the offset bench, a 1 pF load), which found R-5 to R-11, and the plan for the amplifier that followed by a review with trials of its own (P-8 to P-12). R-9, R-10 and P-12 bear on the trim's macro and are not in this table yet. Each finding is covered by a row of ``signoff/eggref.toml`` or by a recorded run, named in the last column. Rows marked *own* are the project's, beside the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,53 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - R-4
      - medium
      - The amplifier, bias, start-up and top cell are schematics with estimated wiring, so the nets that set the loop and the start-up are estimates.
-     - Every cell is drawn by a script of its own, sharing ``layout/kit.py``, and the top cell by ``layout/eggref.py``, which also writes the LEF. ``signoff/eggref.toml`` simulates every cell extracted except the amplifier, whose schematic is listed finger by finger as drawn, because its extracted mirror leaves one estimate sample over 0.5 mV (open in ``signoff/pending``). The macro is extracted flat in a configuration of its own.
+     - Every cell is drawn by a script of its own, sharing ``layout/kit.py``, and the top cell by ``layout/eggref.py``, which also writes the LEF. ``signoff/eggref.toml`` simulates every cell extracted, the amplifier included since its mirror's offset reverses with TM (R-5). The macro is extracted flat in a configuration of its own.
      - Each cell's configuration in ``signoff/`` (DRC, LVS, extraction and one row on that cell), and ``signoff/eggref_macro.toml`` (LEF, DRC, LVS and the row ``macro_vref`` at five corners).
+   * - R-5
+     - high
+     - With the extracted amplifier in the offset bench the estimate error has a sigma of 0.163 mV over 30 samples at sf_cold, and sample 19 reads 0.615 mV. The load mirror's offset does not reverse with TM.
+     - With TM high the mirror devices' drains swap between D1 and D2 as the pair's drains do, through transmission gates sized as the pair's, while the mirror's gate line stays on D1. Each column of pair and mirror then changes sides together, and the estimate reads the whole first stage. The amplifier is drawn with the switches and simulated extracted in every bench.
+     - Row ``tm_estimate`` at five corners on the extracted amplifier. Own rows ``tm_estimate_sigma`` (at most 0.05 mV over 30 samples at every corner) and ``mirror_sign_tracking`` (bench ``mirror``: +1 mV on mirror device 1's gates moves the estimate as it moves the open-loop offset, within 10%). The fault ``mirror_unswapped``, a patch of the amplifier's layout script, fails that row and the amplifier's LVS.
+   * - R-6
+     - high
+     - Supply dips of 10 us with 0.5 us edges peak at 1.414 V (to 1.3 V) and 1.672 V (to 1.2 V) at ff_hot, and 1.31 to 1.38 V at the other corners, because the loop winds D2 to the bottom while VDD is low and the output source returns with the supply.
+     - A floor holds the driver near two thirds of its regulated current whenever it falls below that: a copy of a driver finger sinks against one bias unit, and its shortfall returns to D2 through a current mirror of gain sixteen. In regulation the copy can carry half as much again, so only leakage reaches D2. Mirror and driver share L = 8 instead of 12, so the Miller capacitor turns the driver on as VREF rises (``runs/dip-peak.md``).
+     - Own rows ``dip_peak`` and ``dip_recovery`` at every corner, over twelve dips from 0.9 to 1.6 V, 10 and 100 us long, with edges of 0.5, 5 and 20 us, at both TM levels.
+   * - R-7
+     - medium
+     - The peak rows run at the five corners only; at ff, 125 C and 1.9 V with passives high the start-up peaks at 1.33 to 1.35 V.
+     - The floor also holds the driver while the early output units bring VREF up, so VREF waits below its target until the late units join. ``make corners`` runs the start-up, enable, hold and dip benches at the three crossings.
+     - ``runs/corners.md`` (rows ``startup_peak``, ``enable_peak``, ``startup_cases_peak``, ``startup_hold_peak`` and ``dip_peak`` at eight corners).
+   * - R-8
+     - medium
+     - ``runs/corners.md``, ``runs/mc.md`` and ``runs/model.md`` were made with only the core and pair drawn.
+     - ``make corners``, ``make mc`` and ``make model`` were run again with every cell extracted.
+     - The three records and the README's and datasheet's figures taken from them.
+   * - R-11
+     - low
+     - The settling margins at ss_cold were thin: 0.892% for ``enable_start`` and 0.921% for ``startup_cases`` against 1%.
+     - The floor keeps VREF below its target until the late units join, and the loop takes over from there without overshoot, so the reference settles sooner.
+     - Rows ``enable_start`` and ``startup_cases``.
+   * - P-8
+     - high
+     - An LVT mirror in strong inversion cannot give a small offset and the drain margin at fs_hot together (headroom_bottom 0.093 V and 0.097 mV of estimate-error sigma in the review's trial).
+     - The mirror's offset is made to reverse with TM instead (R-5), so the mirror stays a plain nfet at W/L = 6 and D1 does not move.
+     - Own row ``headroom_bottom`` at five corners, and the rows of R-5.
+   * - P-9
+     - high
+     - A static floor on D2 drawing 30 nA moved the estimate error by 0.51 mV at tt, because current into D2 does not reverse with TM.
+     - The floor's output is a PMOS mirror whose input is the copy's shortfall, which is zero in regulation, so D2 sees only the mirror's leakage: 0.11 to 0.13 nA at tt and the cold corners, 0.63 nA at fs_hot and 1.2 nA at ff_hot, under the 2 nA budget (operating point of the amplifier's schematic beside the extracted core, pair, bias and start-up, a trial deck not kept).
+     - Rows ``tm_estimate`` and ``tm_estimate_sigma``; own rows ``startup_hold`` and ``startup_hold_peak`` (the held start-up still releases).
+   * - P-10
+     - high
+     - Removing the late units in every dip turns each dip into a start-up from the 11 early units, which had no margin (1.302 V on a sample at fs_hot, 1.33 to 1.35 V at the ff crossing with passives high).
+     - The late units stay joined in a dip, and the floor keeps the driver conducting instead. The ramp's 30 samples run at fs_hot beside tt.
+     - Own row ``startup_peak_samples`` at tt and fs_hot, and ``runs/corners.md``.
+   * - P-11
+     - medium
+     - Exact copies of a large mirror on D2 cost phase margin at fs_hot, and a driver at another L than the mirror's carries a systematic estimate error of 0.12 to 0.18 mV at sf_cold.
+     - Mirror and driver are one device, W = 24 L = 8 fingers, two a mirror device and eight in the driver's four copies, at the mirror's current density. The floor's copy is a ninth finger of the same size.
+     - Rows ``phase_margin`` and ``phase_margin_tm_high`` at five corners, and ``tm_estimate_sigma``.
    * - P-2
      - high
      - A driver held on until core current is sensed never releases, and an output source held off until after the amplifier peaks at 1.76 V on release.
@@ -155,7 +200,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - P-6
      - low
      - The macro does not fit 0.035 mm2 at the density that the drawn pair reached.
-     - The macro is budgeted at 0.042 mm2. As drawn it is 46,949 um2, 12% over, because the start-up repair added the ramp and fade capacitors and the amplifier's mirror grew to wider fingers.
+     - The macro is budgeted at 0.042 mm2. As drawn it is 46,949 um2, 12% over, because the start-up repair added the ramp and fade capacitors, and the floor plan leaves channels between the cells (R-9).
      - The macro's area figure ``eggref.area_um2``, and the open item ``macro_area`` in ``signoff/pending``.
 
 The reviewers found these points sound: loop polarity in both TM states, the VREF level once R2/R3 is set, the range of the swap gates, supply current, Miller capacitor area, resistor area and CI time.

@@ -9,29 +9,34 @@ Eggref is a 1.2 V bandgap reference hard macro for the SKY130 process (sky130A P
        │              │                           │              │
   ┌────┴─────┐  PBIAS ┌┴──────────────────────┐   │              │
   │  bias    ├───────►│  amp                  │ VREF ◄───────────┼──── VREF pin (10 pF)
-  │  beta    │  NBIAS │  tail, NMOS mirror,   ├───┤              │
-  │  multip. ├───────►│  NMOS 2nd stage, Cc   │   │        ┌─────┴──────────┐
-  └────▲─────┘        └──▲──▲──▲──────────────┘   │        │  core          │
-       │ kick       TAIL │  │D1│D2                └───────►│  R1    R2      │
-  ┌────┴─────┐        ┌──┴──┴──┴──────────────┐    X       │  │     │      │
-  │ startup  ├───────►│  pair                 │◄───────────┤  Q1    R3     │
-  │          │ push X │  LVT pair, TM swap of │    Y       │  1x    │      │
-  └────▲─────┘        │  gates and drains     │◄───────────┤       Q2 24x  │
-       │              └──────────▲────────────┘            └────────────────┘
-      EN                        TM                   VSS to every block
+  │  beta    │  NBIAS │  tail, NMOS mirror    ├───┤              │
+  │  multip. ├───────►│  with TM drain swap,  │   │        ┌─────┴──────────┐
+  └────▲─────┘        │  driver and its floor,│   │        │  core          │
+       │ kick         │  Cc                   │   └───────►│  R1    R2      │
+  ┌────┴─────┐        └──▲──▲──▲─────────▲────┘    X       │  │     │      │
+  │ startup  │      TAIL │  │D1│D2       TM    ┌───────────┤  Q1    R3     │
+  │          │ push X ┌──┴──┴──┴───────────┐   │     Y     │  1x    │      │
+  └────▲─────┘───────►│  pair              │◄──┘   ┌───────┤       Q2 24x  │
+       │              │  LVT pair, TM swap │◄──────┘       └────────────────┘
+      EN              │  of gates, drains  │◄── TM
+                      └────────────────────┘             VSS to every block
 ```
 
-VREF = VBE2 + (1 + R2/R3)(VT ln 24 - VOS), where VOS is V(X) - V(Y) at which the amplifier balances. R1 = R2 = 55 and R3 = 9 units of a 2 um by 10 um res_high_po, so R2/R3 = 6.11 sets zero slope near 40 C. The amplifier is a two-stage Miller op-amp with a pfet_01v8_lvt input pair of 1187 um2 a side. Its NMOS mirror load runs at W/L = 6 for a low VGS at fs_hot, its second-stage driver is four copies of a mirror device so that D2 follows D1 at every corner, and its tail has its own low-density diode for room at the top of the input range at sf_cold. With TM high, transmission gates swap the pair's gates and its drains at the mirror, so the loop keeps its polarity while the pair's offset changes sign.
+VREF = VBE2 + (1 + R2/R3)(VT ln 24 - VOS), where VOS is V(X) - V(Y) at which the amplifier balances. R1 = R2 = 55 and R3 = 9 units of a 2 um by 10 um res_high_po, so R2/R3 = 6.11 sets zero slope near 40 C. The amplifier is a two-stage Miller op-amp with a pfet_01v8_lvt input pair of 1187 um2 a side. Its NMOS mirror load runs at W/L = 6 (two W=24 L=8 fingers a device) for a low VGS at fs_hot, its second-stage driver is four copies of a mirror device so that D2 follows D1 at every corner, and its tail has its own low-density diode for room at the top of the input range at sf_cold. With TM high, transmission gates swap the pair's gates and its drains, and a second set swaps the mirror devices' drains between D1 and D2 while the mirror's gate line stays on D1. Each column of pair and mirror then changes sides together, so the loop keeps its polarity while the offset of the whole first stage changes sign.
+
+A floor keeps the driver conducting when the loop saturates. A copy of one driver finger sinks against one bias unit, and once the driver falls below about two thirds of its regulated current, as in a supply dip, the copy's shortfall returns to D2 through a current mirror sixteen times larger. In regulation the copy can carry half as much again as the reference, so the floor passes only leakage into D2 (1.2 nA at ff_hot, 0.13 nA at tt, in a trial of the amplifier's schematic), which the test mode would otherwise read as offset.
 
 ## Start-up
 
-The output source is split. Eleven units on PBIAS drive VREF from the moment the bias runs, and give a little more current than the core draws at every corner, so the driver conducts and the loop holds VREF on its own. The other eleven units have their own gate line (PLATE) and join through a PMOS switch in the start-up cell once the core current is sensed. The switch's gate (RAMP) is pulled down by a small NBIAS current into a PMOS capacitor, so the late current comes in over 15 to 25 us while the loop keeps VREF at its target (trial decks of `runs/startup-peak.md`, start-up as a schematic beside the extracted core and pair). A weak bias kick starts the bias and the first stage's tail together, and while it runs it also pulls D2 high. D2 is then released over several microseconds, so VREF rises only as fast as the driver lets go. The sense compares Q1 with a pnp unit at one bias unit, and a push of 0.5 uA into X releases the loop from the zero-current state.
+The output source is split. Eleven units on PBIAS drive VREF from the moment the bias runs. The other eleven units have their own gate line (PLATE) and join through a PMOS switch in the start-up cell once the core current is sensed. The switch's gate (RAMP) is pulled down by a small NBIAS current into a PMOS capacitor, so the late current comes in over 15 to 25 us. A weak bias kick starts the bias and the first stage's tail together, and while it runs it also pulls D2 high. D2 is then released over several microseconds, so VREF rises only as fast as the driver lets go. The sense compares Q1 with a pnp unit at one bias unit, and a push of 0.5 uA into X releases the loop from the zero-current state.
 
-VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN and after a brown-out. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal and 30 mismatch samples), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs) and from the held zero-current state, at every corner. The attempts that led to this design are in `runs/startup-peak.md`.
+While only the early units are joined, the driver's floor holds the driver near two thirds of its regulated current, so VREF waits below its target (near 0.9 V at tt) with the core drawing about half its current, which the sense reads as started. As the late units join, VREF rises to its target and the loop takes over from the floor without overshoot. The floor does the same when a supply dip saturates the loop, so that the driver still conducts when the output source returns with the supply.
+
+VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN, after a brown-out and after any supply dip. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal, and 30 mismatch samples at tt and fs_hot), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs), from the held zero-current state, and over twelve supply dips (0.9 to 1.6 V, 10 and 100 us, edges of 0.5 to 20 us, both TM levels), at every corner. The attempts that led to this design are in `runs/startup-peak.md` and `runs/dip-peak.md`.
 
 ## Layout
 
-Every cell is drawn by a short klayout.db script of its own in `layout/`, and the scripts share `layout/kit.py`, a small module of the kit's layers and shapes. `layout/eggref.py` places the five cells, wires them with straight metal and writes the macro's LEF. Each cell and the macro have a configuration of kind analog in `signoff/`, which checks DRC in KLayout and Magic, LVS with Magic and netgen, extracts capacitance and holds one row on that cell alone. `signoff/eggref.toml` simulates the core, pair, bias and start-up extracted and the amplifier from its schematic, listed finger by finger as drawn, because its extracted mirror leaves one mismatch sample of the test-mode estimate over 0.5 mV (`doc/failures.md`). Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow. The areas below are the area_um2 figures of `signoff run` on each configuration.
+Every cell is drawn by a short klayout.db script of its own in `layout/`, and the scripts share `layout/kit.py`, a small module of the kit's layers and shapes. `layout/eggref.py` places the five cells, wires them with straight metal and writes the macro's LEF. Each cell and the macro have a configuration of kind analog in `signoff/`, which checks DRC in KLayout and Magic, LVS with Magic and netgen, extracts capacitance and holds one row on that cell alone. `signoff/eggref.toml` simulates every cell extracted. Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow. The areas below are the area_um2 figures of `signoff run` on each configuration.
 
 | Drawn cell | Script | Size | Picture |
 |---|---|---|---|
@@ -42,7 +47,7 @@ Every cell is drawn by a short klayout.db script of its own in `layout/`, and th
 | eggref_startup | `layout/eggref_startup.py` | 90.0 um by 59.3 um, 5337 um2 | `doc/eggref_startup.png` |
 | eggref (macro) | `layout/eggref.py` | 255.1 um by 184.1 um, 46949 um2 | `doc/eggref.png` |
 
-The macro is 0.047 mm2, 12% over the 0.042 mm2 budget of its plan, because the start-up cell grew with its ramp and fade capacitors and the amplifier with its wider mirror fingers. `signoff/pending` lists it.
+The macro is 0.047 mm2, 12% over the 0.042 mm2 budget of its plan, because the start-up cell grew with its ramp and fade capacitors and the floor plan leaves channels between the cells. `signoff/pending` lists it.
 
 ## Views
 
@@ -67,11 +72,13 @@ The macro is 0.047 mm2, 12% over the 0.042 mm2 budget of its plan, because the s
 
 ## Offset test mode
 
-Read VREF with TM low and with TM high. The input pair's offset, as it acts with TM low, is
+Read VREF with TM low and with TM high. The amplifier's input offset, as it acts with TM low, is
 
 VOS = (VREF(TM=1) - VREF(TM=0)) / (2 G), with G = 7.75.
 
-G was measured on the first cut by the offset bench at tt on the schematic. The sign bench now prints it at every corner as offset_gain. `signoff sim signoff/eggref.toml sign --corner tt`, with the core and pair extracted, reads 7.78, within 0.4% of the constant. A positive VOS lowers VREF with TM low. The estimate does not include offset arising after the drain swap (the mirror and the output stage), which the specification bounds at 0.5 mV against the open-loop offset.
+TM swaps the input pair's gates and drains and the load mirror's drains, so the estimate holds the offset of the whole first stage, pair and mirror. A positive VOS lowers VREF with TM low. What does not reverse with TM stays out of the estimate: the second stage's offset divided by the first stage's gain, the floor's leakage into D2 and the error of G. The offset bench prints the estimate's error against the open-loop offset on 30 mismatch samples at every corner, which the specification bounds at 0.5 mV and an own row at 0.05 mV of sigma.
+
+G was measured on the first cut by the offset bench at tt on the schematic. The sign bench prints it at every corner as offset_gain, and reads 7.79 at tt with every cell extracted (`signoff sim signoff/eggref.toml sign --corner tt`), within 0.6% of the constant. The mirror bench shifts the gates of one mirror device by 1 mV and prints how far the estimate follows the open-loop offset (`mirror_tracking`, 1 where the mirror's drains swap with TM, 0 where they do not).
 
 ## Results
 
