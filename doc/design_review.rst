@@ -150,18 +150,18 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - R-6
      - high
      - Supply dips of 10 us with 0.5 us edges peak at 1.414 V (to 1.3 V) and 1.672 V (to 1.2 V) at ff_hot, and 1.31 to 1.38 V at the other corners, because the loop winds D2 to the bottom while VDD is low and the output source returns with the supply.
-     - A floor holds the driver near two thirds of its regulated current whenever it falls below that: a copy of a driver finger sinks against one bias unit, and its shortfall returns to D2 through a current mirror of gain sixteen. In regulation the copy can carry half as much again, so only leakage reaches D2. Mirror and driver share L = 8 instead of 12, so the Miller capacitor turns the driver on as VREF rises (``runs/dip-peak.md``).
-     - Own rows ``dip_peak`` and ``dip_recovery`` at every corner, over twelve dips from 0.9 to 1.6 V, 10 and 100 us long, with edges of 0.5, 5 and 20 us, at both TM levels.
+     - A floor holds the driver near half its regulated current whenever it falls below that: a copy of a driver finger sinks against three quarters of a bias unit, and its shortfall returns to D2 through a current mirror of gain sixteen. In regulation the copy can carry twice as much, so only leakage reaches D2. Mirror and driver share L = 8 instead of 12, so the Miller capacitor turns the driver on as VREF rises (``runs/dip-peak.md``).
+     - Own rows ``dip_peak`` (ten dips from 0.9 to 1.6 V, 10 and 100 us long, 0.5 us edges), ``dip_peak_slow_edges`` (supply returning over 5 and 20 us) and ``dip_recovery``, at every corner and both TM levels. The slow-edge row misses at the cold corners, where the first stage has no room below about 1.6 V, and is open in ``signoff/pending``.
    * - R-7
      - medium
      - The peak rows run at the five corners only; at ff, 125 C and 1.9 V with passives high the start-up peaks at 1.33 to 1.35 V.
      - The floor also holds the driver while the early output units bring VREF up, so VREF waits below its target until the late units join. ``make corners`` runs the start-up, enable, hold and dip benches at the three crossings.
-     - ``runs/corners.md`` (rows ``startup_peak``, ``enable_peak``, ``startup_cases_peak``, ``startup_hold_peak`` and ``dip_peak`` at eight corners).
+     - ``make corners`` (rows ``startup_peak``, ``enable_peak``, ``startup_cases_peak``, ``startup_hold_peak`` and ``dip_peak`` at eight corners). Not yet run on this design, so ``runs/corners.md`` is still the earlier record and ``records_drawn`` is open in ``signoff/pending``.
    * - R-8
      - medium
      - ``runs/corners.md``, ``runs/mc.md`` and ``runs/model.md`` were made with only the core and pair drawn.
-     - ``make corners``, ``make mc`` and ``make model`` were run again with every cell extracted.
-     - The three records and the README's and datasheet's figures taken from them.
+     - Run ``make corners``, ``make mc`` and ``make model`` again with every cell extracted. ``make mc`` was run once on an earlier reference of the floor (``doc/failures.md``), and none of the three has been run on this design yet.
+     - Open as ``records_drawn`` in ``signoff/pending``.
    * - R-11
      - low
      - The settling margins at ss_cold were thin: 0.892% for ``enable_start`` and 0.921% for ``startup_cases`` against 1%.
@@ -175,7 +175,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - P-9
      - high
      - A static floor on D2 drawing 30 nA moved the estimate error by 0.51 mV at tt, because current into D2 does not reverse with TM.
-     - The floor's output is a PMOS mirror whose input is the copy's shortfall, which is zero in regulation, so D2 sees only the mirror's leakage: 0.11 to 0.13 nA at tt and the cold corners, 0.63 nA at fs_hot and 1.2 nA at ff_hot, under the 2 nA budget (operating point of the amplifier's schematic beside the extracted core, pair, bias and start-up, a trial deck not kept).
+     - The floor's output is a PMOS mirror whose input is the copy's shortfall, which is zero in regulation, so D2 sees only the mirror's leakage: 0.11 to 0.12 nA at tt and the cold corners, 0.54 nA at fs_hot and 0.94 nA at ff_hot, under the 2 nA budget (operating point of the amplifier's schematic beside the extracted core, pair, bias and start-up, a trial deck not kept).
      - Rows ``tm_estimate`` and ``tm_estimate_sigma``; own rows ``startup_hold`` and ``startup_hold_peak`` (the held start-up still releases).
    * - P-10
      - high

@@ -377,11 +377,11 @@ def start_time(x, y, start, tolerance, window=STARTED_WINDOW_V):
 
 
 def supply_dips(x, supply, full, margin):
-    """Dips of the supply below full less margin, as (fall, return, lowest) in time order.
+    """Dips of the supply below full less margin, as (fall, return, lowest, rise) in time order.
 
     A dip begins where the supply falls through the level and ends where it rises back through
-    it. The first rise of a ramp from zero is not a dip, and a dip still open at the run's end is
-    an error.
+    it; its rise is the time from leaving its lowest level (within margin) to that end. The first
+    rise of a ramp from zero is not a dip, and a dip still open at the run's end is an error.
     """
     x, supply = np.asarray(x, float), np.asarray(supply, float)
     level = full - margin
@@ -394,7 +394,12 @@ def supply_dips(x, supply, full, margin):
     rises = rises[1:]
     if len(falls) != len(rises) or np.any(rises <= falls):
         raise MeasureError("a supply dip does not end before the run does")
-    return [(float(x[fall]), float(x[rise]), float(supply[fall:rise].min())) for fall, rise in zip(falls, rises)]
+    dips = []
+    for fall, rise in zip(falls, rises):
+        lowest = float(supply[fall:rise].min())
+        bottom = fall + np.nonzero(supply[fall:rise] <= lowest + margin)[0][-1]
+        dips.append((float(x[fall]), float(x[rise]), lowest, float(x[rise] - x[bottom])))
+    return dips
 
 
 def dip_recovery(x, vref, dips, settle, window):
@@ -405,7 +410,7 @@ def dip_recovery(x, vref, dips, settle, window):
     """
     x, vref = np.asarray(x, float), np.asarray(vref, float)
     results = []
-    for k, (fall, back, _) in enumerate(dips):
+    for k, (fall, back, _, _) in enumerate(dips):
         until = dips[k + 1][0] if k + 1 < len(dips) else float(x[-1])
         if back + settle > until - window:
             raise MeasureError(f"the dip returning at {back:g} s leaves less than {settle + window:g} s before the next event")

@@ -289,32 +289,41 @@ def hold(where):
     _start_cases(where, [(f"{tm}{polarity}", f"hold_{tm}{polarity}", HOLD_SETTLE_TIME) for tm in (0, 1) for polarity in (1, 2)])
 
 
-# supply dips of the dip bench: the level that marks a dip, its count a run, and the reads after each
+# supply dips of the dip bench: the level that marks a dip, its count a run, the reads after each, and
+# the rise beyond which a dip's supply edge counts as slow
 DIP_MARGIN = 0.05
 DIP_COUNT = 12
 DIP_SETTLE = 50e-6
 DIP_FINAL_WINDOW = 5e-6
+DIP_SLOW_RISE = 2e-6
 
 
 def dip(where):
     full = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if full != full:
         raise measure.MeasureError("SIGNOFF_VDD is not set")
-    peaks, errors, worst = [], [], None
+    worst = {False: None, True: None}
+    errors = []
     for tm in (0, 1):
         time, (vref, vdd) = measure.read_wrdata(where / f"dip_{tm}", 2)
         dips = measure.supply_dips(time, vdd, full, DIP_MARGIN)
         if len(dips) != DIP_COUNT:
             raise measure.MeasureError(f"dip_{tm}: found {len(dips)} supply dips, not {DIP_COUNT}")
-        for (fall, back, lowest), (peak, error) in zip(dips, measure.dip_recovery(time, vref, dips, DIP_SETTLE, DIP_FINAL_WINDOW)):
-            if worst is None or peak > worst[0]:
-                worst = (peak, lowest, back - fall, tm)
-            peaks.append(peak)
+        for (fall, back, lowest, rise), (peak, error) in zip(dips, measure.dip_recovery(time, vref, dips, DIP_SETTLE, DIP_FINAL_WINDOW)):
+            slow = rise > DIP_SLOW_RISE
+            if worst[slow] is None or peak > worst[slow][0]:
+                worst[slow] = (peak, lowest, back - fall, tm)
             errors.append(error)
-    emit("vref_peak", max(peaks))
-    emit("peak_dip_low_v", worst[1])
-    emit("peak_dip_us", 1e6 * worst[2])
-    emit("peak_dip_tm", worst[3])
+    if worst[True] is None or worst[False] is None:
+        raise measure.MeasureError("the runs hold no dip with a slow edge, or none with a fast one")
+
+    # fast edges first, then the slow ones
+    for slow, suffix in ((False, ""), (True, "_slow")):
+        peak, lowest, length, tm = worst[slow]
+        emit(f"vref_peak{suffix}", peak)
+        emit(f"peak_dip_low_v{suffix}", lowest)
+        emit(f"peak_dip_us{suffix}", 1e6 * length)
+        emit(f"peak_dip_tm{suffix}", tm)
     emit("worst_settle_error_pct", max(errors))
 
 

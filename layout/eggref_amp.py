@@ -26,7 +26,7 @@ SWITCH_WIDTHS = (1.0, 4.0)  # PMOS and NMOS finger, doubled by two fingers to W=
 INVERTER_L = 0.15
 FLOOR_N = (2.0, 4.0)  # W and L of the NBIAS-sized units
 FLOOR_P = (4.0, 2.0)
-FLOOR_REF = (16.0, 4.0)
+FLOOR_REF = (12.0, 4.0)
 
 # Miller capacitor and nulling resistor
 CAP_SIDE = 45.0
@@ -90,8 +90,7 @@ FLOOR_X = 152.4
 FLOOR_NETS_N = ["FLOOR_SENSE", "VSS", "FLOOR_PULL", "VSS", "FLOOR_PULL", "VSS"]  # diode, then four mirror units
 FLOOR_NETS_P = ["FLOOR_PULL", "VDD", "D2", "VDD", "D2", "VDD"]  # diode, then four outputs
 FLOOR_WELL_Y = MIRROR_Y + FLOOR_N[0] + 1.0
-FLOOR_LOW_TAP_Y = FLOOR_WELL_Y + 0.3
-FLOOR_REF_Y = FLOOR_WELL_Y + 1.6
+FLOOR_REF_Y = FLOOR_WELL_Y + 1.0
 FLOOR_P_Y = FLOOR_REF_Y + FLOOR_REF[0] - FLOOR_P[0]
 FLOOR_TAP_Y = FLOOR_REF_Y + FLOOR_REF[0] + POLY_HEAD + TAP_GAP
 
@@ -429,11 +428,6 @@ def draw_floor(cell, replica_x):
             strap(cell, x, top - 0.04, FLOOR_TAP_Y + TAP)
     tap_strip(cell, FLOOR_X, FLOOR_TAP_Y, RAIL_RIGHT, FLOOR_TAP_Y + TAP, "nsdm")
     rect(cell, "nwell", FLOOR_X - 0.6, FLOOR_WELL_Y, CELL_RIGHT, FLOOR_TAP_Y + TAP + 0.3)
-
-    # Tap the well under the reference too, because its diffusion's far edge is beyond the
-    # latch-up reach of the tap above. The tap stays clear of the FLOOR_SENSE and FLOOR_PULL straps.
-    tap_strip(cell, n_strips[0] + 0.6, FLOOR_LOW_TAP_Y, n_strips[2] - 0.6, FLOOR_LOW_TAP_Y + TAP, "nsdm")
-    strap(cell, ref_strips[1], FLOOR_LOW_TAP_Y, FLOOR_REF_Y + 0.04)
 
 
 def draw_tail(cell):

@@ -1210,16 +1210,18 @@ class Datasheet:
         lines += [
             "## Reading the input offset",
             "",
-            "Read VREF with TM low and then with TM high, each once it has settled. The input pair's offset, as it "
-            "acts with TM low, is",
+            "Read VREF with TM low and then with TM high, each once it has settled. The amplifier's input offset, "
+            "as it acts with TM low, is",
             "",
             "VOS = (VREF(TM=1) - VREF(TM=0)) / (2 G)",
             "",
             f"with G = {fixed:g} at every corner. A positive VOS lowers VREF with TM low, and a difference of "
             f"{2 * fixed:g} mV between the reads is 1 mV of offset. The sign bench reads G at each corner as "
-            f"offset_gain, within {spread_pct:.1f}% of {fixed:g}. The estimate does not include offset that arises "
-            "after the drain swap (the mirror and the output stage). The test-mode estimate rows above give its "
-            "error against the open-loop offset, which does include it.",
+            f"offset_gain, within {spread_pct:.1f}% of {fixed:g}. TM swaps the input pair's gates and drains and "
+            "the load mirror's drains, so the estimate holds the offset of the whole first stage. It leaves out what "
+            "does not reverse with TM: the second stage's offset over the first stage's gain, the driver floor's "
+            "leakage into D2 and the error of G. The test-mode estimate rows above give its error against the "
+            "open-loop offset, which does include them.",
             "",
             *table(["Corner", "G, sign bench", "G, model"],
                    [[corner, f"{gains[corner]:.3f}", f"{model_gain[corner]:.3f}" if model_gain[corner] is not None else ""]

@@ -134,14 +134,15 @@ XCC MILLER VREF sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF
 XMOFF VREF EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges 10 pF in microseconds
 
 * driver floor
-* A copy of one driver finger sinks against one bias unit. Once the driver falls below about two
-* thirds of its regulated current, as when a supply dip saturates the loop, the shortfall flows in
+* A copy of one driver finger sinks against three quarters of a bias unit. Once the driver falls
+* below half its regulated current, as when a supply dip saturates the loop, the shortfall flows in
 * the diode and returns to D2 sixteen times larger, so the driver still conducts when the supply
-* comes back with the output source. In regulation the copy can carry half as much again as the
-* reference, holds FLOOR_SENSE near VSS, and only leakage reaches D2. The floor has no switching
-* stage, because a switch's idle node left the DC benches to leakage.
+* comes back with the output source. In regulation the copy can carry twice the reference, holds
+* FLOOR_SENSE near VSS, and only leakage reaches D2. The floor has no switching stage, because a
+* switch's idle node left the DC benches to leakage. A stronger reference keeps the core from the
+* sense's threshold before the late units join (doc/failures.md).
 XMREPLICA FLOOR_SENSE D2 VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ one driver finger
-XMFLOORREF FLOOR_SENSE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one bias unit
+XMFLOORREF FLOOR_SENSE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three quarters of a bias unit
 XMFLOORDIODE FLOOR_SENSE FLOOR_SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NBIAS unit
 * four NBIAS units, then four of the PMOS diode, for a gain of sixteen
 XMFLOORMIRROR1 FLOOR_PULL FLOOR_SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

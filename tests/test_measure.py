@@ -660,6 +660,16 @@ def test_supply_dips_known_answer():
     assert found[0][2] == pytest.approx(1.2)
     assert found[1][1] - found[1][0] == pytest.approx(100e-6, abs=1e-7)
     assert found[1][2] == pytest.approx(0.9)
+    assert found[0][3] == pytest.approx(0, abs=1e-7)
+
+
+def test_supply_dip_rise_time():
+    time = np.arange(0, 300e-6, 50e-9)
+    supply = np.interp(time, [0, 10e-6, 100e-6, 110e-6, 120e-6, 140e-6], [0, 1.8, 1.8, 1.2, 1.2, 1.8])
+    (fall, back, lowest, rise), = measure.supply_dips(time, supply, 1.8, 0.05)
+    assert lowest == pytest.approx(1.2)
+    assert rise == pytest.approx(20e-6 * (1.75 - 1.25) / 0.6, rel=0.01)
+    assert back == pytest.approx(120e-6 + 20e-6 * (1.75 - 1.2) / 0.6, abs=1e-7)
 
 
 def test_supply_dip_open_at_the_end_fails():

@@ -813,19 +813,22 @@ def test_amp_missing_operating_point_fails(tmp_path):
 
 
 # supply dips: twelve dips a run, as the dip bench draws them
-DIP_SCHEDULE = [(1.6, 10e-6), (1.5, 10e-6), (1.4, 10e-6), (1.3, 10e-6), (1.2, 10e-6), (1.1, 10e-6), (0.9, 10e-6),
-                (1.4, 100e-6), (1.3, 100e-6), (0.9, 100e-6), (1.3, 100e-6), (1.2, 10e-6)]
+DIP_SCHEDULE = [(1.6, 10e-6, 0.5e-6), (1.5, 10e-6, 0.5e-6), (1.4, 10e-6, 0.5e-6), (1.3, 10e-6, 0.5e-6), (1.2, 10e-6, 0.5e-6),
+                (1.1, 10e-6, 0.5e-6), (0.9, 10e-6, 0.5e-6), (1.4, 100e-6, 0.5e-6), (1.3, 100e-6, 0.5e-6), (0.9, 100e-6, 0.5e-6),
+                (1.3, 100e-6, 5e-6), (1.2, 10e-6, 20e-6)]
 
 
 def dip_file(path, bumps=(), schedule=DIP_SCHEDULE, full=1.8, settle=None):
-    """A run of the dip bench whose VREF rises by height after the supply returns from dip index."""
+    """A run of the dip bench whose VREF rises by height just after the supply returns from dip index."""
     time = np.arange(0, 2100e-6, 100e-9)
     supply = np.minimum(time / 10e-6, 1.0) * full
     vref = np.full_like(time, 1.23)
     start = 80e-6
-    for index, (low, length) in enumerate(schedule):
-        supply = np.where((time >= start + 0.5e-6) & (time <= start + 0.5e-6 + length), low, supply)
-        back = start + 1e-6 + length
+    for index, (low, length, edge) in enumerate(schedule):
+        bottom = start + edge
+        back = bottom + length + edge
+        depth = np.interp(time, [start, bottom, bottom + length, back], [full, low, low, full])
+        supply = np.where((time > start) & (time < back), depth, supply)
         for bump_index, height in bumps:
             if bump_index == index:
                 vref = vref + height * np.exp(-((time - back - 1e-6) / 0.5e-6) ** 2)
@@ -837,34 +840,49 @@ def dip_file(path, bumps=(), schedule=DIP_SCHEDULE, full=1.8, settle=None):
 
 def test_dip_known_answer(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    dip_file(tmp_path / "dip_0", bumps=[(3, 0.04)], settle=(5, 0.3))
-    dip_file(tmp_path / "dip_1", bumps=[(8, 0.02)])
+    dip_file(tmp_path / "dip_0", bumps=[(3, 0.04), (10, 0.01)], settle=(5, 0.3))
+    dip_file(tmp_path / "dip_1", bumps=[(8, 0.02), (11, 0.06)])
     post.dip(tmp_path)
     found = figures(capsys)
     assert found["vref_peak"] == pytest.approx(1.27, abs=2e-4)
     assert found["peak_dip_low_v"] == pytest.approx(1.3)
-    assert found["peak_dip_us"] == pytest.approx(10, abs=0.3)
+    assert found["peak_dip_us"] == pytest.approx(10.9, abs=0.1)
     assert found["peak_dip_tm"] == 0
+    assert found["vref_peak_slow"] == pytest.approx(1.29, abs=2e-4)
+    assert found["peak_dip_low_v_slow"] == pytest.approx(1.2)
+    assert found["peak_dip_tm_slow"] == 1
     assert found["worst_settle_error_pct"] == pytest.approx(0.3, rel=1e-3)
 
 
 def test_dip_worst_in_both_orders(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    dip_file(tmp_path / "dip_0", bumps=[(9, 0.05)], settle=(1, 0.2))
-    dip_file(tmp_path / "dip_1", bumps=[(0, 0.03)], settle=(2, 0.6))
+    dip_file(tmp_path / "dip_0", bumps=[(9, 0.05), (10, 0.02)], settle=(1, 0.2))
+    dip_file(tmp_path / "dip_1", bumps=[(0, 0.03), (11, 0.01)], settle=(2, 0.6))
     post.dip(tmp_path)
     found = figures(capsys)
     assert found["vref_peak"] == pytest.approx(1.28, abs=2e-4)
     assert (found["peak_dip_low_v"], found["peak_dip_tm"]) == (pytest.approx(0.9), 0)
-    assert found["peak_dip_us"] == pytest.approx(100, abs=0.3)
+    assert found["peak_dip_us"] == pytest.approx(100.9, abs=0.1)
+    assert found["vref_peak_slow"] == pytest.approx(1.25, abs=2e-4)
+    assert found["peak_dip_tm_slow"] == 0
     assert found["worst_settle_error_pct"] == pytest.approx(0.6, rel=1e-3)
-    dip_file(tmp_path / "dip_0", bumps=[(0, 0.03)], settle=(2, 0.6))
-    dip_file(tmp_path / "dip_1", bumps=[(9, 0.05)], settle=(1, 0.2))
+    dip_file(tmp_path / "dip_0", bumps=[(0, 0.03), (11, 0.01)], settle=(2, 0.6))
+    dip_file(tmp_path / "dip_1", bumps=[(9, 0.05), (10, 0.02)], settle=(1, 0.2))
     post.dip(tmp_path)
     found = figures(capsys)
     assert found["vref_peak"] == pytest.approx(1.28, abs=2e-4)
     assert found["peak_dip_tm"] == 1
+    assert found["peak_dip_tm_slow"] == 1
     assert found["worst_settle_error_pct"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_dip_runs_without_slow_edges_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    fast = [(low, length, 0.5e-6) for low, length, _ in DIP_SCHEDULE]
+    dip_file(tmp_path / "dip_0", schedule=fast)
+    dip_file(tmp_path / "dip_1", schedule=fast)
+    with pytest.raises(measure.MeasureError, match="no dip with a slow edge"):
+        post.dip(tmp_path)
 
 
 def test_dip_count_must_match(tmp_path, monkeypatch):

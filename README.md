@@ -24,15 +24,15 @@ Eggref is a 1.2 V bandgap reference hard macro for the SKY130 process (sky130A P
 
 VREF = VBE2 + (1 + R2/R3)(VT ln 24 - VOS), where VOS is V(X) - V(Y) at which the amplifier balances. R1 = R2 = 55 and R3 = 9 units of a 2 um by 10 um res_high_po, so R2/R3 = 6.11 sets zero slope near 40 C. The amplifier is a two-stage Miller op-amp with a pfet_01v8_lvt input pair of 1187 um2 a side. Its NMOS mirror load runs at W/L = 6 (two W=24 L=8 fingers a device) for a low VGS at fs_hot, its second-stage driver is four copies of a mirror device so that D2 follows D1 at every corner, and its tail has its own low-density diode for room at the top of the input range at sf_cold. With TM high, transmission gates swap the pair's gates and its drains, and a second set swaps the mirror devices' drains between D1 and D2 while the mirror's gate line stays on D1. Each column of pair and mirror then changes sides together, so the loop keeps its polarity while the offset of the whole first stage changes sign.
 
-A floor keeps the driver conducting when the loop saturates. A copy of one driver finger sinks against one bias unit, and once the driver falls below about two thirds of its regulated current, as in a supply dip, the copy's shortfall returns to D2 through a current mirror sixteen times larger. In regulation the copy can carry half as much again as the reference, so the floor passes only leakage into D2 (1.2 nA at ff_hot, 0.13 nA at tt, in a trial of the amplifier's schematic), which the test mode would otherwise read as offset.
+A floor keeps the driver conducting when the loop saturates. A copy of one driver finger sinks against three quarters of a bias unit, and once the driver falls below about half its regulated current, as in a supply dip, the copy's shortfall returns to D2 through a current mirror sixteen times larger. In regulation the copy can carry twice the reference, so the floor passes only leakage into D2 (0.94 nA at ff_hot, 0.12 nA at tt, in a trial of the amplifier's schematic), which the test mode would otherwise read as offset.
 
 ## Start-up
 
 The output source is split. Eleven units on PBIAS drive VREF from the moment the bias runs. The other eleven units have their own gate line (PLATE) and join through a PMOS switch in the start-up cell once the core current is sensed. The switch's gate (RAMP) is pulled down by a small NBIAS current into a PMOS capacitor, so the late current comes in over 15 to 25 us. A weak bias kick starts the bias and the first stage's tail together, and while it runs it also pulls D2 high. D2 is then released over several microseconds, so VREF rises only as fast as the driver lets go. The sense compares Q1 with a pnp unit at one bias unit, and a push of 0.5 uA into X releases the loop from the zero-current state.
 
-While only the early units are joined, the driver's floor holds the driver near two thirds of its regulated current, so VREF waits below its target (near 0.9 V at tt) with the core drawing about half its current, which the sense reads as started. As the late units join, VREF rises to its target and the loop takes over from the floor without overshoot. The floor does the same when a supply dip saturates the loop, so that the driver still conducts when the output source returns with the supply.
+While only the early units are joined, the driver's floor holds the driver near half its regulated current, so VREF waits below its target (near 0.9 V at tt) with the core drawing about half its current, which the sense reads as started. As the late units join, VREF rises to its target and the loop takes over from the floor without overshoot. The floor does the same when a supply dip saturates the loop, so that the driver still conducts when the output source returns with the supply.
 
-VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN, after a brown-out and after any supply dip. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal, and 30 mismatch samples at tt and fs_hot), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs), from the held zero-current state, and over twelve supply dips (0.9 to 1.6 V, 10 and 100 us, edges of 0.5 to 20 us, both TM levels), at every corner. The attempts that led to this design are in `runs/startup-peak.md` and `runs/dip-peak.md`.
+VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN, after a brown-out and after any supply dip. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal, and 30 mismatch samples at tt and fs_hot), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs), from the held zero-current state, and over ten supply dips with 0.5 us edges (0.9 to 1.6 V, 10 and 100 us, both TM levels), at every corner. Dips whose supply returns over 5 to 20 us still peak above 1.30 V at the cold corners, where the first stage has no room below about 1.6 V and the floor alone holds the driver while the output source returns; their own row is open in `signoff/pending`. The attempts that led to this design are in `runs/startup-peak.md` and `runs/dip-peak.md`.
 
 ## Layout
 
@@ -128,7 +128,7 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the
 
 Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. In the CI run of `runs/ci-drawn-macro.md` the model follows the transistors within 0.013 mV at tt (row model_vref). `make model` runs the bench at the five corners and records `runs/model.md`. In that run (commit f47188b, before the amplifier, bias and start-up were drawn) the model follows the transistors within 0.0035 mV at every corner, against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.39 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
 
-The same bench carries 200 copies of each matching element, at the corner's currents and with the kit's mismatch on, to a predicted VREF sigma. At tt it predicts 3.52 mV against the 3.81 mV of `make mc`, 8% low. The test-mode estimate error is predicted from the load mirror alone, at 0.134 mV at ff_hot and 0.135 mV at fs_hot against 0.139 mV recorded at both. The open-loop offset that the offset runs of `make mc` read at ff_hot and fs_hot has a sigma of 0.47 mV over 100 samples (their `vos_mv`, in `build/mc`), above the 0.42 mV of the pair and mirror terms, while the estimate errors agree. The part that the model misses therefore reverses with TM and lies in the pair's path, and it has not been traced yet.
+The same bench carries 200 copies of each matching element, at the corner's currents and with the kit's mismatch on, to a predicted VREF sigma. At tt it predicts 3.52 mV against the 3.81 mV of `make mc`, 8% low. In that record, made before the mirror's drains were swapped with TM, the model predicted the test-mode estimate error from the load mirror alone, at 0.134 mV at ff_hot and 0.135 mV at fs_hot against 0.139 mV recorded at both. The mirror's offset now reverses with TM, so the model no longer prints an estimate error: what is left (the second stage's offset over the first stage's gain, the floor's leakage into D2 and the error of G) has no term in it. `make model` has not been run on this design yet (`signoff/pending`).
 
 The output noise comes from a .noise analysis of the whole reference at tt (the noise bench, without KLU). It is 770 nV/rtHz at 1 kHz, 42.3 uV rms from 0.1 to 10 Hz and 131 uV rms from 10 Hz to 100 kHz (`make model`, `runs/model.md`). The res_high_po resistors make 9.6% of the noise power from 10 Hz to 100 kHz, which the own row `noise_resistors` holds above 1%. The kit's poly resistor model in ngspice has thermal noise only, so no resistor 1/f noise is in the low band. The noise bench of the same CI run also gives each contributor's share of the noise power at tt: Q1 makes 43.9% at 1 kHz and 66.3% from 0.1 to 10 Hz, nearly all of it 1/f, the Q2 array 14.0% and 20.9%, the load mirror 32.0% and 11.0%, the input pair 5.3% and 1.6%, the resistors 2.5% and under 0.01%, and the rest 2.4% and 0.1%. The datasheet tables them.
 

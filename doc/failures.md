@@ -136,4 +136,4 @@ With the extracted amplifier, the loop and PSRR benches at ss_cold could not fin
 
 ## The driver floor at half its current left slow supply edges
 
-With the floor's reference at three quarters of a bias unit, the driver was held at about half its regulated current, and a dip to 1.2 V whose supply came back over 20 us peaked at 1.294 V at tt, because the first stage wakes slowly as the supply rises while the output source returns with it (trial decks, `runs/dip-peak.md`). The reference is now one bias unit, so the floor holds the driver nearer two thirds of its current, and the same dip peaks at 1.272 V.
+With the floor's reference at three quarters of a bias unit, the driver is held at about half its regulated current, and dips whose supply comes back slowly peak high: 1.294 V at tt after a dip to 1.2 V whose supply returns over 20 us, and 1.35 to 1.39 V at sf_cold and 1.31 to 1.32 V at ss_cold (trial decks, `runs/dip-peak.md`). At the cold corners the first stage has no room below about 1.6 V, so while the supply rises from VREF to there only the floor holds the driver, and the output source returns in full. A reference of one bias unit brought the dip at tt to 1.272 V, but it also holds the driver at two thirds of its current before the late units join, so the core draws only three bias units and Q1 sits 10 mV over the sense's threshold. In `make mc` with that reference, 7 of 200 samples at tt stopped with VREF near 0.89 V and the comparator's output between its levels, so the late units never joined. The reference is three quarters of a bias unit, which passed 200 samples at tt, and the slow-edge dips stay open in `signoff/pending` as the own row `dip_peak_slow_edges`. Holding the late units off while the first stage's tail is starved would remove the cause, and is the next attempt.
