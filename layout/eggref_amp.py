@@ -2,8 +2,8 @@
 
 from itertools import groupby
 
-from kit import (ENDCAP, HEAD, IMPLANT, POLY_HEAD, SD, TAP, cut, cut_array, li_to_met3, mos_row, port_label, rect, sd_contacts,
-                 strap, tap_strip, write_cell)
+from kit import (ENDCAP, HEAD, IMPLANT, POLY_HEAD, SD, SWITCH_L, SWITCH_SD, TAP, cut, cut_array, li_to_met3, mos_row, port_label, rect,
+                 strap, switch_band, switch_levels, tap_strip, tm_inverter, transmission_gate, write_cell)
 
 
 # Output source split between VREF and LATE
@@ -20,10 +20,7 @@ TAIL_L = 2.0
 OUTPUT_W = 8.0  # a W=16 unit is two fingers round its drain
 OUTPUT_L = 4.0
 LOGIC_W = 0.42
-SWITCH_L = 0.5
-SWITCH_SD = 0.6
 SWITCH_WIDTHS = (1.0, 4.0)  # PMOS and NMOS finger, doubled by two fingers to W=2 and W=8
-INVERTER_L = 0.15
 FLOOR_N = (2.0, 4.0)  # W and L of the NBIAS-sized units
 FLOOR_P = (4.0, 2.0)
 FLOOR_REF = (12.0, 4.0)
@@ -63,13 +60,9 @@ MIRROR_Y = BOTTOM_TAP_Y + TAP + TAP_GAP + ENDCAP
 TOP_TAP_Y = MIRROR_Y + MIRROR_W + POLY_HEAD + TAP_GAP
 
 # swap band over the mirror row, from its top tap up, as the pair's switch strip
-BOTTOM_FAR_Y = TOP_TAP_Y + 1.15
-BOTTOM_NEAR_Y = TOP_TAP_Y + 1.85
-NMOS_TOP = TOP_TAP_Y + 6.4
+SWITCH_LEVELS = switch_levels(TOP_TAP_Y)
+NMOS_TOP, PMOS_BOTTOM, BOTTOM_FAR_Y, BOTTOM_NEAR_Y, TOP_NEAR_Y, TOP_FAR_Y = SWITCH_LEVELS
 NWELL_BOTTOM = NMOS_TOP + 0.5
-PMOS_BOTTOM = NWELL_BOTTOM + 0.4
-TOP_NEAR_Y = PMOS_BOTTOM + 1.6
-TOP_FAR_Y = TOP_NEAR_Y + 0.7
 BAND_TAP_Y = TOP_FAR_Y + 0.5
 SWAP_BUS_Y = BAND_TAP_Y + TAP + 0.8
 SWAP_TRUNK = 6.5  # mirror drain trunks either side of the row's centre
@@ -250,67 +243,24 @@ def draw_mirror(cell):
 
 def draw_switch(cell, x0, leftward, outer, inner, on_high):
     """A transmission gate of two fingers: PMOS over NMOS, straps shared by both. Returns its width and inner strip."""
-    pmos_w, nmos_w = SWITCH_WIDTHS
     width = 3 * SWITCH_SD + 2 * SWITCH_L
-    pitch = SWITCH_SD + SWITCH_L
     left = x0 - width if leftward else x0
-    nmos_bottom = NMOS_TOP - nmos_w
-    pmos_top = PMOS_BOTTOM + pmos_w
-    rect(cell, "diff", left, nmos_bottom, left + width, NMOS_TOP)
-    rect(cell, "diff", left, PMOS_BOTTOM, left + width, pmos_top)
-
-    # The near buses carry TM over the PMOS and TM_B under the NMOS, the far buses the reverse.
-    if on_high:
-        pmos_gate, nmos_gate = TOP_FAR_Y, BOTTOM_FAR_Y
-    else:
-        pmos_gate, nmos_gate = TOP_NEAR_Y, BOTTOM_NEAR_Y
-    for finger in range(2):
-        x = left + SWITCH_SD + finger * pitch
-        rect(cell, "poly", x, PMOS_BOTTOM - 0.13, x + SWITCH_L, pmos_gate + 0.2)
-        cut_array(cell, "licon", x + 0.1, pmos_gate - 0.085, x + SWITCH_L - 0.1, pmos_gate + 0.085)
-        rect(cell, "poly", x, nmos_gate - 0.2, x + SWITCH_L, NMOS_TOP + 0.13)
-        cut_array(cell, "licon", x + 0.1, nmos_gate - 0.085, x + SWITCH_L - 0.1, nmos_gate + 0.085)
+    strips, nmos_bottom, _ = transmission_gate(cell, left, 2, SWITCH_WIDTHS, SWITCH_LEVELS, on_high)
 
     # strap the outer strips up to their track, the inner one to the swap bus
-    for index, net in enumerate((outer, inner, outer)):
-        x = left + index * pitch + SWITCH_SD / 2
+    for x, net in zip(strips, (outer, inner, outer)):
         y = SWAP_BUS_Y if net == inner else track_y(net)
-        sd_contacts(cell, x, nmos_bottom, NMOS_TOP)
-        sd_contacts(cell, x, PMOS_BOTTOM, pmos_top)
         strap(cell, x, nmos_bottom + 0.04, y + 0.2)
         cut(cell, "via1", x, y)
-    return width, left + pitch + SWITCH_SD / 2
+    return width, strips[1]
 
 
 def draw_inverter(cell, x0):
     """TM inverter, gate on TM, output strap on TM_B. Returns its VDD strip."""
-    width = 2 * SWITCH_SD + INVERTER_L
-    nmos_bottom = NMOS_TOP - 0.42
-    pmos_top = PMOS_BOTTOM + 0.84
-    rect(cell, "diff", x0, nmos_bottom, x0 + width, NMOS_TOP)
-    rect(cell, "diff", x0, PMOS_BOTTOM, x0 + width, pmos_top)
-
-    # gate from the bottom TM bus to the top TM bus
-    x = x0 + SWITCH_SD
-    centre = x + INVERTER_L / 2
-    rect(cell, "poly", x, BOTTOM_FAR_Y - 0.2, x + INVERTER_L, TOP_NEAR_Y + 0.2)
-    for y in (BOTTOM_FAR_Y, TOP_NEAR_Y):
-        rect(cell, "poly", centre - 0.185, y - 0.2, centre + 0.185, y + 0.2)
-        cut(cell, "licon", centre, y)
+    source, _ = tm_inverter(cell, x0, SWITCH_LEVELS)
 
     # NMOS source to the row's top tap
-    source = x0 + SWITCH_SD / 2
-    sd_contacts(cell, source, nmos_bottom, NMOS_TOP)
-    sd_contacts(cell, source, PMOS_BOTTOM, pmos_top)
     strap(cell, source, TOP_TAP_Y, NMOS_TOP - 0.04)
-
-    # output to the TM_B buses
-    drain = x0 + width - SWITCH_SD / 2
-    sd_contacts(cell, drain, nmos_bottom, NMOS_TOP)
-    sd_contacts(cell, drain, PMOS_BOTTOM, pmos_top)
-    strap(cell, drain, BOTTOM_NEAR_Y - 0.2, TOP_FAR_Y + 0.2)
-    cut(cell, "mcon", drain, BOTTOM_NEAR_Y)
-    cut(cell, "mcon", drain, TOP_FAR_Y)
     return source
 
 
@@ -336,13 +286,7 @@ def draw_swap(cell, centre):
             right_edge = x - 1.5
 
     # gate buses, implants and nitride cut of the band
-    for y in (BOTTOM_FAR_Y, BOTTOM_NEAR_Y, TOP_NEAR_Y, TOP_FAR_Y):
-        rect(cell, "li", left_edge - 0.5, y - 0.2, right_edge + 0.5, y + 0.2)
-    rect(cell, "npc", left_edge - 0.3, BOTTOM_FAR_Y - 0.185, right_edge + 0.3, BOTTOM_NEAR_Y + 0.185)
-    rect(cell, "npc", left_edge - 0.3, TOP_NEAR_Y - 0.185, right_edge + 0.3, TOP_FAR_Y + 0.185)
-    pmos_w, nmos_w = SWITCH_WIDTHS
-    rect(cell, "nsdm", left_edge - IMPLANT, NMOS_TOP - nmos_w - IMPLANT, right_edge + IMPLANT, NMOS_TOP + IMPLANT)
-    rect(cell, "psdm", left_edge - IMPLANT, PMOS_BOTTOM - IMPLANT, right_edge + IMPLANT, PMOS_BOTTOM + pmos_w + IMPLANT)
+    switch_band(cell, left_edge, right_edge, SWITCH_WIDTHS, SWITCH_LEVELS)
 
     # Tap the well in li only, so that the straps cross it in metal 1. The inverter's VDD strap contacts it.
     tap_left, tap_right = left_edge - 0.3, right_edge + 0.3

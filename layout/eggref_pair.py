@@ -1,6 +1,7 @@
 # Eggref input pair with its swap gates
 
-from kit import IMPLANT, TAP, cut, cut_array, li_to_met3, port_label, rect, sd_contacts, strap, tap_strip, write_cell
+from kit import (INVERTER_L, IMPLANT, SWITCH_L, SWITCH_SD, TAP, cut, cut_array, li_to_met3, port_label, rect, sd_contacts, strap,
+                 switch_band, switch_levels, tap_strip, tm_inverter, transmission_gate, write_cell)
 
 
 # Device dimensions (um)
@@ -9,9 +10,6 @@ PAIR_W = 26.5
 PAIR_SD = 0.6
 PAIR_PITCH = PAIR_SD + PAIR_L
 UNIT_FINGERS = 4
-SWITCH_L = 0.5
-SWITCH_SD = 0.6
-INVERTER_L = 0.15
 
 # Floor plan (um)
 CELL_LEFT = 0.0
@@ -25,13 +23,9 @@ CELL_RIGHT = RING_RIGHT + 0.25
 
 # switch strip, from the substrate tap up
 PTAP_Y = 0.25
-BOTTOM_FAR_Y = PTAP_Y + 1.15
-BOTTOM_NEAR_Y = PTAP_Y + 1.85
-NMOS_TOP = PTAP_Y + 6.4
+SWITCH_LEVELS = switch_levels(PTAP_Y)
+NMOS_TOP, PMOS_BOTTOM, BOTTOM_FAR_Y, BOTTOM_NEAR_Y, TOP_NEAR_Y, TOP_FAR_Y = SWITCH_LEVELS
 NWELL_BOTTOM = NMOS_TOP + 0.5
-PMOS_BOTTOM = NWELL_BOTTOM + 0.4
-TOP_NEAR_Y = PMOS_BOTTOM + 1.6
-TOP_FAR_Y = TOP_NEAR_Y + 0.7
 BUS_Y = TOP_FAR_Y + 0.7
 BUS_PITCH = 0.8
 BUS_WIDTH = 0.4
@@ -159,39 +153,15 @@ def draw_row(cell, sign, order):
 
 def draw_switch(cell, x0, leftward, kind, fingers, outer, inner, on_high):
     """A transmission gate: PMOS over NMOS, straps shared by both."""
-    pmos_w, nmos_w = SWITCH_WIDTH[kind]
     width = (fingers + 1) * SWITCH_SD + fingers * SWITCH_L
-    pitch = SWITCH_SD + SWITCH_L
     left = x0 - width if leftward else x0
-    nmos_bottom = NMOS_TOP - nmos_w
-    pmos_top = PMOS_BOTTOM + pmos_w
+    strips, nmos_bottom, _ = transmission_gate(cell, left, fingers, SWITCH_WIDTH[kind], SWITCH_LEVELS, on_high)
 
-    # order the strips from the outer edge
+    # strap each net from the NMOS to its bus, the strips ordered from the outer edge
     nets = [outer, inner, outer][: fingers + 1]
     if not leftward:
         nets = nets[::-1]
-
-    # draw both devices
-    rect(cell, "diff", left, nmos_bottom, left + width, NMOS_TOP)
-    rect(cell, "diff", left, PMOS_BOTTOM, left + width, pmos_top)
-
-    # The near buses carry TM over the PMOS and TM_B under the NMOS, the far buses the reverse.
-    if on_high:
-        pmos_gate, nmos_gate = TOP_FAR_Y, BOTTOM_FAR_Y
-    else:
-        pmos_gate, nmos_gate = TOP_NEAR_Y, BOTTOM_NEAR_Y
-    for finger in range(fingers):
-        x = left + SWITCH_SD + finger * pitch
-        rect(cell, "poly", x, PMOS_BOTTOM - 0.13, x + SWITCH_L, pmos_gate + 0.2)
-        cut_array(cell, "licon", x + 0.1, pmos_gate - 0.085, x + SWITCH_L - 0.1, pmos_gate + 0.085)
-        rect(cell, "poly", x, nmos_gate - 0.2, x + SWITCH_L, NMOS_TOP + 0.13)
-        cut_array(cell, "licon", x + 0.1, nmos_gate - 0.085, x + SWITCH_L - 0.1, nmos_gate + 0.085)
-
-    # strap each net from the NMOS to its bus
-    for index, net in enumerate(nets):
-        x = left + index * pitch + SWITCH_SD / 2
-        sd_contacts(cell, x, nmos_bottom, NMOS_TOP)
-        sd_contacts(cell, x, PMOS_BOTTOM, pmos_top)
+    for x, net in zip(strips, nets):
         strap(cell, x, nmos_bottom + 0.04, bus_y(net) + 0.2)
         via1_on_bus(cell, x, net)
     return width
@@ -199,36 +169,13 @@ def draw_switch(cell, x0, leftward, kind, fingers, outer, inner, on_high):
 
 def draw_inverter(cell, x0):
     """TM inverter on the axis, gate on TM, output strap on TM_B."""
-    width = 2 * SWITCH_SD + INVERTER_L
-    nmos_bottom = NMOS_TOP - 0.42
-    pmos_top = PMOS_BOTTOM + 0.84
-    rect(cell, "diff", x0, nmos_bottom, x0 + width, NMOS_TOP)
-    rect(cell, "diff", x0, PMOS_BOTTOM, x0 + width, pmos_top)
-
-    # gate from the bottom TM bus to the top TM bus
-    x = x0 + SWITCH_SD
-    centre = x + INVERTER_L / 2
-    rect(cell, "poly", x, BOTTOM_FAR_Y - 0.2, x + INVERTER_L, TOP_NEAR_Y + 0.2)
-    for bus in (BOTTOM_FAR_Y, TOP_NEAR_Y):
-        rect(cell, "poly", centre - 0.185, bus - 0.2, centre + 0.185, bus + 0.2)
-        cut(cell, "licon", centre, bus)
+    source, drain = tm_inverter(cell, x0, SWITCH_LEVELS)
 
     # sources to the rails
-    source = x0 + SWITCH_SD / 2
-    sd_contacts(cell, source, nmos_bottom, NMOS_TOP)
-    sd_contacts(cell, source, PMOS_BOTTOM, pmos_top)
     strap(cell, source, PTAP_Y, NMOS_TOP - 0.04)
     strap(cell, source, PMOS_BOTTOM + 0.04, RING_BOTTOM + TAP)
-
-    # output to the TM_B buses
-    drain = x0 + width - SWITCH_SD / 2
-    sd_contacts(cell, drain, nmos_bottom, NMOS_TOP)
-    sd_contacts(cell, drain, PMOS_BOTTOM, pmos_top)
-    strap(cell, drain, BOTTOM_NEAR_Y - 0.2, TOP_FAR_Y + 0.2)
-    cut(cell, "mcon", drain, BOTTOM_NEAR_Y)
-    cut(cell, "mcon", drain, TOP_FAR_Y)
     port_label(cell, "met1", "TM_B", drain, (NMOS_TOP + PMOS_BOTTOM) / 2, pin=False)
-    return width
+    return 2 * SWITCH_SD + INVERTER_L
 
 
 def draw_pair(layout):
@@ -272,13 +219,7 @@ def draw_pair(layout):
             right_edge = x - 1.5
 
     # gate buses, implants and nitride cut of the swap strip
-    for bus in (BOTTOM_FAR_Y, BOTTOM_NEAR_Y, TOP_NEAR_Y, TOP_FAR_Y):
-        rect(cell, "li", left_edge - 0.5, bus - 0.2, right_edge + 0.5, bus + 0.2)
-    rect(cell, "npc", left_edge - 0.3, BOTTOM_FAR_Y - 0.185, right_edge + 0.3, BOTTOM_NEAR_Y + 0.185)
-    rect(cell, "npc", left_edge - 0.3, TOP_NEAR_Y - 0.185, right_edge + 0.3, TOP_FAR_Y + 0.185)
-    pmos_w, nmos_w = SWITCH_WIDTH["drain"]
-    rect(cell, "nsdm", left_edge - IMPLANT, NMOS_TOP - nmos_w - IMPLANT, right_edge + IMPLANT, NMOS_TOP + IMPLANT)
-    rect(cell, "psdm", left_edge - IMPLANT, PMOS_BOTTOM - IMPLANT, right_edge + IMPLANT, PMOS_BOTTOM + pmos_w + IMPLANT)
+    switch_band(cell, left_edge, right_edge, SWITCH_WIDTH["drain"], SWITCH_LEVELS)
 
     # bus bundle and the trunks that feed it
     print("routing the buses and trunks")

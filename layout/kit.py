@@ -200,6 +200,93 @@ def tap_strip(cell, x1, y1, x2, y2, implant, contact_from=None, contact_to=None)
     rect(cell, "met1", x1, y1, x2, y2)
 
 
+# TM switch strips (um): NMOS under PMOS, a TM and a TM_B bus on each side, drawn from the levels
+# (nmos_top, pmos_bottom, bottom_far, bottom_near, top_near, top_far)
+SWITCH_SD = 0.6
+SWITCH_L = 0.5
+INVERTER_L = 0.15
+
+
+def switch_levels(base):
+    """Levels of a switch strip drawn up from a substrate tap at base, in the order that its shapes take them."""
+    nmos_top = base + 6.4
+    pmos_bottom = nmos_top + 0.9  # n-well 0.5 over the NMOS, the PMOS 0.4 inside it
+    top_near = pmos_bottom + 1.6
+    return nmos_top, pmos_bottom, base + 1.15, base + 1.85, top_near, top_near + 0.7
+
+
+def transmission_gate(cell, left, fingers, widths, levels, on_high):
+    """Devices and gates of a transmission gate from left: its strip centres, NMOS bottom and PMOS top.
+
+    The near buses carry TM over the PMOS and TM_B under the NMOS, the far buses the reverse, so a gate
+    that conducts with TM high takes its gates from the far buses.
+    """
+    pmos_w, nmos_w = widths
+    nmos_top, pmos_bottom, bottom_far, bottom_near, top_near, top_far = levels
+    width = (fingers + 1) * SWITCH_SD + fingers * SWITCH_L
+    pitch = SWITCH_SD + SWITCH_L
+    nmos_bottom = nmos_top - nmos_w
+    pmos_top = pmos_bottom + pmos_w
+    rect(cell, "diff", left, nmos_bottom, left + width, nmos_top)
+    rect(cell, "diff", left, pmos_bottom, left + width, pmos_top)
+
+    # gate each finger from its buses
+    pmos_gate, nmos_gate = (top_far, bottom_far) if on_high else (top_near, bottom_near)
+    for finger in range(fingers):
+        x = left + SWITCH_SD + finger * pitch
+        rect(cell, "poly", x, pmos_bottom - 0.13, x + SWITCH_L, pmos_gate + 0.2)
+        cut_array(cell, "licon", x + 0.1, pmos_gate - 0.085, x + SWITCH_L - 0.1, pmos_gate + 0.085)
+        rect(cell, "poly", x, nmos_gate - 0.2, x + SWITCH_L, nmos_top + 0.13)
+        cut_array(cell, "licon", x + 0.1, nmos_gate - 0.085, x + SWITCH_L - 0.1, nmos_gate + 0.085)
+
+    # contact every strip on both devices
+    strips = [left + index * pitch + SWITCH_SD / 2 for index in range(fingers + 1)]
+    for x in strips:
+        sd_contacts(cell, x, nmos_bottom, nmos_top)
+        sd_contacts(cell, x, pmos_bottom, pmos_top)
+    return strips, nmos_bottom, pmos_top
+
+
+def tm_inverter(cell, x0, levels):
+    """A TM inverter from x0, its gate on the TM buses and its drain strapped to the TM_B buses: source and drain strips."""
+    nmos_top, pmos_bottom, bottom_far, bottom_near, top_near, top_far = levels
+    width = 2 * SWITCH_SD + INVERTER_L
+    nmos_bottom = nmos_top - 0.42
+    pmos_top = pmos_bottom + 0.84
+    rect(cell, "diff", x0, nmos_bottom, x0 + width, nmos_top)
+    rect(cell, "diff", x0, pmos_bottom, x0 + width, pmos_top)
+
+    # gate from the bottom TM bus to the top TM bus
+    x = x0 + SWITCH_SD
+    centre = x + INVERTER_L / 2
+    rect(cell, "poly", x, bottom_far - 0.2, x + INVERTER_L, top_near + 0.2)
+    for y in (bottom_far, top_near):
+        rect(cell, "poly", centre - 0.185, y - 0.2, centre + 0.185, y + 0.2)
+        cut(cell, "licon", centre, y)
+
+    # contact source and drain, and take the drain to the TM_B buses
+    source, drain = x0 + SWITCH_SD / 2, x0 + width - SWITCH_SD / 2
+    for x in (source, drain):
+        sd_contacts(cell, x, nmos_bottom, nmos_top)
+        sd_contacts(cell, x, pmos_bottom, pmos_top)
+    strap(cell, drain, bottom_near - 0.2, top_far + 0.2)
+    cut(cell, "mcon", drain, bottom_near)
+    cut(cell, "mcon", drain, top_far)
+    return source, drain
+
+
+def switch_band(cell, left, right, widths, levels):
+    """The TM and TM_B buses, nitride cuts and implants across a strip of transmission gates from left to right."""
+    nmos_top, pmos_bottom, bottom_far, bottom_near, top_near, top_far = levels
+    pmos_w, nmos_w = widths
+    for y in (bottom_far, bottom_near, top_near, top_far):
+        rect(cell, "li", left - 0.5, y - 0.2, right + 0.5, y + 0.2)
+    rect(cell, "npc", left - 0.3, bottom_far - 0.185, right + 0.3, bottom_near + 0.185)
+    rect(cell, "npc", left - 0.3, top_near - 0.185, right + 0.3, top_far + 0.185)
+    rect(cell, "nsdm", left - IMPLANT, nmos_top - nmos_w - IMPLANT, right + IMPLANT, nmos_top + IMPLANT)
+    rect(cell, "psdm", left - IMPLANT, pmos_bottom - IMPLANT, right + IMPLANT, pmos_bottom + pmos_w + IMPLANT)
+
+
 def write_picture(gds, png, width, height, script):
     view = lay.LayoutView()
     view.load_layout(str(gds))

@@ -9,11 +9,15 @@ from eggref import measure, sign
 CASES = Path(__file__).parent / "cases"
 
 
-def pair_lines(text):
+def cell_lines(text, cell):
     lines = text.splitlines()
-    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt eggref_pair"))
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {cell}"))
     end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
     return lines[start:end + 1]
+
+
+def pair_lines(text):
+    return cell_lines(text, "eggref_pair")
 
 
 def gate_of(lines, name):
@@ -131,10 +135,7 @@ def test_simulation_error_fails(tmp_path):
 
 # mirror device 1
 def amp_lines(text):
-    lines = text.splitlines()
-    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt eggref_amp"))
-    end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
-    return lines[start:end + 1]
+    return cell_lines(text, "eggref_amp")
 
 
 def test_schematic_moves_mirror_device_1_only():
