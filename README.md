@@ -82,7 +82,7 @@ G was measured on the first cut by the offset bench at tt on the schematic. The 
 
 ## Results
 
-Every figure below is from the sign-off run of `signoff/eggref.toml` in CI, `bash .ci/run` on a clean clone of commit 6b31a29 (`runs/ci-drawn-macro.md`), in which the core, pair, bias and start-up are their extracted layouts (capacitance only) and the amplifier is its schematic, listed finger by finger as drawn. The worst figure is given over the five corners of the specification. An "own" limit is the project's, beside the specification's.
+Every figure below is from the sign-off run of `signoff/eggref.toml` in CI, `bash .ci/run` on a clean clone of commit 3f62d6d (`runs/ci-amp-floor.md`), in which every cell is its extracted layout (capacitance only). The worst figure is given over the five corners of the specification. An "own" limit is the project's, beside the specification's.
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -95,26 +95,31 @@ Every figure below is from the sign-off run of `signoff/eggref.toml` in CI, `bas
 | Figure | Limit | Worst, five corners | Where |
 |---|---|---|---|
 | VREF | 1.17 to 1.27 V | 1.2248 to 1.2314 V | sf_cold, tt |
-| Box temperature coefficient, -40 to 125 C | at most 60 ppm/C (stretch 30) | 21.8 ppm/C | sf_cold |
-| VREF mismatch sigma, 30 samples | at most 7 mV (stretch 4) | 3.18 mV | tt, sigma of 30 samples |
-| Test-mode estimate against open-loop offset, 30 samples a corner | within 0.5 mV | -0.414 mV | ss_cold sample 2 |
-| PSRR at 1 kHz, 1.7 and 1.9 V | at least 50 dB | 58.3 dB | ss_cold vdd=1.7 |
-| Phase margin into 10 pF, TM low | at least 50 deg | 59.3 deg | fs_hot |
-| Phase margin into 10 pF, TM high | at least 50 deg (own) | 59.3 deg | fs_hot |
-| VREF error from final, 50 us after a 10 us ramp | at most 1% | 0.13 % | ss_cold |
-| Bias current error from final, 50 us after a 10 us ramp | at most 1% | 0.12 % | tt |
-| Supply current | at most 40 uA | 35.9 uA | tt |
-| VREF peak, 10 us supply ramp | at most 1.30 V (own) | 1.281 V | fs_hot |
-| VREF peak, 10 us supply ramp, 30 samples a corner | at most 1.30 V (own) | 1.279 V | tt sample 20 |
-| VREF peak, EN rising | at most 1.30 V (own) | 1.280 V | fs_hot |
-| VREF peak, start-up cases | at most 1.30 V (own) | 1.294 V | fs_hot |
-| VREF peak, from the zero-current state | at most 1.30 V (own) | 1.291 V | fs_hot |
-| Worst settling error of the start-up cases | at most 1% (own) | 0.92 % | ss_cold |
+| Box temperature coefficient, -40 to 125 C | at most 60 ppm/C (stretch 30) | 22.0 ppm/C | ss_cold |
+| VREF mismatch sigma, 30 samples | at most 7 mV (stretch 4) | 3.41 mV | tt, sigma of 30 samples |
+| Test-mode estimate against open-loop offset, 30 samples a corner | within 0.5 mV | -0.112 mV | ff_hot sample 4 |
+| Sigma of that estimate error, 30 samples a corner | at most 0.05 mV (own) | 0.033 mV | fs_hot |
+| Estimate's shift over the open-loop offset's, +1 mV on one mirror device | 0.9 to 1.1 (own) | 1.014 to 1.024 | ss_cold, fs_hot |
+| PSRR at 1 kHz, 1.7 and 1.9 V | at least 50 dB | 55.4 dB | ss_cold vdd=1.7 |
+| Phase margin into 10 pF, TM low | at least 50 deg | 66.9 deg | fs_hot |
+| Phase margin into 10 pF, TM high | at least 50 deg (own) | 66.9 deg | fs_hot |
+| VREF error from final, 50 us after a 10 us ramp | at most 1% | 0.028 % | ss_cold |
+| Bias current error from final, 50 us after a 10 us ramp | at most 1% | 0.069 % | tt |
+| Supply current | at most 40 uA | 36.6 uA | tt |
+| VREF peak, 10 us supply ramp | at most 1.30 V (own) | 1.239 V | tt |
+| VREF peak, 10 us supply ramp, 30 samples at tt and at fs_hot | at most 1.30 V (own) | 1.250 V | tt sample 10 |
+| VREF peak, EN rising | at most 1.30 V (own) | 1.239 V | tt |
+| VREF peak, start-up cases | at most 1.30 V (own) | 1.259 V | tt |
+| VREF peak, from the zero-current state | at most 1.30 V (own) | 1.259 V | tt |
+| VREF peak, supply dips with 0.5 us edges | at most 1.30 V (own) | 1.271 V | ss_cold |
+| VREF peak, supply dips returning over 5 and 20 us | at most 1.30 V (own) | 1.315 V, open | sf_cold |
+| VREF error from final, 50 us after a dip | at most 1% (own) | 0.31 % | ss_cold |
+| Worst settling error of the start-up cases | at most 1% (own) | 0.42 % | ss_cold |
 | Pair margin at the top of the input range | at least 0.1 V (own) | 0.120 V | sf_cold |
-| Pair margin at its drains, bottom of the input range | at least 0.1 V (own) | 0.130 V | fs_hot |
+| Pair margin at its drains, bottom of the input range | at least 0.1 V (own) | 0.128 V | fs_hot |
 | Bias kick current once started, 1.7 and 1.9 V | at most 10 nA (own) | 0.0076 nA | ff_hot vdd=1.9 |
 
-The flat extracted macro reads VREF of 1.2248 V at sf_cold to 1.2314 V at tt (`signoff run signoff/eggref_macro.toml` in the same CI run). `make corners`, `make mc` and `make model` have not been run again on the drawn macro, so `runs/corners.md`, `runs/mc.md` and `runs/model.md` still hold the design with only the core and pair drawn, and `signoff/pending` says so. In those records the VREF sigma over 200 samples was 3.81 mV, inside the stretch row's 4 mV, and the worst of 100 estimate errors was -0.427 mV at ff_hot and 0.415 mV at fs_hot.
+The dips that return over 5 and 20 us are the one row that is not met: at sf_cold the first stage has no room below about 1.6 V, so while the supply rises the floor alone holds the driver, at half its current, and the output source returns in full (`runs/dip-peak.md`). `signoff/pending` keeps the row open with its figure, so that run ends SIGNOFF OPEN. The flat extracted macro reads VREF of 1.2248 V at sf_cold to 1.2314 V at tt (`signoff run signoff/eggref_macro.toml` in the same CI run), and the drawn amplifier's own row reads a phase margin of 67.9 degrees at fs_hot.
 
 The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the five corners with line regulation, start-up times and peaks, supply current and power with EN high and low, noise and its contributors, PSRR against frequency, G at each corner and the drawn areas, and its curves. `make datasheet` writes it from the last sign-off runs and the records in `runs/`.
 
@@ -126,7 +131,7 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the
 - the amplifier with its loop opened at the pair's inputs, for VOS and the open-loop gain, which lowers the core's offset gain to the G of the closed loop;
 - the whole reference over the same temperatures, which the model is compared with.
 
-Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. In the CI run of `runs/ci-drawn-macro.md` the model follows the transistors within 0.013 mV at tt (row model_vref). `make model` runs the bench at the five corners and records `runs/model.md`. In that run (commit f47188b, before the amplifier, bias and start-up were drawn) the model follows the transistors within 0.0035 mV at every corner, against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.39 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
+Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. In the CI run of `runs/ci-amp-floor.md` the model follows the transistors within 0.013 mV at tt (row model_vref). `make model` runs the bench at the five corners and records `runs/model.md`. In that run (commit f47188b, before the amplifier, bias and start-up were drawn) the model follows the transistors within 0.0035 mV at every corner, against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.39 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
 
 The same bench carries 200 copies of each matching element, at the corner's currents and with the kit's mismatch on, to a predicted VREF sigma. At tt it predicts 3.52 mV against the 3.81 mV of `make mc`, 8% low. In that record, made before the mirror's drains were swapped with TM, the model predicted the test-mode estimate error from the load mirror alone, at 0.134 mV at ff_hot and 0.135 mV at fs_hot against 0.139 mV recorded at both. The mirror's offset now reverses with TM, so the model no longer prints an estimate error: what is left (the second stage's offset over the first stage's gain, the floor's leakage into D2 and the error of G) has no term in it. `make model` has not been run on this design yet (`signoff/pending`).
 

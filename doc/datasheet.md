@@ -2,7 +2,7 @@
 
 # Eggref datasheet
 
-Eggref is a 1.2 V bandgap reference hard macro for SKY130. It is an op-amp bandgap on vertical pnp devices and runs from a 1.7 to 1.9 V supply over -40 to 125 C, untrimmed. A static test mode (TM) reverses the sign of the error amplifier's input offset, so that a tester can read that offset at VREF from two DC measurements. The sign-off benches simulate the extracted layouts of the core, pair, bias and start-up, and the schematics of the amplifier with estimated wiring capacitance. The top cell (eggref) places and wires them, and `signoff run signoff/eggref_macro.toml` simulates the whole macro extracted flat.
+Eggref is a 1.2 V bandgap reference hard macro for SKY130. It is an op-amp bandgap on vertical pnp devices and runs from a 1.7 to 1.9 V supply over -40 to 125 C, untrimmed. A static test mode (TM) reverses the sign of the error amplifier's input offset, so that a tester can read that offset at VREF from two DC measurements. The sign-off benches simulate the extracted layout of every cell (core, pair, amplifier, bias and start-up). The top cell (eggref) places and wires them, and `signoff run signoff/eggref_macro.toml` simulates the whole macro extracted flat.
 
 ## Pins
 
@@ -28,39 +28,41 @@ Every figure is from the last `signoff run signoff/eggref.toml`, unless its run 
 
 | Figure | Conditions | Min | Typ | Max | Unit | Limit | Run | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| VREF | five corners | 1.2248 (sf_cold) | 1.2314 | 1.2314 (tt) | V | 1.17 to 1.27 | signoff run signoff/eggref.toml, bench top | core, pair, bias and start-up extracted |
+| VREF | five corners | 1.2248 (sf_cold) | 1.2314 | 1.2314 (tt) | V | 1.17 to 1.27 | signoff run signoff/eggref.toml, bench top | extracted layout |
 | VREF of the whole macro | five corners | 1.2248 (sf_cold) | 1.2314 | 1.2314 (tt) | V | 1.17 to 1.27 (own) | signoff run signoff/eggref_macro.toml, bench macro | macro extracted flat |
-| Box temperature coefficient, -40 to 125 C | five corners | 20.1 (fs_hot) | 20.9 | 21.8 (sf_cold) | ppm/C | at most 60, stretch at most 30 | signoff run signoff/eggref.toml, bench temp | core, pair, bias and start-up extracted |
-| Line regulation | five corners | 144 (sf_cold) | 291 | 531 (fs_hot) | uV/V |  | signoff run signoff/eggref.toml, bench line | core, pair, bias and start-up extracted |
-| Supply current, EN high | five corners | 25.9 (ss_cold) | 35.9 | 54.9 (fs_hot) | uA | at most 40 at tt | signoff run signoff/eggref.toml, bench top | core, pair, bias and start-up extracted |
-| Supply current, EN low | five corners | 0.55 (ss_cold) | 0.72 | 7.42 (ff_hot) | nA | at most 100 (own) | signoff run signoff/eggref.toml, bench off | core, pair, bias and start-up extracted |
-| Power, EN high | five corners | 44.0 (ss_cold) | 64.6 | 101.5 (ff_hot) | uW |  | signoff run signoff/eggref.toml, bench top | core, pair, bias and start-up extracted |
-| Power, EN low | five corners | 0.94 (ss_cold) | 1.30 | 14.09 (ff_hot) | nW |  | signoff run signoff/eggref.toml, bench off | core, pair, bias and start-up extracted |
-| PSRR at 1 kHz | VDD 1.7 V | 58.3 (ss_cold) | 59.6 | 60.6 (sf_cold) | dB | at least 50 | signoff run signoff/eggref.toml, bench psrr | core, pair, bias and start-up extracted |
-| PSRR at 1 kHz | VDD 1.9 V | 58.7 (ss_cold) | 60.0 | 61.2 (fs_hot) | dB | at least 50 | signoff run signoff/eggref.toml, bench psrr | core, pair, bias and start-up extracted |
-| PSRR at 10 kHz | VDD 1.7 V | 38.5 (ss_cold) | 40.1 | 42.1 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | core, pair, bias and start-up extracted |
-| PSRR at 10 kHz | VDD 1.9 V | 38.8 (ss_cold) | 40.3 | 42.1 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | core, pair, bias and start-up extracted |
-| PSRR at 100 kHz | VDD 1.7 V | 18.4 (ss_cold) | 20.1 | 22.0 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | core, pair, bias and start-up extracted |
-| PSRR at 100 kHz | VDD 1.9 V | 19.2 (ss_cold) | 20.3 | 21.9 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | core, pair, bias and start-up extracted |
-| Phase margin into 10 pF, TM low | five corners | 59.3 (fs_hot) | 66.2 | 66.2 (tt) | deg | at least 50 | signoff run signoff/eggref.toml, bench loop | core, pair, bias and start-up extracted |
-| Phase margin into 10 pF, TM high | five corners | 59.3 (fs_hot) | 66.2 | 66.2 (tt) | deg | at least 50 (own) | signoff run signoff/eggref.toml, bench loop | core, pair, bias and start-up extracted |
-| Start-up time from the supply ramp | five corners | 32.6 (ff_hot) | 41.4 | 55.0 (ss_cold) | us |  | signoff run signoff/eggref.toml, bench top | core, pair, bias and start-up extracted |
-| Start-up time from EN | five corners | 31.2 (fs_hot) | 39.0 | 49.5 (ss_cold) | us |  | signoff run signoff/eggref.toml, bench enable | core, pair, bias and start-up extracted |
-| VREF peak during start-up from the supply ramp | five corners | 1.253 (ss_cold) | 1.258 | 1.281 (fs_hot) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench top | core, pair, bias and start-up extracted |
-| VREF peak during start-up from the supply ramp, mismatch samples | tt, 30 samples a corner | 1.253 (tt sample 6) |  | 1.279 (tt sample 20) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench top | core, pair, bias and start-up extracted |
-| VREF peak during start-up from EN | five corners | 1.253 (ss_cold) | 1.258 | 1.280 (fs_hot) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench enable | core, pair, bias and start-up extracted |
-| VREF peak over the start-up cases, both TM levels and offset signs | five corners | 1.277 (ss_cold) | 1.283 | 1.294 (fs_hot) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench startup | core, pair, bias and start-up extracted |
-| VREF peak from the held zero-current state, both TM levels and offset signs | five corners | 1.277 (ss_cold) | 1.283 | 1.291 (fs_hot) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench hold | core, pair, bias and start-up extracted |
-| VREF error from final, 50 us after a 10 us supply ramp | five corners | 1.5e-04 (fs_hot) | 2.7e-03 | 1.3e-01 (ss_cold) | % | at most 1 | signoff run signoff/eggref.toml, bench top | core, pair, bias and start-up extracted |
-| Test-mode gain G | five corners | 7.771 (ss_cold) | 7.793 | 7.820 (ff_hot) |  |  | signoff run signoff/eggref.toml, bench sign | core, pair, bias and start-up extracted |
-| Pair margin at the top of the input range | five corners | 0.120 (sf_cold) | 0.504 | 0.917 (ff_hot) | V | at least 0.1 (own) | signoff run signoff/eggref.toml, bench top | core, pair, bias and start-up extracted |
-| Pair margin at its drains, bottom of the input range | five corners | 0.130 (fs_hot) | 0.569 | 0.866 (sf_cold) | V | at least 0.1 (own) | signoff run signoff/eggref.toml, bench top | core, pair, bias and start-up extracted |
-| Output noise density at 1 kHz | tt only |  | 771 |  | nV/rtHz |  | signoff run signoff/eggref.toml, bench noise | core, pair, bias and start-up extracted |
-| Output noise, 0.1 to 10 Hz | tt only |  | 42.36 |  | uV rms |  | signoff run signoff/eggref.toml, bench noise | core, pair, bias and start-up extracted |
-| Output noise, 10 Hz to 100 kHz | tt only |  | 135.4 |  | uV rms |  | signoff run signoff/eggref.toml, bench noise | core, pair, bias and start-up extracted |
-| Share of the output noise power from the resistors, 10 Hz to 100 kHz | tt only |  | 7.9 |  | % |  | signoff run signoff/eggref.toml, bench noise | core, pair, bias and start-up extracted |
-| VREF mismatch sigma | tt, 30 samples |  | 3.18 |  | mV | at most 7, stretch at most 4 | signoff run signoff/eggref.toml, bench mismatch | core, pair, bias and start-up extracted |
-| Test-mode estimate against the open-loop offset | five corners, 30 samples a corner | -0.414 (ss_cold sample 2) |  | 0.284 (sf_cold sample 8) | mV | -0.5 to 0.5 | signoff run signoff/eggref.toml, bench offset | core, pair, bias and start-up extracted |
+| Box temperature coefficient, -40 to 125 C | five corners | 20.1 (fs_hot) | 21.3 | 22.0 (ss_cold) | ppm/C | at most 60, stretch at most 30 | signoff run signoff/eggref.toml, bench temp | extracted layout |
+| Line regulation | five corners | 143 (sf_cold) | 288 | 538 (fs_hot) | uV/V |  | signoff run signoff/eggref.toml, bench line | extracted layout |
+| Supply current, EN high | five corners | 26.4 (ss_cold) | 36.6 | 56.0 (fs_hot) | uA | at most 40 at tt | signoff run signoff/eggref.toml, bench top | extracted layout |
+| Supply current, EN low | five corners | 0.70 (ss_cold) | 0.86 | 4.86 (ff_hot) | nA | at most 100 (own) | signoff run signoff/eggref.toml, bench off | extracted layout |
+| Power, EN high | five corners | 44.9 (ss_cold) | 65.9 | 103.6 (ff_hot) | uW |  | signoff run signoff/eggref.toml, bench top | extracted layout |
+| Power, EN low | five corners | 1.20 (ss_cold) | 1.55 | 9.23 (ff_hot) | nW |  | signoff run signoff/eggref.toml, bench off | extracted layout |
+| PSRR at 1 kHz | VDD 1.7 V | 55.4 (ss_cold) | 59.2 | 60.2 (sf_cold) | dB | at least 50 | signoff run signoff/eggref.toml, bench psrr | extracted layout |
+| PSRR at 1 kHz | VDD 1.9 V | 58.3 (ss_cold) | 59.7 | 60.8 (fs_hot) | dB | at least 50 | signoff run signoff/eggref.toml, bench psrr | extracted layout |
+| PSRR at 10 kHz | VDD 1.7 V | 38.1 (ss_cold) | 39.7 | 41.7 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | extracted layout |
+| PSRR at 10 kHz | VDD 1.9 V | 38.4 (ss_cold) | 40.0 | 41.7 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | extracted layout |
+| PSRR at 100 kHz | VDD 1.7 V | 18.8 (ss_cold) | 20.3 | 21.9 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | extracted layout |
+| PSRR at 100 kHz | VDD 1.9 V | 19.5 (ss_cold) | 20.5 | 22.0 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | extracted layout |
+| Phase margin into 10 pF, TM low | five corners | 66.9 (fs_hot) | 72.6 | 72.6 (tt) | deg | at least 50 | signoff run signoff/eggref.toml, bench loop | extracted layout |
+| Phase margin into 10 pF, TM high | five corners | 66.9 (fs_hot) | 72.6 | 72.6 (tt) | deg | at least 50 (own) | signoff run signoff/eggref.toml, bench loop | extracted layout |
+| Start-up time from the supply ramp | five corners | 29.3 (ff_hot) | 38.1 | 50.9 (ss_cold) | us |  | signoff run signoff/eggref.toml, bench top | extracted layout |
+| Start-up time from EN | five corners | 27.9 (fs_hot) | 35.5 | 45.1 (ss_cold) | us |  | signoff run signoff/eggref.toml, bench enable | extracted layout |
+| VREF peak during start-up from the supply ramp | five corners | 1.233 (sf_cold) | 1.239 | 1.239 (tt) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench top | extracted layout |
+| VREF peak during start-up from the supply ramp, mismatch samples | tt and fs_hot, 30 samples a corner | 1.232 (fs_hot sample 12) |  | 1.250 (tt sample 10) | V | at most 1.3 at tt and fs_hot (own) | signoff run signoff/eggref.toml, bench top | extracted layout |
+| VREF peak during start-up from EN | five corners | 1.233 (sf_cold) | 1.239 | 1.239 (tt) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench enable | extracted layout |
+| VREF peak over the start-up cases, both TM levels and offset signs | five corners | 1.252 (sf_cold) | 1.259 | 1.259 (tt) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench startup | extracted layout |
+| VREF peak from the held zero-current state, both TM levels and offset signs | five corners | 1.252 (sf_cold) | 1.259 | 1.259 (tt) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench hold | extracted layout |
+| VREF peak after supply dips to 0.9 through 1.6 V, both TM levels | five corners | 1.260 (fs_hot) | 1.264 | 1.271 (ss_cold) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench dip | extracted layout |
+| VREF error from final, 50 us after the supply returns from a dip | five corners | 5.9e-02 (ff_hot) | 6.2e-02 | 3.1e-01 (ss_cold) | % | at most 1 (own) | signoff run signoff/eggref.toml, bench dip | extracted layout |
+| VREF error from final, 50 us after a 10 us supply ramp | five corners | 2.7e-03 (ff_hot) | 6.9e-03 | 2.8e-02 (ss_cold) | % | at most 1 | signoff run signoff/eggref.toml, bench top | extracted layout |
+| Test-mode gain G | five corners | 7.771 (ss_cold) | 7.793 | 7.820 (ff_hot) |  |  | signoff run signoff/eggref.toml, bench sign | extracted layout |
+| Pair margin at the top of the input range | five corners | 0.120 (sf_cold) | 0.504 | 0.917 (ff_hot) | V | at least 0.1 (own) | signoff run signoff/eggref.toml, bench top | extracted layout |
+| Pair margin at its drains, bottom of the input range | five corners | 0.128 (fs_hot) | 0.568 | 0.865 (sf_cold) | V | at least 0.1 (own) | signoff run signoff/eggref.toml, bench top | extracted layout |
+| Output noise density at 1 kHz | tt only |  | 867 |  | nV/rtHz |  | signoff run signoff/eggref.toml, bench noise | extracted layout |
+| Output noise, 0.1 to 10 Hz | tt only |  | 45.16 |  | uV rms |  | signoff run signoff/eggref.toml, bench noise | extracted layout |
+| Output noise, 10 Hz to 100 kHz | tt only |  | 135.3 |  | uV rms |  | signoff run signoff/eggref.toml, bench noise | extracted layout |
+| Share of the output noise power from the resistors, 10 Hz to 100 kHz | tt only |  | 7.8 |  | % |  | signoff run signoff/eggref.toml, bench noise | extracted layout |
+| VREF mismatch sigma | tt, 30 samples |  | 3.41 |  | mV | at most 7, stretch at most 4 | signoff run signoff/eggref.toml, bench mismatch | extracted layout |
+| Test-mode estimate against the open-loop offset | five corners, 30 samples a corner | -0.112 (ff_hot sample 4) |  | 0.068 (sf_cold sample 5) | mV | -0.5 to 0.5 | signoff run signoff/eggref.toml, bench offset | extracted layout |
 | VREF mismatch sigma | tt, 200 samples |  | 3.81 |  | mV | at most 7, stretch at most 4 | make mc (runs/mc.md, commit acacf74), bench mismatch | core and pair extracted |
 | Test-mode estimate against the open-loop offset | ff_hot and fs_hot, 100 samples a corner | -0.427 (ff_hot) |  | 0.415 (fs_hot) | mV | -0.5 to 0.5 | make mc (runs/mc.md, commit acacf74), bench offset | core and pair extracted |
 | VREF at 27 C, model | five corners | 1.2291 (sf_cold) | 1.2314 | 1.2325 (fs_hot) | V |  | make model (scripts/model.py) | model |
@@ -68,7 +70,6 @@ Every figure is from the last `signoff run signoff/eggref.toml`, unless its run 
 | Test-mode gain G, model | five corners | 7.780 (ss_cold) | 7.785 | 7.795 (fs_hot) |  |  | make model (scripts/model.py) | model |
 | Model against the transistors, VREF over -40 to 125 C | tt only |  | 0.0029 |  | mV | at most 2 at tt | make model (scripts/model.py) | model |
 | VREF mismatch sigma, model | tt only |  | 3.52 |  | mV |  | make model (scripts/model.py) | model |
-| Test-mode estimate error sigma, model | tt only |  | 155 |  | uV |  | make model (scripts/model.py) | model |
 | Drawn area, core | bounding box |  | 9804 |  | um2 |  | signoff run signoff/eggref_core.toml, check lvs | drawn layout |
 | Drawn area, pair | bounding box |  | 5079 |  | um2 |  | signoff run signoff/eggref_pair.toml, check lvs | drawn layout |
 | Drawn area, amplifier | bounding box |  | 18538 |  | um2 |  | signoff run signoff/eggref_amp.toml, check lvs | drawn layout |
@@ -78,16 +79,16 @@ Every figure is from the last `signoff run signoff/eggref.toml`, unless its run 
 
 ### Noise by contributor
 
-The table below gives each group's share of the output noise power at tt, so that you can see which devices set the noise (`signoff run signoff/eggref.toml`, bench noise, core, pair, bias and start-up extracted). Q1 is the one pnp unit on X, and the Q2 array is the units at the far end of R3. The resistors are every poly resistor of the macro, the input pair is the LVT devices on the pair's gates, and the load mirror is the NMOS pair on D1 and D2. Everything else covers the tail, the output stage, the bias, the start-up and the dummies. Each column adds up to 100%.
+The table below gives each group's share of the output noise power at tt, so that you can see which devices set the noise (`signoff run signoff/eggref.toml`, bench noise, extracted layout). Q1 is the one pnp unit on X, and the Q2 array is the units at the far end of R3. The resistors are every poly resistor of the macro, the input pair is the LVT devices on the pair's gates, and the load mirror is the NMOS pair on D1 and D2. Everything else covers the tail, the output stage, the bias, the start-up and the dummies. Each column adds up to 100%.
 
 | Contributor | At 1 kHz (%) | 0.1 to 10 Hz (%) |
 |---|---|---|
-| Q1 | 43.9 | 66.3 |
-| Q2 array | 14.0 | 20.9 |
-| Resistors | 2.5 | 0.008 |
-| Input pair | 5.3 | 1.6 |
-| Load mirror | 32.0 | 11.0 |
-| Everything else | 2.4 | 0.1 |
+| Q1 | 34.7 | 58.4 |
+| Q2 array | 11.1 | 18.4 |
+| Resistors | 1.9 | 0.0071 |
+| Input pair | 4.2 | 1.4 |
+| Load mirror | 46.2 | 21.7 |
+| Everything else | 1.9 | 0.1 |
 
 ### Crossings
 
@@ -128,22 +129,21 @@ The model of VREF(T), offset through G and mismatch is built by `make model`, wh
 | Mismatch sigma, pnp units (mV) | 0.54 | 0.66 | 0.98 | 0.94 | 0.98 |
 | Mismatch sigma, resistor strings (mV) | 1.08 | 0.84 | 1.42 | 1.42 | 0.86 |
 | Mismatch sigma, VREF (mV) | 3.52 | 3.51 | 3.69 | 3.67 | 3.59 |
-| Test-mode estimate error sigma (uV) | 155 | 173 | 134 | 135 | 167 |
 
 ## Reading the input offset
 
-Read VREF with TM low and then with TM high, each once it has settled. The input pair's offset, as it acts with TM low, is
+Read VREF with TM low and then with TM high, each once it has settled. The amplifier's input offset, as it acts with TM low, is
 
 VOS = (VREF(TM=1) - VREF(TM=0)) / (2 G)
 
-with G = 7.75 at every corner. A positive VOS lowers VREF with TM low, and a difference of 15.5 mV between the reads is 1 mV of offset. The sign bench reads G at each corner as offset_gain, within 0.9% of 7.75. The estimate does not include offset that arises after the drain swap (the mirror and the output stage). The test-mode estimate rows above give its error against the open-loop offset, which does include it.
+with G = 7.75 at every corner. A positive VOS lowers VREF with TM low, and a difference of 15.5 mV between the reads is 1 mV of offset. The sign bench reads G at each corner as offset_gain, within 0.9% of 7.75. TM swaps the input pair's gates and drains and the load mirror's drains, so the estimate holds the offset of the whole first stage. It leaves out what does not reverse with TM: the second stage's offset over the first stage's gain, the driver floor's leakage into D2 and the error of G. The test-mode estimate rows above give its error against the open-loop offset, which does include them.
 
 | Corner | G, sign bench | G, model |
 |---|---|---|
 | tt | 7.793 | 7.785 |
 | ss_cold | 7.771 | 7.780 |
 | ff_hot | 7.820 | 7.792 |
-| fs_hot | 7.807 | 7.795 |
+| fs_hot | 7.806 | 7.795 |
 | sf_cold | 7.785 | 7.793 |
 
 The sign bench's G is from `signoff run signoff/eggref.toml`, bench sign, and the model's from `make model`.
@@ -152,7 +152,7 @@ The sign bench's G is from `signoff run signoff/eggref.toml`, bench sign, and th
 
 ![VREF against temperature at each corner, with the model](vref_temperature.png)
 
-VREF against temperature at each corner (solid, `signoff run signoff/eggref.toml`, bench temp, core, pair, bias and start-up extracted) and the model (dashed, `make model`). The model's own transistor run lies within 41.1 uV of the sign-off run.
+VREF against temperature at each corner (solid, `signoff run signoff/eggref.toml`, bench temp, extracted layout) and the model (dashed, `make model`). The model's own transistor run lies within 114.1 uV of the sign-off run.
 
 ![VREF at tt and the estimate error at ff_hot and fs_hot](mc_histogram.png)
 
@@ -160,15 +160,15 @@ VREF over the mismatch samples at tt and the test-mode estimate error at ff_hot 
 
 ![Loop gain and phase at tt](loop_gain.png)
 
-Loop gain and phase into 10 pF at tt, TM low and high (`signoff run signoff/eggref.toml`, bench loop, core, pair, bias and start-up extracted), from the voltage and current injections combined as eggref.post reads them.
+Loop gain and phase into 10 pF at tt, TM low and high (`signoff run signoff/eggref.toml`, bench loop, extracted layout), from the voltage and current injections combined as eggref.post reads them.
 
 ![PSRR against frequency at each corner](psrr.png)
 
-PSRR against frequency at each corner (`signoff run signoff/eggref.toml`, bench psrr, core, pair, bias and start-up extracted).
+PSRR against frequency at each corner (`signoff run signoff/eggref.toml`, bench psrr, extracted layout).
 
 ![Start-up at tt](startup.png)
 
-Start-up at tt from a 10 us supply ramp (`signoff run signoff/eggref.toml`, bench top, core, pair, bias and start-up extracted). The dashed line marks 60 us, where the settling error is read.
+Start-up at tt from a 10 us supply ramp (`signoff run signoff/eggref.toml`, bench top, extracted layout). The dashed line marks 60 us, where the settling error is read.
 
 ![Layout of eggref_core](eggref_core.png)
 
@@ -196,12 +196,16 @@ Layout of the macro (top cell eggref), which places and wires the drawn cells, d
 
 ## Open items
 
-The verdict of the sign-off run was PASS. Every item of it passed.
+The verdict of the sign-off run was OPEN. These items of it did not pass.
+
+| Check | Item | Status | signoff's text |
+|---|---|---|---|
+| spec | dip_peak_slow_edges | fail | 1.31537 V (at most 1.3) at sf_cold; 5 values from 1.2372 to 1.3154, 1 outside |
 
 The pending list (signoff/pending) holds these rows, and no release is cut while one stands.
 
 | Key | Reason |
 |---|---|
 | macro_area | open: the drawn macro is 255.1 um by 184.1 um, 46,949 um2, 12% over the 0.042 mm2 budget of the plan; the five cells alone take 39,990 um2, of which the start-up's ramp and fade capacitors (W=80 and W=48 at L=15) are 1,920 um2 |
-| records_drawn | not run: make corners, make mc and make model on the drawn macro, so runs/corners.md, runs/mc.md and runs/model.md and the README and datasheet figures taken from them are still those of the macro with only the core and pair drawn |
-| amp_extracted | open: signoff/eggref.toml simulates the amplifier's schematic, listed finger by finger as drawn, not its extracted layout, which signoff/eggref_amp.toml signs off on its own; with the extracted amplifier in every bench (clean-clone CI run of commit 708dbc9) tm_estimate read 0.615 mV at sf_cold on sample 19 (0.52 to 0.62 mV at four corners), because the mirror's offset that does not reverse has a sigma near 0.15 mV over 30 samples against the plan's 0.1 mV, and the mirror must grow before the extracted amplifier can stand in the reference's benches |
+| records_drawn | not run: make corners, make mc and make model on the macro with every cell extracted and the amplifier's mirror swap and driver floor, so runs/corners.md, runs/mc.md and runs/model.md and the README and datasheet figures taken from them are still those of the macro with only the core and pair drawn |
+| eggref:spec:dip_peak_slow_edges | open: dips whose supply returns over 5 or 20 us peak above 1.30 V at the cold corners (1.352 V at sf_cold after 1.2 V with 20 us edges in a trial deck, runs/dip-peak.md), because the first stage has no room below about 1.6 V there and the driver floor alone holds the driver at half its current while the output source returns; the fix that holds the late units off while the tail is starved is not built yet |
