@@ -173,7 +173,7 @@ def table(results):
     return lines
 
 
-def text(results, revision, started, noise, out, compared):
+def text(results, revision, started, noise, out, compared, netlists):
     worst = max(results, key=lambda corner: results[corner]["figures"]["vref_error_mv"])
     lines = [
         "# Model of VREF over temperature",
@@ -182,8 +182,7 @@ def text(results, revision, started, noise, out, compared):
         "so change the target rather than this file.",
         "",
         f"The run was `signoff sim signoff/eggref.toml model --corner CORNER` at each corner, on commit {revision}, "
-        f"started {started}, with its folders under {out.as_posix()}. In every run the core and the pair are their "
-        "extracted layouts (capacitance only) and the amplifier, bias and start-up are schematics.",
+        f"started {started}, with its folders under {out.as_posix()}. {netlists}",
         "",
         "## The model",
         "",
@@ -247,15 +246,15 @@ def main(argv):
         # run the model at every corner, and the noise at tt, side by side
         runs = {corner: simulate("model", corner, out / corner) for corner in corners}
         noise_run = simulate("noise", "tt", out / "noise")
-        results = {}
+        results, notes = {}, []
         for corner, (command, process) in runs.items():
-            finish(command, process, out / f"{corner}.log")
+            notes.append(record.schematic_note(finish(command, process, out / f"{corner}.log")))
             folder = out / corner / "spec" / "model" / corner
             figures = printed(folder / "command.log")
             curves = read_curves(folder / "model_curves.csv")
             results[corner] = {"figures": figures, "curves": curves}
             print(f"model: {corner}: largest error {figures['vref_error_mv']:.4f} mV", flush=True)
-        finish(*noise_run, out / "noise.log")
+        notes.append(record.schematic_note(finish(*noise_run, out / "noise.log")))
         noise = printed(out / "noise" / "spec" / "noise" / "tt" / "post.log")
         missing = [name for name, _, _ in NOISE_TABLE if name not in noise]
         if missing:
@@ -274,7 +273,7 @@ def main(argv):
         write_csv(args.figures, FIGURES_HEADER,
                   [[corner, name, f"{value:.6g}"] for corner in corners for name, value in results[corner]["figures"].items()]
                   + [["tt", f"noise.{name}", f"{value:.6g}"] for name, value in noise.items()])
-        record.write(args.record, text(results, revision, started, noise, out, compared))
+        record.write(args.record, text(results, revision, started, noise, out, compared, record.netlist_sentence(notes)))
     except RecordError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 2

@@ -65,9 +65,7 @@ def schematic_note(lines):
 def netlist_sentence(notes):
     notes = sorted({note for note in notes if note})
     if not notes:
-        return (
-            "signoff did not list the cells that it simulated from their schematics. "
-            "A status that says \"on the schematic\" means that at least one schematic took part.")
+        return "signoff listed no cell as simulated from its schematic, so every figure is from the extracted layout of every drawn cell."
     quoted = " and ".join(f"\"{note}\"" for note in notes)
     return (
         f"Each figure is from the schematic of every cell that signoff listed ({quoted}), "

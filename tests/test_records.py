@@ -183,3 +183,11 @@ def test_model_mismatch_comparison_refuses_missing_corner():
 def samples_row(figure, corner, sigma_mv):
     from eggref import matching
     return matching.RecordRow(figure, corner, 200, 0.0, sigma_mv)
+
+
+def test_netlist_sentence_names_the_schematics_or_none():
+    print("netlist sentence")
+    assert "every figure is from the extracted layout" in record.netlist_sentence([None, None])
+    text = record.netlist_sentence(["Schematic of eggref_amp", None, "Schematic of eggref_amp"])
+    assert text.count("Schematic of eggref_amp") == 1
+    assert "extracted layout of every other drawn cell" in text
