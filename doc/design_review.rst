@@ -156,12 +156,12 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - medium
      - The peak rows run at the five corners only; at ff, 125 C and 1.9 V with passives high the start-up peaks at 1.33 to 1.35 V.
      - The floor also holds the driver while the early output units bring VREF up, so VREF waits below its target until the late units join. ``make corners`` runs the start-up, enable, hold and dip benches at the three crossings.
-     - ``make corners`` (rows ``startup_peak``, ``enable_peak``, ``startup_cases_peak``, ``startup_hold_peak`` and ``dip_peak`` at eight corners). Not yet run on this design, so ``runs/corners.md`` is still the earlier record and ``records_drawn`` is open in ``signoff/pending``.
+     - ``runs/corners.md`` (``make corners`` on commit 0b3fde0): the start-up peak rows hold at all eight corners, the crossing at ff, 125 C and 1.9 V with passives high included: at most 1.240 V from the ramp and from EN, and 1.259 V over the start-up cases and from the held state. The fast-edge dip row ``dip_peak`` misses at the ss_cold crossing with passives low (1.3036 V), with the slow-edge row open (R-6).
    * - R-8
      - medium
      - ``runs/corners.md``, ``runs/mc.md`` and ``runs/model.md`` were made with only the core and pair drawn.
-     - Run ``make corners``, ``make mc`` and ``make model`` again with every cell extracted. ``make mc`` was run once on an earlier reference of the floor (``doc/failures.md``), and none of the three has been run on this design yet.
-     - Open as ``records_drawn`` in ``signoff/pending``.
+     - ``make corners``, ``make mc`` and ``make model`` were run again with every cell extracted, the amplifier included.
+     - ``runs/corners.md``, ``runs/mc.md`` and ``runs/model.md``, and the README's figures taken from them.
    * - R-11
      - low
      - The settling margins at ss_cold were thin: 0.892% for ``enable_start`` and 0.921% for ``startup_cases`` against 1%.
@@ -180,7 +180,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - P-10
      - high
      - Removing the late units in every dip turns each dip into a start-up from the 11 early units, which had no margin (1.302 V on a sample at fs_hot, 1.33 to 1.35 V at the ff crossing with passives high).
-     - The late units stay joined in a dip, and the floor keeps the driver conducting instead. The ramp's 30 samples run at fs_hot beside tt.
+     - The late units stay joined in a dip, and the floor keeps the driver conducting instead. The ramp's 30 samples run at fs_hot beside tt, and read at most 1.250 V over both.
      - Own row ``startup_peak_samples`` at tt and fs_hot, and ``runs/corners.md``.
    * - P-11
      - medium

@@ -32,7 +32,7 @@ The output source is split. Eleven units on PBIAS drive VREF from the moment the
 
 While only the early units are joined, the driver's floor holds the driver near half its regulated current, so VREF waits below its target (near 0.9 V at tt) with the core drawing about half its current, which the sense reads as started. As the late units join, VREF rises to its target and the loop takes over from the floor without overshoot. The floor does the same when a supply dip saturates the loop, so that the driver still conducts when the output source returns with the supply.
 
-VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN, after a brown-out and after any supply dip. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal, and 30 mismatch samples at tt and fs_hot), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs), from the held zero-current state, and over ten supply dips with 0.5 us edges (0.9 to 1.6 V, 10 and 100 us, both TM levels), at every corner. Dips whose supply returns over 5 to 20 us still peak above 1.30 V at the cold corners, where the first stage has no room below about 1.6 V and the floor alone holds the driver while the output source returns; their own row is open in `signoff/pending`. The attempts that led to this design are in `runs/startup-peak.md` and `runs/dip-peak.md`.
+VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN, after a brown-out and after any supply dip. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal, and 30 mismatch samples at tt and fs_hot), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs), from the held zero-current state, and over ten supply dips with 0.5 us edges (0.9 to 1.6 V, 10 and 100 us, both TM levels), at every corner. Dips whose supply returns over 5 to 20 us still peak above 1.30 V at the cold corners, where the first stage has no room below about 1.6 V and the floor alone holds the driver while the output source returns; their own row is open in `signoff/pending`. At the ss_cold crossing with passives low, `make corners` reads 1.304 V after a fast-edge dip too (`runs/corners.md`). The attempts that led to this design are in `runs/startup-peak.md` and `runs/dip-peak.md`.
 
 ## Layout
 
@@ -119,7 +119,7 @@ Every figure below is from the sign-off run of `signoff/eggref.toml` in CI, `bas
 | Pair margin at its drains, bottom of the input range | at least 0.1 V (own) | 0.128 V | fs_hot |
 | Bias kick current once started, 1.7 and 1.9 V | at most 10 nA (own) | 0.0076 nA | ff_hot vdd=1.9 |
 
-The dips that return over 5 and 20 us are the one row that is not met: at sf_cold the first stage has no room below about 1.6 V, so while the supply rises the floor alone holds the driver, at half its current, and the output source returns in full (`runs/dip-peak.md`). `signoff/pending` keeps the row open with its figure, so that run ends SIGNOFF OPEN. The flat extracted macro reads VREF of 1.2248 V at sf_cold to 1.2314 V at tt (`signoff run signoff/eggref_macro.toml` in the same CI run), and the drawn amplifier's own row reads a phase margin of 67.9 degrees at fs_hot.
+The dips that return over 5 and 20 us are the one row that is not met: at sf_cold the first stage has no room below about 1.6 V, so while the supply rises the floor alone holds the driver, at half its current, and the output source returns in full (`runs/dip-peak.md`). `signoff/pending` keeps the row open with its figure, so that run ends SIGNOFF OPEN. `make corners` (`runs/corners.md`, every bench at the five corners and three crossings) meets every other row, and holds the start-up peaks at 1.259 V or less at all eight corners, but also misses the fast-edge dip row at the ss_cold crossing with passives low (1.3036 V). The flat extracted macro reads VREF of 1.2248 V at sf_cold to 1.2314 V at tt (`signoff run signoff/eggref_macro.toml` in the same CI run), and the drawn amplifier's own row reads a phase margin of 67.9 degrees at fs_hot.
 
 The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the five corners with line regulation, start-up times and peaks, supply current and power with EN high and low, noise and its contributors, PSRR against frequency, G at each corner and the drawn areas, and its curves. `make datasheet` writes it from the last sign-off runs and the records in `runs/`.
 
@@ -131,11 +131,11 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the
 - the amplifier with its loop opened at the pair's inputs, for VOS and the open-loop gain, which lowers the core's offset gain to the G of the closed loop;
 - the whole reference over the same temperatures, which the model is compared with.
 
-Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. In the CI run of `runs/ci-amp-floor.md` the model follows the transistors within 0.013 mV at tt (row model_vref). `make model` runs the bench at the five corners and records `runs/model.md`. In that run (commit f47188b, before the amplifier, bias and start-up were drawn) the model follows the transistors within 0.0035 mV at every corner, against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.39 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
+Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. In the CI run of `runs/ci-amp-floor.md` the model follows the transistors within 0.013 mV at tt (row model_vref). `make model` runs the bench at the five corners and records `runs/model.md`. In that run, with every cell extracted, the model follows the transistors within 0.035 mV at every corner (fs_hot), against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.44 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
 
-The same bench carries 200 copies of each matching element, at the corner's currents and with the kit's mismatch on, to a predicted VREF sigma. At tt it predicts 3.52 mV against the 3.81 mV of `make mc`, 8% low. In that record, made before the mirror's drains were swapped with TM, the model predicted the test-mode estimate error from the load mirror alone, at 0.134 mV at ff_hot and 0.135 mV at fs_hot against 0.139 mV recorded at both. The mirror's offset now reverses with TM, so the model no longer prints an estimate error: what is left (the second stage's offset over the first stage's gain, the floor's leakage into D2 and the error of G) has no term in it. `make model` has not been run on this design yet (`signoff/pending`).
+The same bench carries 200 copies of each matching element, at the corner's currents and with the kit's mismatch on, to a predicted VREF sigma. At tt it predicts 3.77 mV against the 3.93 mV of `make mc` (200 samples, `runs/mc.md`), 4% low. The load mirror (now L = 8) is 0.23 mV of it referred to the input, against 0.40 mV for the pair. The mirror's offset reverses with TM, so the model prints no estimate error: what is left (the second stage's offset over the first stage's gain, the floor's leakage into D2 and the error of G) has no term in it. `make mc` reads that error within -0.112 to 0.046 mV over 100 samples at ff_hot and at fs_hot, with a sigma of 0.025 and 0.032 mV. Before the mirror's drains were swapped, the model predicted 0.134 mV of sigma from the mirror alone against 0.139 mV recorded.
 
-The output noise comes from a .noise analysis of the whole reference at tt (the noise bench, without KLU). It is 770 nV/rtHz at 1 kHz, 42.3 uV rms from 0.1 to 10 Hz and 131 uV rms from 10 Hz to 100 kHz (`make model`, `runs/model.md`). The res_high_po resistors make 9.6% of the noise power from 10 Hz to 100 kHz, which the own row `noise_resistors` holds above 1%. The kit's poly resistor model in ngspice has thermal noise only, so no resistor 1/f noise is in the low band. The noise bench of the same CI run also gives each contributor's share of the noise power at tt: Q1 makes 43.9% at 1 kHz and 66.3% from 0.1 to 10 Hz, nearly all of it 1/f, the Q2 array 14.0% and 20.9%, the load mirror 32.0% and 11.0%, the input pair 5.3% and 1.6%, the resistors 2.5% and under 0.01%, and the rest 2.4% and 0.1%. The datasheet tables them.
+The output noise comes from a .noise analysis of the whole reference at tt (the noise bench, without KLU). It is 867 nV/rtHz at 1 kHz, 45.2 uV rms from 0.1 to 10 Hz and 135 uV rms from 10 Hz to 100 kHz (`make model`, `runs/model.md`). The res_high_po resistors make 7.8% of the noise power from 10 Hz to 100 kHz, which the own row `noise_resistors` holds above 1%. The kit's poly resistor model in ngspice has thermal noise only, so no resistor 1/f noise is in the low band. The noise bench of the CI run of `runs/ci-amp-floor.md` also gives each contributor's share of the noise power at tt: the load mirror makes 46.2% at 1 kHz and 21.7% from 0.1 to 10 Hz, Q1 34.7% and 58.4%, the Q2 array 11.1% and 18.4%, the input pair 4.2% and 1.4%, the resistors 1.9% and under 0.01%, and the rest 1.9% and 0.1%. The mirror's share grew from 32% at 1 kHz when it moved from L = 12 to L = 8, for the driver's smaller gates. The datasheet tables them.
 
 ## Getting started
 

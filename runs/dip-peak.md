@@ -14,4 +14,4 @@ The attempts below were trial decks beside the project, which were not kept: a 1
 | 5 | attempt 4 with the floor's reference at one bias unit instead of three quarters, so that the driver stays near two thirds of its current | 1.272 V | tt, 10 us at 1.2 V with 20 us edges | edges of 1 to 20 us at tt: 1.294 V in attempt 4, 1.272 V here; but 7 of 200 samples of `make mc` at tt (amplifier extracted) stopped with VREF near 0.89 V before the late units joined, so this attempt was not kept |
 | 6 | attempt 4 read with slow edges at every corner (a reading, not a change) | 1.386 V | sf_cold, 100 us at 1.1 V with 20 us edges | 1.352 V after 1.2 V there, 1.318 V at ss_cold; at the cold corners the first stage has no room below about 1.6 V, and the floor alone holds the driver at half its current while the output source returns |
 
-Attempt 4 is the design in the project. Its amplifier is drawn and extracted in every bench of `signoff/eggref.toml`, where the dip bench runs ten dips with 0.5 us edges (10 us at 1.6, 1.5, 1.4, 1.3, 1.2, 1.1 and 0.9 V, 100 us at 1.4, 1.3 and 0.9 V), whose peak the row `dip_peak` holds, and two with slow edges (100 us at 1.3 V with 5 us edges, 10 us at 1.2 V with 20 us edges), whose peak the own row `dip_peak_slow_edges` holds and misses at the cold corners. That row stays open in `signoff/pending` with its figure. Only attempt 5 has tried to meet it so far, and the next attempt is to hold the late units off while the first stage's tail is starved, so that the output source cannot return before the loop can take it.
+Attempt 4 is the design in the project. Its amplifier is drawn and extracted in every bench of `signoff/eggref.toml`, where the dip bench runs ten dips with 0.5 us edges (10 us at 1.6, 1.5, 1.4, 1.3, 1.2, 1.1 and 0.9 V, 100 us at 1.4, 1.3 and 0.9 V), whose peak the row `dip_peak` holds, and two with slow edges (100 us at 1.3 V with 5 us edges, 10 us at 1.2 V with 20 us edges), whose peak the own row `dip_peak_slow_edges` holds and misses at the cold corners. That row stays open in `signoff/pending` with its figure, 1.315 V at sf_cold in the clean-clone CI run of commit 3f62d6d (`runs/ci-amp-floor.md`). `make corners` on commit 0b3fde0 (`runs/corners.md`) reads the fast-edge row at 1.3036 V at the ss_cold crossing with passives low, so the same cold-corner cause reaches the fast edges there. Only attempt 5 has tried to meet it so far, and the next attempt is to hold the late units off while the first stage's tail is starved, so that the output source cannot return before the loop can take it.
