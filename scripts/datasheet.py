@@ -60,6 +60,9 @@ SPAN = re.compile(r"(?P<count>\d+) values from (?P<low>\S+) to (?P<high>\S+)$")
 STATISTIC_WHERE = re.compile(r"(?P<corner>\S+), (?P<statistic>\S+) of (?P<count>\d+) samples")
 CORNERS_HEADER = ["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors", "Defined in"]
 SCHEMATIC_QUOTE = re.compile(r'"(?:Schematic of (?P<listed>[^"]+)|(?P<named>[^"]+): simulated from the SPICE netlist[^"]*)"')
+# A record whose runs listed no schematic says so in one of the two ways that its writer has used.
+NO_SCHEMATIC = re.compile(r"signoff (?:listed no cell as simulated from its schematic|did not list the cells that it simulated "
+                          r"from their schematics)")
 
 # Model terms listed at every corner
 MODEL_TERMS = [
@@ -638,9 +641,9 @@ def commit_of(text, path):
 
 def schematic_cells(text, path, library):
     match = SCHEMATIC_QUOTE.search(text)
-    if match is None:
-        raise RecordError(f"{path}: does not quote signoff's list of schematic cells")
-    names = match["listed"] or match["named"]
+    if match is None and NO_SCHEMATIC.search(text) is None:
+        raise RecordError(f"{path}: does not quote signoff's list of schematic cells, nor say that it listed none")
+    names = (match["listed"] or match["named"]) if match else ""
     schematic = [name.strip() for name in names.split(",") if name.strip()]
     unknown = [name for name in schematic if name not in library]
     if unknown:

@@ -474,3 +474,22 @@ def test_missing_macro_report_and_picture_fail(run, tmp_path, capsys):
     assert code == 2
     assert "macro run: " in errors and "picture eggref.png: " in errors
     assert not (tmp_path / "datasheet.md").exists()
+
+
+LIBRARY = ["eggref_core", "eggref_pair", "eggref_amp", "eggref_bias", "eggref_startup"]
+
+
+def test_schematic_cells_from_a_quote_or_none():
+    print("schematic cells of a record")
+    quoted = 'Each figure is from the schematic of every cell that signoff listed ("Schematic of eggref_amp, eggref_bias").'
+    assert datasheet.schematic_cells(quoted, "record", LIBRARY) == "core, pair and start-up extracted"
+    for text in ("signoff listed no cell as simulated from its schematic, so every figure is from the extracted layout.",
+                 "signoff did not list the cells that it simulated from their schematics. A status that says ..."):
+        assert datasheet.schematic_cells(text, "record", LIBRARY) == "extracted layout"
+
+
+def test_schematic_cells_garbled_fails():
+    with pytest.raises(RecordError, match="nor say that it listed none"):
+        datasheet.schematic_cells("The runs below were made with some netlists.", "record", LIBRARY)
+    with pytest.raises(RecordError, match="does not have"):
+        datasheet.schematic_cells('("Schematic of eggref_other")', "record", LIBRARY)
