@@ -63,13 +63,13 @@ Every figure is from the last `signoff run signoff/eggref.toml`, unless its run 
 | Share of the output noise power from the resistors, 10 Hz to 100 kHz | tt only |  | 7.8 |  | % |  | signoff run signoff/eggref.toml, bench noise | extracted layout |
 | VREF mismatch sigma | tt, 30 samples |  | 3.41 |  | mV | at most 7, stretch at most 4 | signoff run signoff/eggref.toml, bench mismatch | extracted layout |
 | Test-mode estimate against the open-loop offset | five corners, 30 samples a corner | -0.112 (ff_hot sample 4) |  | 0.068 (sf_cold sample 5) | mV | -0.5 to 0.5 | signoff run signoff/eggref.toml, bench offset | extracted layout |
-| VREF mismatch sigma | tt, 200 samples |  | 3.81 |  | mV | at most 7, stretch at most 4 | make mc (runs/mc.md, commit acacf74), bench mismatch | core and pair extracted |
-| Test-mode estimate against the open-loop offset | ff_hot and fs_hot, 100 samples a corner | -0.427 (ff_hot) |  | 0.415 (fs_hot) | mV | -0.5 to 0.5 | make mc (runs/mc.md, commit acacf74), bench offset | core and pair extracted |
+| VREF mismatch sigma | tt, 200 samples |  | 3.94 |  | mV | at most 7, stretch at most 4 | make mc (runs/mc.md, commit 0b3fde0), bench mismatch | extracted layout |
+| Test-mode estimate against the open-loop offset | ff_hot and fs_hot, 100 samples a corner | -0.112 (ff_hot) |  | 0.046 (fs_hot) | mV | -0.5 to 0.5 | make mc (runs/mc.md, commit 0b3fde0), bench offset | extracted layout |
 | VREF at 27 C, model | five corners | 1.2291 (sf_cold) | 1.2314 | 1.2325 (fs_hot) | V |  | make model (scripts/model.py) | model |
-| Box temperature coefficient, model | five corners | 20.0 (fs_hot) | 21.0 | 21.8 (ss_cold) | ppm/C |  | make model (scripts/model.py) | model |
-| Test-mode gain G, model | five corners | 7.780 (ss_cold) | 7.785 | 7.795 (fs_hot) |  |  | make model (scripts/model.py) | model |
-| Model against the transistors, VREF over -40 to 125 C | tt only |  | 0.0029 |  | mV | at most 2 at tt | make model (scripts/model.py) | model |
-| VREF mismatch sigma, model | tt only |  | 3.52 |  | mV |  | make model (scripts/model.py) | model |
+| Box temperature coefficient, model | five corners | 20.1 (fs_hot) | 21.2 | 22.0 (ss_cold) | ppm/C |  | make model (scripts/model.py) | model |
+| Test-mode gain G, model | five corners | 7.780 (ss_cold) | 7.785 | 7.794 (fs_hot) |  |  | make model (scripts/model.py) | model |
+| Model against the transistors, VREF over -40 to 125 C | tt only |  | 0.0134 |  | mV | at most 2 at tt | make model (scripts/model.py) | model |
+| VREF mismatch sigma, model | tt only |  | 3.77 |  | mV |  | make model (scripts/model.py) | model |
 | Drawn area, core | bounding box |  | 9804 |  | um2 |  | signoff run signoff/eggref_core.toml, check lvs | drawn layout |
 | Drawn area, pair | bounding box |  | 5079 |  | um2 |  | signoff run signoff/eggref_pair.toml, check lvs | drawn layout |
 | Drawn area, amplifier | bounding box |  | 18538 |  | um2 |  | signoff run signoff/eggref_amp.toml, check lvs | drawn layout |
@@ -92,23 +92,17 @@ The table below gives each group's share of the output noise power at tt, so tha
 
 ### Crossings
 
-`make corners` also runs each row at the crossings of process, supply and passives, and records its run in runs/corners.md (commit 04fff42, core and pair extracted). These rows have their worst figure at a crossing.
+`make corners` also runs each row at the crossings of process, supply and passives, and records its run in runs/corners.md (commit 0b3fde0, extracted layout). These rows have their worst figure at a crossing.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Box temperature coefficient, -40 to 125 C | at most 60 | 22.516 | ppm/C | ff_hot_rc_high | met on the schematic |
-| Box temperature coefficient after extraction | at most 30 | 22.516 | ppm/C | ff_hot_rc_high | met on the schematic (stretch) |
-| Loop phase margin into 10 pF | at least 50 | 53.586 | deg | ss_cold_rc_low | met on the schematic |
-| Vref error from final, 50 us after a 10 us supply ramp | at most 1 | 1.5289e-05 | % | ss_cold_rc_low | met on the schematic |
-| Bias current error from final, 50 us after a 10 us supply ramp | at most 1 | 0.0009904 | % | ss_cold_rc_low | met on the schematic |
-| Worst settling error of the start-up cases, both TM levels and offset signs | at most 1 | 4.6018e-06 | % | ss_cold_rc_low | met on the schematic |
-| Start-up cell's current into X once started, read in its X pin | at most 1 | 0.21685 | nA | ss_cold_rc_low | met on the schematic |
-| Power-up settling error, 100% where VREF did not start | at most 1 | 1.5289e-05 | % | ss_cold_rc_low | met on the schematic |
-| Loop phase margin into 10 pF with TM high | at least 50 | 53.621 | deg | ss_cold_rc_low | met on the schematic |
-| Bias kick drain current once started | at most 10 | 0.013221 | nA | ff_hot_rc_high vdd=1.9 | met on the schematic |
-| Supply current with EN low | at most 100 | 10.802 | nA | ff_hot_rc_high | met on the schematic |
-| VREF error from final, 50 us after EN rises with the supply steady, 100% where VREF did not start | at most 1 | 2.9106e-05 | % | ss_cold_rc_low | met on the schematic |
-| Magnitude of the VREF slope against VDD from 1.7 to 1.9 V, end points | at most 3162 | 341.31 | uV/V | ff_hot_rc_high | met on the schematic |
+| Box temperature coefficient, -40 to 125 C | at most 60 | 22.983 | ppm/C | ff_hot_rc_high | met |
+| Box temperature coefficient after extraction | at most 30 | 22.983 | ppm/C | ff_hot_rc_high | met (stretch) |
+| Loop phase margin into 10 pF | at least 50 | 59.825 | deg | ss_cold_rc_low | met |
+| Highest VREF after supply dips to 0.9 through 1.6 V of 10 and 100 us with 0.5 us edges, both TM levels | at most 1.3 | 1.3036 | V | ss_cold_rc_low | missed |
+| Loop phase margin into 10 pF with TM high | at least 50 | 60.972 | deg | ss_cold_rc_low | met |
+| Bias kick drain current once started | at most 10 | 0.0080457 | nA | ff_hot_rc_high vdd=1.9 | met |
+| Magnitude of the VREF slope against VDD from 1.7 to 1.9 V, end points | at most 3162 | 585.34 | uV/V | ff_hot_rc_high | met |
 
 ### Model
 
@@ -116,19 +110,19 @@ The model of VREF(T), offset through G and mismatch is built by `make model`, wh
 
 | Figure | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
-| Largest difference from the transistors, -40 to 125 C (mV) | 0.0029 | 0.0033 | 0.0025 | 0.0035 | 0.0025 |
+| Largest difference from the transistors, -40 to 125 C (mV) | 0.0134 | 0.0170 | 0.0124 | 0.0350 | 0.0328 |
 | VBE2 at 27 C (V) | 0.6389 | 0.6398 | 0.6381 | 0.6393 | 0.6367 |
 | Delta VBE at 27 C (mV) | 83.35 | 83.35 | 83.36 | 83.40 | 83.31 |
 | Base-current term of delta VBE at 27 C (uV) | 121 | 161 | 77 | 118 | 23 |
 | R2/R3 | 6.1111 | 6.1111 | 6.1111 | 6.1111 | 6.1111 |
 | Resistor unit TC1 (ppm/C) | 463 | 463 | 462 | 462 | 462 |
-| Amplifier VOS at 27 C (uV) | 25.7 | 24.8 | 20.7 | -3.0 | -2.3 |
+| Amplifier VOS at 27 C (uV) | 23.1 | 24.6 | 16.1 | -2.0 | -2.7 |
 | Amplifier open-loop gain (dB) | 61.5 | 61.4 | 61.7 | 61.9 | 62.1 |
-| Test-mode gain G | 7.785 | 7.780 | 7.792 | 7.795 | 7.793 |
-| Mismatch sigma, offset through G (mV) | 3.30 | 3.34 | 3.26 | 3.25 | 3.34 |
+| Test-mode gain G | 7.785 | 7.780 | 7.792 | 7.794 | 7.793 |
+| Mismatch sigma, offset through G (mV) | 3.57 | 3.67 | 3.47 | 3.46 | 3.65 |
 | Mismatch sigma, pnp units (mV) | 0.54 | 0.66 | 0.98 | 0.94 | 0.98 |
 | Mismatch sigma, resistor strings (mV) | 1.08 | 0.84 | 1.42 | 1.42 | 0.86 |
-| Mismatch sigma, VREF (mV) | 3.52 | 3.51 | 3.69 | 3.67 | 3.59 |
+| Mismatch sigma, VREF (mV) | 3.77 | 3.83 | 3.87 | 3.85 | 3.87 |
 
 ## Reading the input offset
 
@@ -143,7 +137,7 @@ with G = 7.75 at every corner. A positive VOS lowers VREF with TM low, and a dif
 | tt | 7.793 | 7.785 |
 | ss_cold | 7.771 | 7.780 |
 | ff_hot | 7.820 | 7.792 |
-| fs_hot | 7.806 | 7.795 |
+| fs_hot | 7.806 | 7.794 |
 | sf_cold | 7.785 | 7.793 |
 
 The sign bench's G is from `signoff run signoff/eggref.toml`, bench sign, and the model's from `make model`.
@@ -152,7 +146,7 @@ The sign bench's G is from `signoff run signoff/eggref.toml`, bench sign, and th
 
 ![VREF against temperature at each corner, with the model](vref_temperature.png)
 
-VREF against temperature at each corner (solid, `signoff run signoff/eggref.toml`, bench temp, extracted layout) and the model (dashed, `make model`). The model's own transistor run lies within 114.1 uV of the sign-off run.
+VREF against temperature at each corner (solid, `signoff run signoff/eggref.toml`, bench temp, extracted layout) and the model (dashed, `make model`). The model's own transistor run lies within 0.3 uV of the sign-off run.
 
 ![VREF at tt and the estimate error at ff_hot and fs_hot](mc_histogram.png)
 
@@ -207,5 +201,4 @@ The pending list (signoff/pending) holds these rows, and no release is cut while
 | Key | Reason |
 |---|---|
 | macro_area | open: the drawn macro is 255.1 um by 184.1 um, 46,949 um2, 12% over the 0.042 mm2 budget of the plan; the five cells alone take 39,990 um2, of which the start-up's ramp and fade capacitors (W=80 and W=48 at L=15) are 1,920 um2 |
-| records_drawn | not run: make corners, make mc and make model on the macro with every cell extracted and the amplifier's mirror swap and driver floor, so runs/corners.md, runs/mc.md and runs/model.md and the README and datasheet figures taken from them are still those of the macro with only the core and pair drawn |
-| eggref:spec:dip_peak_slow_edges | open: dips whose supply returns over 5 or 20 us peak above 1.30 V at the cold corners (1.352 V at sf_cold after 1.2 V with 20 us edges in a trial deck, runs/dip-peak.md), because the first stage has no room below about 1.6 V there and the driver floor alone holds the driver at half its current while the output source returns; the fix that holds the late units off while the tail is starved is not built yet |
+| eggref:spec:dip_peak_slow_edges | open: dips whose supply returns over 5 or 20 us peak above 1.30 V at the cold corners (1.315 V at sf_cold in the dip bench of the clean-clone CI run of commit 3f62d6d, 1.352 V there after 1.2 V with 20 us edges in a trial deck, runs/dip-peak.md), because the first stage has no room below about 1.6 V there and the driver floor alone holds the driver at half its current while the output source returns; make corners (runs/corners.md) also misses the fast-edge row dip_peak at the ss_cold crossing with passives low (1.3036 V); the fix that holds the late units off while the tail is starved is not built yet |
