@@ -32,7 +32,7 @@ The output source is split. Eleven units on PBIAS drive VREF from the moment the
 
 While only the early units are joined, the driver's floor holds the driver near half its regulated current, so VREF waits below its target (near 0.9 V at tt) with the core drawing about half its current, which the sense reads as started. As the late units join, VREF rises to its target and the loop takes over from the floor without overshoot. The floor does the same when a supply dip saturates the loop, so that the driver still conducts when the output source returns with the supply.
 
-VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN, after a brown-out and after any supply dip. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal, and 30 mismatch samples at tt and fs_hot), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs), from the held zero-current state, and over ten supply dips with 0.5 us edges (0.9 to 1.6 V, 10 and 100 us, both TM levels), at every corner. Dips whose supply returns over 5 to 20 us still peak above 1.30 V at the cold corners, where the first stage has no room below about 1.6 V and the floor alone holds the driver while the output source returns; their own row is open in `signoff/pending`. At the ss_cold crossing with passives low, `make corners` reads 1.304 V after a fast-edge dip too (`runs/corners.md`). The attempts that led to this design are in `runs/startup-peak.md` and `runs/dip-peak.md`.
+VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN and after a brown-out, and after supply dips with 0.5 us edges at the five corners. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal, and 30 mismatch samples at tt and fs_hot), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs), from the held zero-current state, and over ten supply dips with 0.5 us edges (0.9 to 1.6 V, 10 and 100 us, both TM levels), at every corner. Dips whose supply returns over 5 to 20 us still peak above 1.30 V at the cold corners, where the first stage has no room below about 1.6 V and the floor alone holds the driver while the output source returns; their own row is open in `signoff/pending`. At the ss_cold crossing with passives low, `make corners` reads 1.304 V after a fast-edge dip too (`runs/corners.md`). The attempts that led to this design are in `runs/startup-peak.md` and `runs/dip-peak.md`.
 
 ## Layout
 
