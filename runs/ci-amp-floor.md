@@ -14,4 +14,6 @@ This record is from `bash .ci/run` with CI=true and an empty HOME, run in a fres
 
 In `signoff/eggref.toml` every cell was simulated from its extracted layout (capacitance only), the amplifier included. `signoff/pending` listed the one open row, `dip_peak_slow_edges` (1.315 V at sf_cold against 1.30 V), and two open items without rows: the macro's area over its budget, and the records that `make corners`, `make mc` and `make model` had not yet made on this design.
 
-The commits after 3f62d6d change the layout scripts' code without changing any cell's GDS (compared with KLayout's LayoutDiff), and the records, the README, the design review and this file.
+The commits after 3f62d6d change the layout scripts' code without changing any cell's GDS (compared with KLayout's LayoutDiff, the planted faults' layouts included), the records and the scripts that write them and the datasheet, the README, the design review and this file.
+
+The same `bash .ci/run` was repeated on a fresh clone of commit 7d5567d, after those commits. It took 24 min 27 s (146 CPU-minutes of user time), every configuration gave the same verdict with the same items (spec 45 of 46 in 931 s, faults 6 of 6 in 175 s for `signoff/eggref.toml`), and `make datasheet` wrote doc/datasheet.md and its curves byte for byte as committed.
