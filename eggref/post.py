@@ -22,6 +22,14 @@ def folder():
         raise measure.MeasureError("SIGNOFF_DIR is not set") from None
 
 
+def corner_value(name):
+    """A number of the corner that signoff sets in the environment, such as SIGNOFF_TEMP."""
+    value = float(os.environ.get(name, "nan"))
+    if value != value:
+        raise measure.MeasureError(f"{name} is not set")
+    return value
+
+
 def emit(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -46,9 +54,7 @@ def top(where):
     emit("power_uw", -1e6 * (supply[late] * vdd[late]).mean())
 
     # Headroom margins: the tail's model VDSAT at the top, four kT/q for the weakly inverted pair at the bottom
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    if temperature != temperature:
-        raise measure.MeasureError("SIGNOFF_TEMP is not set")
+    temperature = corner_value("SIGNOFF_TEMP")
     emit("headroom_top_v", vdd[-1] - tail[-1] - abs(vdsat_tail[-1]))
     emit("headroom_bottom_v", measure.headroom_bottom(tail[-1], drain_a[-1], drain_b[-1], temperature))
     emit("drain_swap_drop_mv", 1e3 * measure.drain_swap_drop(drain_a[-1], d1[-1], drain_b[-1], d2[-1]))
@@ -299,9 +305,7 @@ DIP_SLOW_RISE = 2e-6
 
 
 def dip(where):
-    full = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if full != full:
-        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    full = corner_value("SIGNOFF_VDD")
     worst = {False: None, True: None}
     errors = []
     for tm in (0, 1):
@@ -379,8 +383,8 @@ def noise(where):
     r3_end = netlist.reached(y, RESISTOR_MODEL, {netlist.net(core, port) for port in ("x", "vref", "vss")}) - {y}
     gates = {netlist.net(pair, name) for name in ("gate_a", "gate_b", "x", "y")}
     d1 = netlist.net(pair, "d1")
-    amp = netlist.only("eggref_amp")
-    mirror_drains = {netlist.net(amp, "mirror_1"), netlist.net(amp, "mirror_2")}
+    amplifier = netlist.only("eggref_amp")
+    mirror_drains = {netlist.net(amplifier, "mirror_1"), netlist.net(amplifier, "mirror_2")}
     pnps = [device for device in netlist.inside(core) if device.model.startswith(PNP_MODEL)]
     groups = {
         "q1": [device.path for device in pnps if device.nets[2] == x],
