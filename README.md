@@ -30,7 +30,7 @@ A floor keeps the driver conducting when the loop saturates. A copy of one drive
 
 The output source is split. Eleven units on PBIAS drive VREF from the moment the bias runs. The other eleven units have their own gate line (PLATE) and join through a PMOS switch in the start-up cell once the core current is sensed. The switch's gate (RAMP) is pulled down by a small NBIAS current into a PMOS capacitor, so the late current comes in over 15 to 25 us. A weak bias kick starts the bias and the first stage's tail together, and while it runs it also pulls D2 high. D2 is then released over several microseconds, so VREF rises only as fast as the driver lets go. The sense compares Q1 with a pnp unit at one bias unit, and a push of 0.5 uA into X releases the loop from the zero-current state.
 
-While only the early units are joined, the driver's floor holds the driver near half its regulated current, so VREF waits below its target (near 0.9 V at tt) with the core drawing about half its current, which the sense reads as started. As the late units join, VREF rises to its target and the loop takes over from the floor without overshoot. The floor does the same when a supply dip saturates the loop, so that the driver still conducts when the output source returns with the supply.
+While only the early units are joined, the driver's floor holds the driver near half its regulated current, so VREF waits below its target (0.87 to 0.90 V at tt from 20 to 35 us in the top bench of the `make corners` run, every cell extracted) with the core drawing about half its current, which the sense reads as started. As the late units join, VREF rises to its target and the loop takes over from the floor without overshoot. The floor does the same when a supply dip saturates the loop, so that the driver still conducts when the output source returns with the supply.
 
 VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN and after a brown-out, and after supply dips with 0.5 us edges at the five corners. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal, and 30 mismatch samples at tt and fs_hot), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs), from the held zero-current state, and over ten supply dips with 0.5 us edges (0.9 to 1.6 V, 10 and 100 us, both TM levels), at every corner. Dips whose supply returns over 5 to 20 us still peak above 1.30 V at the cold corners, where the first stage has no room below about 1.6 V and the floor alone holds the driver while the output source returns; their own row is open in `signoff/pending`. At the ss_cold crossing with passives low, `make corners` reads 1.304 V after a fast-edge dip too (`runs/corners.md`). The attempts that led to this design are in `runs/startup-peak.md` and `runs/dip-peak.md`.
 
@@ -78,7 +78,7 @@ VOS = (VREF(TM=1) - VREF(TM=0)) / (2 G), with G = 7.75.
 
 TM swaps the input pair's gates and drains and the load mirror's drains, so the estimate holds the offset of the whole first stage, pair and mirror. A positive VOS lowers VREF with TM low. What does not reverse with TM stays out of the estimate: the second stage's offset divided by the first stage's gain, the floor's leakage into D2 and the error of G. The offset bench prints the estimate's error against the open-loop offset on 30 mismatch samples at every corner, which the specification bounds at 0.5 mV and an own row at 0.05 mV of sigma.
 
-G was measured on the first cut by the offset bench at tt on the schematic. The sign bench prints it at every corner as offset_gain, and reads 7.79 at tt with every cell extracted (`signoff sim signoff/eggref.toml sign --corner tt`), within 0.6% of the constant. The mirror bench shifts the gates of one mirror device by 1 mV and prints how far the estimate follows the open-loop offset (`mirror_tracking`, 1 where the mirror's drains swap with TM, 0 where they do not).
+G was measured on the first cut by the offset bench at tt on the schematic. The sign bench prints it at every corner as offset_gain, and reads 7.77 to 7.82 over the five corners with every cell extracted (clean-clone CI run of `runs/ci-amp-floor.md`), within 0.9% of the constant. The mirror bench shifts the gates of one mirror device by 1 mV and prints how far the estimate follows the open-loop offset (`mirror_tracking`, 1 where the mirror's drains swap with TM, 0 where they do not).
 
 ## Results
 
