@@ -20,6 +20,12 @@ CORNERS_RECORD ?= runs/corners.md
 corners:
 	$(PYTHON) scripts/corners.py --record $(CORNERS_RECORD) -- $(CORNERS_RUN)
 
+# power-up at 125 C and 1.9 V at every process and passives corner, 40 samples each, recorded by hand
+# in runs/hot-start.md
+.PHONY: hot
+hot: layout
+	signoff run corners/eggref_hot_start.toml --only spec --out build/hot_start
+
 # mismatch of VREF at tt and of the test-mode estimate at ff_hot and fs_hot, recorded in runs/mc.md
 MC_ARGS ?= --vref-samples 200 --estimate-samples 100
 .PHONY: mc

@@ -28,7 +28,7 @@ rdrive D2 0 1g
 rlate LATE 0 1g
 
 .control
-save v(X) v(PBIAS) i(vkick) i(vtailkick) i(vpush)
+save v(X) v(PBIAS) v(xstartup.PUSH_B) i(vkick) i(vtailkick) i(vpush)
 tran 50n 160u
 let push = i(vpush) * 1e6
 let kick = (abs(i(vkick)) + abs(i(vtailkick))) * 1e9
@@ -38,6 +38,8 @@ meas tran x_low_v avg v(X) from=50u to=60u
 meas tran x_started_v avg v(X) from=150u to=160u
 meas tran x_current_na avg left from=150u to=160u
 meas tran kick_current_na avg kick from=150u to=160u
+meas tran push_b_pushing_v avg v(xstartup.PUSH_B) from=50u to=60u
+meas tran push_b_started_v avg v(xstartup.PUSH_B) from=150u to=160u
 let released_current_na = x_current_na
 if kick_current_na > x_current_na
   let released_current_na = kick_current_na

@@ -167,6 +167,11 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - The settling margins at ss_cold were thin: 0.892% for ``enable_start`` and 0.921% for ``startup_cases`` against 1%.
      - The floor keeps VREF below its target until the late units join, and the loop takes over from there without overshoot, so the reference settles sooner.
      - Rows ``enable_start`` and ``startup_cases``.
+   * - R-12
+     - high
+     - At fs, 125 C and 1.9 V, 14 of 80 samples stayed near 0.9 V, because the push inverter tripped at the comparator's high level.
+     - A common-source stage with a PBIAS load replaces the inverter.
+     - Own rows ``hot_start`` and ``push_level_started``.
    * - P-8
      - high
      - An LVT mirror in strong inversion cannot give a small offset and the drain margin at fs_hot together (headroom_bottom 0.093 V and 0.097 mV of estimate-error sigma in the review's trial).

@@ -36,6 +36,7 @@ CONTACT_LOW = LOGIC_N_TOP + 0.45
 CONTACT_HIGH = CONTACT_LOW + 0.8
 LOGIC_P_Y = CONTACT_HIGH + 0.45
 NWELL_Y = LOGIC_N_TOP + 0.98
+ARM_Y = LOGIC_P_Y + LOGIC_W + 0.7
 COMPARE_TOP = LOGIC_P_Y + 4.0
 TAP_C_Y = COMPARE_TOP + POLY_HEAD + TAP_GAP
 LEFT_WELL_RIGHT = 22.5
@@ -176,20 +177,26 @@ def draw_logic(cell, risers, kick_x):
     n_top, p_top = LOGIC_N_TOP, LOGIC_P_Y + LOGIC_W
     middle = (n_top + LOGIC_P_Y) / 2
 
-    # draw the push inverters, the enable inverter, the clamps and the kicks
+    # draw the level stage and push inverter, the enable inverter, the clamps and the kicks
     inv_n, inv_gates = mos_row(cell, 1.0, LOGIC_N_Y, LOGIC_W, [1.0, 1.0], "nsdm")
-    inv_p, _ = mos_row(cell, 1.0, LOGIC_P_Y, LOGIC_W, [1.0, 1.0], "psdm")
+    inv_p, _ = mos_row(cell, 2.6, LOGIC_P_Y, LOGIC_W, [1.0], "psdm")
     en_n, en_gates = mos_row(cell, 5.6, LOGIC_N_Y, LOGIC_W, [1.0, 0.5], "nsdm")
     en_p, en_p_gates = mos_row(cell, 5.6, LOGIC_P_Y, LOGIC_W, [1.0, 0.5], "psdm")
+    arm, arm_gates = mos_row(cell, 5.6, ARM_Y, LOGIC_W, [1.0, 4.0], "psdm")
     clamp_n, clamp_gates = mos_row(cell, 9.7, LOGIC_N_Y, LOGIC_W, [1.0, 0.5], "nsdm")
     kick_n, kick_gates = mos_row(cell, 13.8, LOGIC_N_Y, LOGIC_W, [4.0, 4.0], "nsdm")
     rect(cell, "nsdm", 1.0 - IMPLANT, LOGIC_N_Y - IMPLANT, kick_n[-1] + SD / 2 + IMPLANT, n_top + IMPLANT)
-    rect(cell, "psdm", 1.0 - IMPLANT, LOGIC_P_Y - IMPLANT, en_p[-1] + SD / 2 + IMPLANT, p_top + IMPLANT)
+    rect(cell, "psdm", 2.6 - IMPLANT, LOGIC_P_Y - IMPLANT, en_p[-1] + SD / 2 + IMPLANT, p_top + IMPLANT)
+    rect(cell, "psdm", 5.6 - IMPLANT, p_top, arm[-1] + SD / 2 + IMPLANT, ARM_Y)
 
-    # run the inverter gates through both rows
+    # run the push inverter's gate through both rows and the enable gate on through the arm device
+    level, push_b = inv_gates
     enable, kick_off = en_gates
-    for gate in inv_gates + [enable]:
-        poly(cell, gate, LOGIC_N_Y - ENDCAP, p_top + ENDCAP)
+    load = arm_gates[1]
+    poly(cell, push_b, LOGIC_N_Y - ENDCAP, p_top + ENDCAP)
+    poly(cell, enable, LOGIC_N_Y - ENDCAP, ARM_Y + LOGIC_W + ENDCAP)
+    poly(cell, level, LOGIC_N_Y - POLY_HEAD, n_top + ENDCAP)
+    poly(cell, load, ARM_Y - ENDCAP, ARM_Y + LOGIC_W + POLY_HEAD)
 
     # end the clamp gates below the NMOS row and the kick gates in the gap
     clamp_kick, clamp_off = clamp_gates
@@ -222,25 +229,38 @@ def draw_logic(cell, risers, kick_x):
     rect(cell, "li", kick_strip - 0.145, n_top - 0.02, kick_strip + 0.145, CONTACT_LOW)
     li_to_met3(cell, kick_x, CONTACT_LOW)
 
-    # join the push inverter outputs and feed PUSH_B and PUSH forward
+    # join the level stage and push inverter outputs and feed PUSH_B and PUSH forward
     push_b_x, push_x = inv_n[0], inv_n[2]
-    for x in (push_b_x, push_x):
-        strap(cell, x, n_top - 0.04, LOGIC_P_Y + 0.04)
-    compare, push_b = inv_gates
+    strap(cell, push_b_x, n_top - 0.04, ARM_Y + LOGIC_W / 2 + 0.2)
+    strap(cell, push_x, n_top - 0.04, LOGIC_P_Y + 0.04)
     head(cell, [push_b], CONTACT_LOW, x1=push_b_x - 0.145)
     cut(cell, "mcon", push_b_x, CONTACT_LOW)
     head(cell, [reset], CONTACT_HIGH, x1=push_x - 0.145)
     cut(cell, "mcon", push_x, CONTACT_HIGH)
     lift(cell, push_x, middle)
     risers.append(("PUSH", push_x, middle))
-    head(cell, [compare], CONTACT_HIGH)
-    li_to_met3(cell, centre(compare), CONTACT_HIGH)
-    risers.append(("COMPARE_OUT", centre(compare), CONTACT_HIGH))
+
+    # take COMPARE_OUT from below the NMOS row
+    head(cell, [level], below)
+    li_to_met3(cell, centre(level), below)
+    risers.append(("COMPARE_OUT", centre(level), below))
+
+    # tie the arm and load drains to PUSH_B in metal 2, under the risers
+    arm_y = ARM_Y + LOGIC_W / 2
+    for x in (push_b_x, arm[0], arm[2]):
+        cut(cell, "via1", x, arm_y)
+    rect(cell, "met2", push_b_x - 0.3, arm_y - 0.2, arm[2] + 0.3, arm_y + 0.2)
+    port_label(cell, "met2", "PUSH_B", push_b_x, arm_y, pin=False)
+
+    # feed the load's gate from the PBIAS riser
+    load_head = ARM_Y + LOGIC_W + HEAD
+    head(cell, [load], load_head, x2=kick_n[0] + 0.3)
+    li_to_met3(cell, kick_n[0], load_head)
 
     # strap the sources to the rails
     for x in (inv_n[1], en_n[1], clamp_n[1], kick_n[1]):
         strap(cell, x, TAP_B_Y, n_top - 0.04)
-    for x in (inv_p[1], en_p[1]):
+    for x in (inv_p[0], en_p[1]):
         strap(cell, x, LOGIC_P_Y + 0.04, TAP_C_Y + TAP)
 
     # lift the drains

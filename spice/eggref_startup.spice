@@ -50,8 +50,13 @@ XMCM2 COMPARE_OUT COMPARE_MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad
 XMCOFF COMPARE_OUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ defined level while disabled
 
 * push control
-XMINV1P PUSH_B COMPARE_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while the comparator output is high
-XMINV1N PUSH_B COMPARE_OUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
+* COMPARE_OUT rises only to the comparator's tail, one LVT source-gate voltage above SENSE (near
+* 0.85 V at 125 C), so it drives a common-source stage against a small PBIAS load, not an inverter,
+* whose PMOS would fight the NMOS at 1.9 V. The stage trips near the NMOS threshold at every corner
+* and PUSH_B swings from rail to rail.
+XMLEVELLOAD PUSH_B PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=4 for a trip near the NMOS threshold
+XMLEVEL PUSH_B COMPARE_OUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks many times the load once COMPARE_OUT is high
+XMLEVELOFF PUSH_B EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ push armed and ramp held while disabled
 XMINV2P PUSH PUSH_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 XMINV2N PUSH PUSH_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 

@@ -28,15 +28,17 @@ A floor keeps the driver conducting when the loop saturates. A copy of one drive
 
 ## Start-up
 
-The output source is split. Eleven units on PBIAS drive VREF from the moment the bias runs. The other eleven units have their own gate line (PLATE) and join through a PMOS switch in the start-up cell once the core current is sensed. The switch's gate (RAMP) is pulled down by a small NBIAS current into a PMOS capacitor, so the late current comes in over 15 to 25 us. A weak bias kick starts the bias and the first stage's tail together, and while it runs it also pulls D2 high. D2 is then released over several microseconds, so VREF rises only as fast as the driver lets go. The sense compares Q1 with a pnp unit at one bias unit, and a push of 0.5 uA into X releases the loop from the zero-current state.
+The output source is split. Eleven units on PBIAS drive VREF from the moment the bias runs. The other eleven units have their own gate line (PLATE) and join through a PMOS switch in the start-up cell once the core current is sensed. The switch's gate (RAMP) is pulled down by a small NBIAS current into a PMOS capacitor, so the late current comes in over 15 to 25 us. A weak bias kick starts the bias and the first stage's tail together, and while it runs it also pulls D2 high. D2 is then released over several microseconds, so VREF rises only as fast as the driver lets go. The sense compares Q1 with a pnp unit at one bias unit, and a push of 0.5 uA into X releases the loop from the zero-current state. The comparator's output rises only as far as its tail, one LVT source-gate voltage above the sense pnp, which is under 0.9 V at 125 C. It therefore drives a common-source stage with a small PBIAS load instead of an inverter, whose PMOS would hold its output part-way at 1.9 V. The stage trips near the NMOS threshold, so PUSH_B swings from rail to rail at every corner and both supply ends, and the start-up cell's own row `push_level_started` holds PUSH_B at 0.05 V or less once the core current is sensed.
 
 While only the early units are joined, the driver's floor holds the driver near half its regulated current, so VREF waits below its target (0.87 to 0.90 V at tt from 20 to 35 us in the top bench of the `make corners` run, every cell extracted) with the core drawing about half its current, which the sense reads as started. As the late units join, VREF rises to its target and the loop takes over from the floor without overshoot. The floor does the same when a supply dip saturates the loop, so that the driver still conducts when the output source returns with the supply.
 
 VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN and after a brown-out, and after supply dips with 0.5 us edges at the five corners. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal, and 30 mismatch samples at tt and fs_hot), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs), from the held zero-current state, and over ten supply dips with 0.5 us edges (0.9 to 1.6 V, 10 and 100 us, both TM levels), at every corner. Dips whose supply returns over 5 to 20 us still peak above 1.30 V at the cold corners, where the first stage has no room below about 1.6 V and the floor alone holds the driver while the output source returns; their own row is open in `signoff/pending`. At the ss_cold crossing with passives low, `make corners` reads 1.304 V after a fast-edge dip too (`runs/corners.md`). The attempts that led to this design are in `runs/startup-peak.md` and `runs/dip-peak.md`.
 
+The sense has the least margin at 125 C and the top of the supply range, so `signoff/hot_start.toml` starts the reference from the 10 us ramp over 40 mismatch samples at 125 C and 1.9 V, at fs with passives low and high and at ss with passives low, and holds the final VREF of every sample to 1.17 to 1.27 V. `make hot` runs the same start at every process with passives low, typical and high, and records it in `runs/hot-start.md`: all 600 samples started, with final VREF from 1.2150 to 1.2385 V and peaks of 1.2474 V or less.
+
 ## Layout
 
-Every cell is drawn by a short klayout.db script of its own in `layout/`, and the scripts share `layout/kit.py`, a small module of the kit's layers and shapes. `layout/eggref.py` places the five cells, wires them with straight metal and writes the macro's LEF. Each cell and the macro have a configuration of kind analog in `signoff/`, which checks DRC in KLayout and Magic, LVS with Magic and netgen, extracts capacitance and holds one row on that cell alone. `signoff/eggref.toml` simulates every cell extracted. Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow. The areas below are the area_um2 figures of `signoff run` on each configuration.
+Every cell is drawn by a short klayout.db script of its own in `layout/`, and the scripts share `layout/kit.py`, a small module of the kit's layers and shapes. `layout/eggref.py` places the five cells, wires them with straight metal and writes the macro's LEF. Each cell and the macro have a configuration of kind analog in `signoff/`, which checks DRC in KLayout and Magic, LVS with Magic and netgen, extracts capacitance and holds rows on that cell alone. `signoff/eggref.toml` simulates every cell extracted. Eggref has no synthesised logic (EN and TM are static pins buffered by transistor inverters), so it has no OpenROAD flow. The areas below are the area_um2 figures of `signoff run` on each configuration.
 
 | Drawn cell | Script | Size | Picture |
 |---|---|---|---|
@@ -161,6 +163,7 @@ The other targets are run by hand and recorded in `runs/`.
 | `make lvs` | DRC, LVS and extraction of every drawn cell and of the macro |
 | `make extract` | the flat extracted netlist of the macro, `build/extracted/eggref.spice` |
 | `make corners` | every bench at the five corners and at three crossings, recorded in `runs/corners.md` |
+| `make hot` | the 10 us ramp start at 125 C and 1.9 V at every process with passives low, typical and high, 40 samples each, recorded in `runs/hot-start.md` |
 | `make mc` | 200 mismatch samples of VREF at tt and 100 of the test-mode estimate at ff_hot and fs_hot, recorded in `runs/mc.md` and `doc/mc_histogram.png` |
 | `make model` | the model bench at the five corners and the noise bench at tt, recorded in `runs/model.md`, `runs/model-curves.csv` and `runs/model-figures.csv` |
 | `make datasheet` | `doc/datasheet.md` and its curves, from the last `signoff run` (run first where its report is missing) and the records in `runs/` |
@@ -174,8 +177,8 @@ The other targets are run by hand and recorded in `runs/`.
 | views/ | the blackbox Verilog module and the xschem symbol of the macro |
 | bench/ | ngspice testbenches, one a file |
 | eggref/ | measurement code that turns bench results into figures, the sign check, and the model with its mismatch terms |
-| signoff/ | sign-off configurations (the whole reference, and each drawn cell), the specification's limits and the pending list |
-| corners/ | the configuration that `make corners` runs, kept out of `signoff/` so that CI does not run it |
+| signoff/ | sign-off configurations (the whole reference, its power-up at 125 C and 1.9 V, and each drawn cell), the specification's limits and the pending list |
+| corners/ | the configurations that `make corners` and `make hot` run, kept out of `signoff/` so that CI does not run them |
 | scripts/ | set-up, and the scripts behind `make corners`, `make mc`, `make model` and `make datasheet` |
 | tests/ | tests of the measurement and record code, test inputs and planted faults |
 | doc/ | datasheet and its curves, design review, design failures and layout pictures |

@@ -137,3 +137,7 @@ With the extracted amplifier, the loop and PSRR benches at ss_cold could not fin
 ## The driver floor at half its current left slow supply edges
 
 With the floor's reference at three quarters of a bias unit, the driver is held at about half its regulated current, and dips whose supply comes back slowly peak high: 1.294 V at tt after a dip to 1.2 V whose supply returns over 20 us, and 1.35 to 1.39 V at sf_cold and 1.31 to 1.32 V at ss_cold (trial decks, `runs/dip-peak.md`). At the cold corners the first stage has no room below about 1.6 V, so while the supply rises from VREF to there only the floor holds the driver, and the output source returns in full. A reference of one bias unit brought the dip at tt to 1.272 V, but it also holds the driver at two thirds of its current before the late units join, so the core draws only three bias units and Q1 sits 10 mV over the sense's threshold. In `make mc` with that reference, 7 of 200 samples at tt stopped with VREF near 0.89 V and the comparator's output between its levels, so the late units never joined. The reference is three quarters of a bias unit, which passed 200 samples at tt, and the slow-edge dips stay open in `signoff/pending` as the own row `dip_peak_slow_edges`. Holding the late units off while the first stage's tail is starved would remove the cause, and is the next attempt.
+
+## The sense stopped part-way at 125 C and 1.9 V
+
+The comparator's output rises only to its tail, one LVT source-gate voltage above the sense pnp, which is 0.83 to 0.91 V at 125 C (start-up cell bench, extracted). It drove a CMOS inverter of W=0.42 L=1 devices, whose PMOS sees more than 1 V of source-gate voltage at 1.9 V, so at fs, 125 C and 1.9 V the inverter's trip point reached the comparator's high level. On samples where the comparator had decided by only a few tens of millivolts, PUSH_B rested part-way, the ramp reset held the late units off, and VREF stayed at 0.87 to 0.94 V for good: 2 of 40 samples with passives low and 12 of 40 with passives high, every cell extracted (`runs/hot-start.md`). The inverter is now a common-source stage on the comparator's output with a W=0.42 L=4 PMOS load on PBIAS, which trips near the NMOS threshold, and a PMOS on EN holds PUSH_B high while disabled, as the inverter did. A first load of L=1 left PUSH_B at 0.059 V once started at fs_hot, against 0.0096 V with L=4.
