@@ -156,7 +156,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - medium
      - The peak rows run at the five corners only; at ff, 125 C and 1.9 V with passives high the start-up peaks at 1.33 to 1.35 V.
      - The floor also holds the driver while the early output units bring VREF up, so VREF waits below its target until the late units join. ``make corners`` runs the start-up, enable, hold and dip benches at the three crossings.
-     - ``runs/corners.md`` (``make corners`` on commit 0b3fde0): the start-up peak rows hold at all eight corners, the crossing at ff, 125 C and 1.9 V with passives high included: at most 1.240 V from the ramp and from EN, and 1.259 V over the start-up cases and from the held state. The fast-edge dip row ``dip_peak`` misses at the ss_cold crossing with passives low (1.3036 V), with the slow-edge row open (R-6).
+     - ``runs/corners.md`` (``make corners`` on commit 3d065dc): the start-up peak rows hold at all eight corners, the crossing at ff, 125 C and 1.9 V with passives high included: at most 1.240 V from the ramp and from EN, and 1.259 V over the start-up cases and from the held state. The fast-edge dip row ``dip_peak`` misses at the ss_cold crossing with passives low (1.3036 V), with the slow-edge row open (R-6).
    * - R-8
      - medium
      - ``runs/corners.md``, ``runs/mc.md`` and ``runs/model.md`` were made with only the core and pair drawn.
@@ -169,8 +169,8 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - Rows ``enable_start`` and ``startup_cases``.
    * - R-12
      - high
-     - At fs, 125 C and 1.9 V, 14 of 80 samples stayed near 0.9 V, because the push inverter tripped at the comparator's high level.
-     - A common-source stage with a PBIAS load replaces the inverter.
+     - At fs, 125 C, 1.9 V, 14 of 80 samples stayed near 0.9 V, because the push inverter tripped at the comparator's high level.
+     - A common-source stage on a PBIAS load replaces it.
      - Own rows ``hot_start`` and ``push_level_started``.
    * - P-8
      - high
@@ -210,4 +210,4 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
 
 The reviewers found these points sound: loop polarity in both TM states, the VREF level once R2/R3 is set, the range of the swap gates, supply current, Miller capacitor area, resistor area and CI time.
 
-One budget of the plan is not met. DR-7 asked for an open-loop gain of at least 70 dB, and the pair's own bench reads 61.5 dB at tt and 59.3 dB at fs_hot with the core as the load (``signoff/eggref_pair.toml``, extracted pair, amplifier schematic). The first stage's gain is set by the L = 2.8 pair's output resistance. PSRR at 1 kHz still holds with 8 dB to spare at every corner and both supply ends (58.0 dB at ss_cold, 1.7 V, ``runs/corners.md``), because the open-loop attenuation from VDD to VREF is near 18 dB, so no row depends on the missing gain.
+One budget of the plan is not met. DR-7 asked for an open-loop gain of at least 70 dB, and the pair's own bench reads 61.5 dB at tt and 59.3 dB at fs_hot with the core as the load (``signoff/eggref_pair.toml``, extracted pair, amplifier schematic). The first stage's gain is set by the L = 2.8 pair's output resistance. PSRR at 1 kHz still holds with 7.4 dB to spare at every corner, crossing and supply end (57.4 dB at the ff_hot crossing with passives high, 1.7 V, ``runs/corners.md``), because the open-loop attenuation from VDD to VREF is near 18 dB, so no row depends on the missing gain.
