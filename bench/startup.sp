@@ -24,9 +24,11 @@ vstartx X_STARTUP X 0
 cload VREF 0 10p
 
 .control
-* case 1: EN rising at 30 us with VDD up
-* case 2: a 1 ms supply ramp with EN tied to VDD
-* case 3: a brown-out to 0.9 V at 100 us and back at 121 us
+* alterparam sets only the first parameter of a line, so each case changes s1 and e1 alone and runs
+* with the supply up within 8 us and EN rising after it
+* case 1: EN steps up at 30 us
+* case 2: EN rises from 31 to 34 us
+* case 3: EN ramps up from 10 to 30 us
 * polarity 1 puts +2.5 mV on X at the amplifier, polarity 2 puts -2.5 mV
 foreach scenario 1 2 3
   foreach tm 0 1

@@ -200,8 +200,8 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
    * - P-3
      - medium
      - After a brown-out to 0.9 V the sense still reads "started" at tt and ff_hot, and recovery peaks at 1.51 V at tt.
-     - The brown-out case is in the peak row. The bias and the first stage stay awake at 0.9 V, so the loop holds D2 near its working level through the brown-out and the recovery does not overshoot its final VREF at any corner, with the late units still connected. A sink on the comparator's output that re-armed the soft switch in a brown-out was tried and removed, because it gave the loop a second DC state with the loop opened (``doc/failures.md``).
-     - Own row ``startup_cases_peak``, whose cases include the brown-out at every corner.
+     - The bias and the first stage stay awake at 0.9 V, so the loop holds D2 near its working level through the brown-out, with the late units still connected. A sink on the comparator's output that re-armed the soft switch in a brown-out was tried and removed, because it gave the loop a second DC state with the loop opened (``doc/failures.md``).
+     - Own rows ``dip_peak`` and ``dip_recovery``, whose dips reach 0.9 V, at every corner.
    * - P-6
      - low
      - The macro does not fit 0.035 mm2 at the density that the drawn pair reached.

@@ -92,7 +92,13 @@ class Row:
     corners: str = "every"
     samples: str = ""
     source: str = ""
+    when: str = ""
 
+
+# The off bench reads the supply 90 us after power-up, before leakage moves the start-up's preset gate
+EN_LOW_WHEN = "90 us after power-up with EN low"
+EN_LOW_NOTE = ("While EN is low the start-up's preset gate is held by no device, so after a long standby the current "
+               "is set by leakage and can exceed these figures.")
 
 # Rows of the electrical table, on the benches of the sign-off run
 BENCH_ROWS = [
@@ -101,9 +107,9 @@ BENCH_ROWS = [
     Row("Box temperature coefficient, -40 to 125 C", "temp.tc_ppm", "ppm/C", ".1f", ("tc", "tc_extracted")),
     Row("Line regulation", "line.regulation_uv_per_v", "uV/V", ".0f"),
     Row("Supply current, EN high", "top.idd_ua", "uA", ".1f", ("supply_current",)),
-    Row("Supply current, EN low", "off.idd_off_na", "nA", ".2f", ("off_current",)),
+    Row("Supply current, EN low", "off.idd_off_na", "nA", ".2f", ("off_current",), when=EN_LOW_WHEN),
     Row("Power, EN high", "top.power_uw", "uW", ".1f"),
-    Row("Power, EN low", "off.power_off_nw", "nW", ".2f"),
+    Row("Power, EN low", "off.power_off_nw", "nW", ".2f", when=EN_LOW_WHEN),
     Row("PSRR at 1 kHz", "psrr.psrr_db", "dB", ".1f", ("psrr",)),
     Row("PSRR at 10 kHz", "psrr.psrr_10k_db", "dB", ".1f"),
     Row("PSRR at 100 kHz", "psrr.psrr_100k_db", "dB", ".1f"),
@@ -115,7 +121,8 @@ BENCH_ROWS = [
     Row("VREF peak during start-up from the supply ramp, mismatch samples", "top.vref_peak", "V", ".3f",
         ("startup_peak_samples",), samples="startup_peak_samples"),
     Row("VREF peak during start-up from EN", "enable.vref_peak", "V", ".3f", ("enable_peak",)),
-    Row("VREF peak over the start-up cases, both TM levels and offset signs", "startup.vref_peak", "V", ".3f",
+    Row("VREF peak over the start-up cases, EN rising after the supply, both TM levels and offset signs",
+        "startup.vref_peak", "V", ".3f",
         ("startup_cases_peak",)),
     Row("VREF peak from the held zero-current state, both TM levels and offset signs", "hold.vref_peak", "V", ".3f",
         ("startup_hold_peak",)),
@@ -599,6 +606,8 @@ def corner_lines(row, readings, corners, run, specs, own=()):
             line.greatest = f"{number(high, row.places)} ({high_corner})"
         else:
             line.conditions = line.conditions or f"{TYPICAL} only"
+        if row.when:
+            line.conditions = f"{line.conditions}, {row.when}"
         lines.append(line)
     return lines
 
@@ -1171,6 +1180,8 @@ class Datasheet:
             *table(["Figure", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Run", "Netlist"],
                    [[line.label, line.conditions, line.least, line.typical, line.greatest, line.unit, line.limit,
                      line.run, line.netlist] for line in rows]),
+            "",
+            EN_LOW_NOTE,
             "",
             *noise_lines(noise[0], run.config, noise[1]),
         ]

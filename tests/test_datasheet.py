@@ -140,6 +140,15 @@ def test_min_max_for_each_supply(run):
     assert (high.conditions, high.least, high.greatest) == ("VDD 1.9 V", "66.3 (tt)", "67.2 (ss_cold)")
 
 
+def test_row_condition_follows_the_corners(run):
+    plain, = lines_of(run, datasheet.Row("Supply current", "top.idd_ua", "uA", ".1f"))
+    timed, = lines_of(run, datasheet.Row("Supply current", "top.idd_ua", "uA", ".1f", when="90 us after power-up"))
+    assert timed.conditions == f"{plain.conditions}, 90 us after power-up"
+    assert (timed.least, timed.greatest) == (plain.least, plain.greatest)
+    low, high = lines_of(run, datasheet.Row("PSRR at 1 kHz", "psrr.psrr_db", "dB", ".1f", when="EN high"))
+    assert (low.conditions, high.conditions) == ("VDD 1.7 V, EN high", "VDD 1.9 V, EN high")
+
+
 def test_figure_names_its_run_and_netlist(run):
     line, = lines_of(run, datasheet.Row("VREF", "top.vref", "V", ".4f"))
     assert line.run == f"signoff run {run.config}, bench top"

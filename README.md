@@ -32,7 +32,7 @@ The output source is split. Eleven units on PBIAS drive VREF from the moment the
 
 While only the early units are joined, the driver's floor holds the driver near half its regulated current, so VREF waits below its target (0.97 to 0.99 V at tt from 20 to 30 us in the top bench of the `make corners` run, every cell extracted) with the core drawing about half its current, which the sense reads as started. As the late units join, VREF rises to its target and the loop takes over from the floor without overshoot. The floor does the same when a supply dip saturates the loop, so that the driver still conducts when the output source returns with the supply.
 
-VREF therefore stays at or below 1.30 V while the reference starts, from a supply ramp, from EN and after a brown-out, and after supply dips with 0.5 us edges at the five corners. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal, and 30 mismatch samples at tt and fs_hot), from EN, over the start-up cases (EN, 1 ms ramp, brown-out to 0.9 V, both TM levels and offset signs), from the held zero-current state, and over ten supply dips with 0.5 us edges (0.9 to 1.6 V, 10 and 100 us, both TM levels), at every corner. Dips whose supply returns over 5 to 20 us still peak above 1.30 V at the cold corners, where the first stage has no room below about 1.6 V and the floor alone holds the driver while the output source returns; their own row is open in `signoff/pending`. At the ss_cold crossing with passives low, `make corners` reads 1.304 V after a fast-edge dip too (`runs/corners.md`). The attempts that led to this design are in `runs/startup-peak.md` and `runs/dip-peak.md`.
+VREF therefore stays at or below 1.30 V while the reference starts from a 10 us supply ramp, from EN, and after supply dips with 0.5 us edges, brown-outs to 0.9 V among them, at the five corners. With EN tied to VDD, supply ramps of 300 us and longer can peak above 1.30 V at the cold corners, for the same cause as the slow-edge dips below. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal, and 30 mismatch samples at tt and fs_hot), from EN, over the start-up cases (EN rising after the supply, in steps and as a 20 us ramp, at both TM levels and offset signs), from the held zero-current state, and over ten supply dips with 0.5 us edges (0.9 to 1.6 V, 10 and 100 us, both TM levels), at every corner. Dips whose supply returns over 5 to 20 us still peak above 1.30 V at the cold corners, where the first stage has no room below about 1.6 V and the floor alone holds the driver while the output source returns; their own row is open in `signoff/pending`. At the ss_cold crossing with passives low, `make corners` reads 1.304 V after a fast-edge dip too (`runs/corners.md`). The attempts that led to this design are in `runs/startup-peak.md` and `runs/dip-peak.md`.
 
 The sense has the least margin at 125 C and the top of the supply range, so `signoff/hot_start.toml` starts the reference from the 10 us ramp over 40 mismatch samples at 125 C and 1.9 V, at fs with passives low and high and at ss with passives low, and holds the final VREF of every sample to 1.17 to 1.27 V. `make hot` runs the same start at every process with passives low, typical and high, and records it in `runs/hot-start.md`: all 600 samples started, with final VREF from 1.2150 to 1.2385 V and peaks of 1.2474 V or less.
 
@@ -68,7 +68,7 @@ The macro is 0.047 mm2, 12% over the 0.042 mm2 budget of its plan, because the s
 |---|---|---|
 | VDD | supply | 1.7 to 1.9 V |
 | VSS | ground | substrate, pnp collectors and bases |
-| EN | input, static | high: reference on; low: every current off and VREF pulled to VSS |
+| EN | input, static | high: reference on; low: reference off and VREF pulled to VSS |
 | TM | input, static | high: offset test mode |
 | VREF | output | 1.2 V, up to 10 pF, no DC load |
 
@@ -111,12 +111,12 @@ Every figure below is from the sign-off run of `signoff/eggref.toml` in CI, `bas
 | VREF peak, 10 us supply ramp | at most 1.30 V (own) | 1.239 V | tt |
 | VREF peak, 10 us supply ramp, 30 samples at tt and at fs_hot | at most 1.30 V (own) | 1.250 V | tt sample 10 |
 | VREF peak, EN rising | at most 1.30 V (own) | 1.239 V | tt |
-| VREF peak, start-up cases | at most 1.30 V (own) | 1.259 V | tt |
+| VREF peak, start-up cases (EN rising after the supply) | at most 1.30 V (own) | 1.259 V | tt |
 | VREF peak, from the zero-current state | at most 1.30 V (own) | 1.259 V | tt |
 | VREF peak, supply dips with 0.5 us edges | at most 1.30 V (own) | 1.271 V | ss_cold |
 | VREF peak, supply dips returning over 5 and 20 us | at most 1.30 V (own) | 1.315 V, open | sf_cold |
 | VREF error from final, 50 us after a dip | at most 1% (own) | 0.31 % | ss_cold |
-| Worst settling error of the start-up cases | at most 1% (own) | 0.42 % | ss_cold |
+| Worst settling error of the start-up cases (EN rising after the supply) | at most 1% (own) | 0.42 % | ss_cold |
 | Pair margin at the top of the input range | at least 0.1 V (own) | 0.120 V | sf_cold |
 | Pair margin at its drains, bottom of the input range | at least 0.1 V (own) | 0.128 V | fs_hot |
 | Bias kick current once started, 1.7 and 1.9 V | at most 10 nA (own) | 0.0076 nA | ff_hot vdd=1.9 |

@@ -108,7 +108,7 @@ In the kit's models two W=8 L=4 fingers carry about 6% more than one W=16 L=4 de
 
 ## Open-loop sweeps found a second state of the start-up
 
-A sink of a quarter of the comparator's tail on its output, added so that a brown-out starved comparator would read "not started", raised the sense threshold to about twice the sense current. With the loop opened, VREF then had a second DC state with the late units off, and the offset, sign and model sweeps at tt passed their target 4 to 19 times (first whole `signoff run` of this change). The sink is not in the design. The brown-out case of the start-up bench recovers without overshoot at every corner without it, because the bias and the first stage stay awake at 0.9 V. Without the sink the sweeps still passed their target three times on a few samples (second whole run), because an open-loop sweep drives VREF far enough from its target for the sense to turn the late units off. The offset, sign and model benches now tie the late units to VREF, as the soft switch leaves them once started, for their open-loop reads.
+A sink of a quarter of the comparator's tail on its output, added so that a brown-out starved comparator would read "not started", raised the sense threshold to about twice the sense current. With the loop opened, VREF then had a second DC state with the late units off, and the offset, sign and model sweeps at tt passed their target 4 to 19 times (first whole `signoff run` of this change). The sink is not in the design. Without it, the dips of the dip bench down to 0.9 V recover at every corner, because the bias and the first stage stay awake at 0.9 V. Without the sink the sweeps still passed their target three times on a few samples (second whole run), because an open-loop sweep drives VREF far enough from its target for the sense to turn the late units off. The offset, sign and model benches now tie the late units to VREF, as the soft switch leaves them once started, for their open-loop reads.
 
 ## DC sweeps needed more Newton steps
 
@@ -141,3 +141,11 @@ With the floor's reference at three quarters of a bias unit, the driver is held 
 ## The sense stopped part-way at 125 C and 1.9 V
 
 The comparator's output rises only to its tail, one LVT source-gate voltage above the sense pnp, which is 0.83 to 0.91 V at 125 C (start-up cell bench, extracted). It drove a CMOS inverter of W=0.42 L=1 devices, whose PMOS sees more than 1 V of source-gate voltage at 1.9 V, so at fs, 125 C and 1.9 V the inverter's trip point reached the comparator's high level. On samples where the comparator had decided by only a few tens of millivolts, PUSH_B rested part-way, the ramp reset held the late units off, and VREF stayed at 0.87 to 0.94 V for good: 2 of 40 samples with passives low and 12 of 40 with passives high, every cell extracted (`runs/hot-start.md`). The inverter is now a common-source stage on the comparator's output with a W=0.42 L=4 PMOS load on PBIAS, which trips near the NMOS threshold, and a PMOS on EN holds PUSH_B high while disabled, as the inverter did. A first load of L=1 left PUSH_B at 0.059 V once started at fs_hot, against 0.0096 V with L=4.
+
+## Start-up cases that ran other cases than their comments said
+
+The start-up bench set its supply and EN waveforms with lines such as `alterparam s1=1m s2=1.001m ...`, but ngspice's alterparam sets only the first parameter of a line. The 1 ms supply ramp with EN tied to VDD and the brown-out to 0.9 V therefore never ran, and every case was EN rising after the supply was up: a step at 30 us, a 3 us edge near 32 us and a ramp from 10 to 30 us (a deck with the bench's sources alone, run once by hand). With EN tied to VDD, ramps of 300 us to 10 ms peak at 1.31 to 1.35 V at ss_cold and 1.35 V at sf_cold (trial decks of the start-up bench's circuit, not kept), for the cause of the slow-edge dips. The bench's comments, the README and the datasheet now describe the cases as run, and the README says that slow ramps with EN tied to VDD can peak above 1.30 V at the cold corners. Brown-outs to 0.9 V with 0.5 us edges are among the dip bench's dips.
+
+## A supply current with EN low that holds only for a while
+
+The datasheet gave the supply current with EN low as read by the off bench, 90 us after power-up, under a pin description of every current off. While EN is low no device holds the start-up's preset gate (PRESET_G), because the kick that discharges it is held off and PBIAS sits at VDD. At tt the gate falls from 1.84 to 0.88 V within 4 s of EN going low, the preset then drives D2, and the DC operating point with EN low draws 108 nA (trial decks, not kept). The datasheet now gives the EN-low current and power at 90 us after power-up and says that a long standby can draw more, and the pin table says only that EN low turns the reference off and pulls VREF to VSS.
