@@ -1,6 +1,6 @@
 # Power-up at 125 C and 1.9 V over mismatch samples
 
-Every run below starts the reference with the top bench (`bench/top.sp`): VDD ramps from 0 to 1.9 V in 10 us, EN follows it through 1 kohm, TM is low and VREF carries 10 pF. Every cell is its extracted layout (capacitance only), unless a line says otherwise. The row holds the final VREF, read at 200 us, to 1.17 to 1.27 V. Samples are signoff's fixed seeds 1 to 40.
+Every run below starts the reference from the same supply ramp: VDD rises from 0 to 1.9 V in 10 us, EN follows it through 1 kohm, TM is low and VREF carries 10 pF. The first runs and `make hot` read it with the top bench (`bench/top.sp`, 20 ns steps to 200 us). The row `hot_start` of `signoff/hot_start.toml` now reads it with `bench/hot_start.sp`, which saves VREF alone and takes 50 ns steps to 150 us, for about half the CPU time of a top run. Every cell is its extracted layout (capacitance only), unless a line says otherwise. The rows hold the final VREF to 1.17 to 1.27 V. Samples are signoff's fixed seeds 1 to 40.
 
 ## Before the level stage
 
@@ -13,9 +13,13 @@ The row `hot_start` of `signoff/hot_start.toml`, at fs, 125 C and 1.9 V with pas
 
 With the start-up's schematic and the other cells extracted, `signoff sim` at fs, 125 C, 1.9 V and passives high left 18 of 40 samples at 0.875 to 0.926 V. With the level stage's first cut (an L = 1 load) in the same schematic run, all 40 samples started, between 1.2179 and 1.2378 V.
 
+## The row's own bench
+
+`signoff run signoff/hot_start.toml --only spec`, with `bench/hot_start.sp` and the corners fs_hot_1v9_rc_low, fs_hot_1v9_rc_high and ss_hot_1v9_rc_low, was run on a work tree of commit 1b338d0 with that deck and configuration copied in, and on the level stage of commit 69b5c5c. On 1b338d0 it left the same 14 samples near 0.9 V as the top bench (samples 1 and 10 with passives low at 0.933 and 0.939 V, and the same twelve with passives high at 0.873 to 0.918 V), and every sample at ss_hot_1v9_rc_low started. With the level stage every one of the 120 samples started, at 1.2179 to 1.2385 V, the same final VREF as the top bench to 0.1 mV. The runs took 1941 and 1330 CPU-seconds on 8 cores.
+
 ## With the level stage
 
-`make hot` (`signoff run corners/eggref_hot_start.toml --only spec --out build/hot_start`) ran on the design of commit 727ff14, in 35.7 minutes on 8 cores (278 CPU-minutes for 600 runs). In that run the corner ss_hot_1v9_rc_low was still defined in `corners/eggref_hot_start.toml` and its rows for the settling error and the peak were named without the suffix `_all`. The corner then moved into `signoff/hot_start.toml`, because the row `hot_start_all` has its worst figure there, and the row `hot_start` now runs at it too. No circuit, bench or corner changed. signoff's last line was `SIGNOFF PARTIAL eggref-hot-start (not signed off): 1 passed`, with every row met.
+`make hot` (`signoff run corners/eggref_hot_start.toml --only spec --out build/hot_start`) ran on the design of commit 727ff14, in 35.7 minutes on 8 cores (278 CPU-minutes for 600 runs). In that run the corner ss_hot_1v9_rc_low was still defined in `corners/eggref_hot_start.toml`, its rows for the settling error and the peak were named without the suffix `_all`, and the row `hot_start` read the top bench at the two fs corners. After it, the corner moved into `signoff/hot_start.toml`, because the row `hot_start_all` has its worst figure there, and the row `hot_start` moved to its own bench at all three corners (above). `make hot` now also runs that row, and keeps the top bench for the rows that end in `_all`. No circuit changed. signoff's last line was `SIGNOFF PARTIAL eggref-hot-start (not signed off): 1 passed`, with every row met.
 
 | Corner | Process | Passives | Final VREF, lowest (V) | Final VREF, highest (V) | Samples outside 1.17 to 1.27 V | Worst settling error (%) | Highest peak (V) |
 |---|---|---|---|---|---|---|---|
