@@ -80,11 +80,11 @@ VOS = (VREF(TM=1) - VREF(TM=0)) / (2 G), with G = 7.75.
 
 TM swaps the input pair's gates and drains and the load mirror's drains, so the estimate holds the offset of the whole first stage, pair and mirror. A positive VOS lowers VREF with TM low. What does not reverse with TM stays out of the estimate: the second stage's offset divided by the first stage's gain, the floor's leakage into D2 and the error of G. The offset bench prints the estimate's error against the open-loop offset on 30 mismatch samples at every corner, which the specification bounds at 0.5 mV and an own row at 0.05 mV of sigma.
 
-G was measured on the first cut by the offset bench at tt on the schematic. The sign bench prints it at every corner as offset_gain, and reads 7.77 to 7.82 over the five corners with every cell extracted (clean-clone CI run of `runs/ci-amp-floor.md`), within 0.9% of the constant. The mirror bench shifts the gates of one mirror device by 1 mV and prints how far the estimate follows the open-loop offset (`mirror_tracking`, 1 where the mirror's drains swap with TM, 0 where they do not).
+G was measured on the first cut by the offset bench at tt on the schematic. The sign bench prints it at every corner as offset_gain, and reads 7.77 to 7.82 over the five corners with every cell extracted (clean-clone CI run of `runs/ci-level-stage.md`), within 0.9% of the constant. The mirror bench shifts the gates of one mirror device by 1 mV and prints how far the estimate follows the open-loop offset (`mirror_tracking`, 1 where the mirror's drains swap with TM, 0 where they do not).
 
 ## Results
 
-Every figure below is from the sign-off run of `signoff/eggref.toml` in CI, `bash .ci/run` on a clean clone of commit 3f62d6d (`runs/ci-amp-floor.md`), in which every cell is its extracted layout (capacitance only). The worst figure is given over the five corners of the specification. An "own" limit is the project's, beside the specification's.
+Every figure below is from the sign-off run of `signoff/eggref.toml` in CI, `bash .ci/run` on a clean clone of commit 2246589 (`runs/ci-level-stage.md`), in which every cell is its extracted layout (capacitance only), unless its row names another configuration of the same run. The worst figure is given over the five corners of the specification. An "own" limit is the project's, beside the specification's.
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -102,12 +102,12 @@ Every figure below is from the sign-off run of `signoff/eggref.toml` in CI, `bas
 | Test-mode estimate against open-loop offset, 30 samples a corner | within 0.5 mV | -0.112 mV | ff_hot sample 4 |
 | Sigma of that estimate error, 30 samples a corner | at most 0.05 mV (own) | 0.033 mV | fs_hot |
 | Estimate's shift over the open-loop offset's, +1 mV on one mirror device | 0.9 to 1.1 (own) | 1.014 to 1.024 | ss_cold, fs_hot |
-| PSRR at 1 kHz, 1.7 and 1.9 V | at least 50 dB | 55.4 dB | ss_cold vdd=1.7 |
+| PSRR at 1 kHz, 1.7 and 1.9 V | at least 50 dB | 58.0 dB | ss_cold vdd=1.7 |
 | Phase margin into 10 pF, TM low | at least 50 deg | 66.9 deg | fs_hot |
 | Phase margin into 10 pF, TM high | at least 50 deg (own) | 66.9 deg | fs_hot |
 | VREF error from final, 50 us after a 10 us ramp | at most 1% | 0.028 % | ss_cold |
 | Bias current error from final, 50 us after a 10 us ramp | at most 1% | 0.069 % | tt |
-| Supply current | at most 40 uA | 36.6 uA | tt |
+| Supply current | at most 40 uA | 36.8 uA | tt |
 | VREF peak, 10 us supply ramp | at most 1.30 V (own) | 1.239 V | tt |
 | VREF peak, 10 us supply ramp, 30 samples at tt and at fs_hot | at most 1.30 V (own) | 1.250 V | tt sample 10 |
 | VREF peak, EN rising | at most 1.30 V (own) | 1.239 V | tt |
@@ -120,6 +120,8 @@ Every figure below is from the sign-off run of `signoff/eggref.toml` in CI, `bas
 | Pair margin at the top of the input range | at least 0.1 V (own) | 0.120 V | sf_cold |
 | Pair margin at its drains, bottom of the input range | at least 0.1 V (own) | 0.128 V | fs_hot |
 | Bias kick current once started, 1.7 and 1.9 V | at most 10 nA (own) | 0.0076 nA | ff_hot vdd=1.9 |
+| PUSH_B once the core current is sensed, 1.7 and 1.9 V (`signoff/eggref_startup.toml`) | at most 0.05 V (own) | 0.0096 V | fs_hot vdd=1.7 |
+| Final VREF after a 10 us ramp at 125 C and 1.9 V, 40 samples at each of fs_hot_1v9_rc_low, fs_hot_1v9_rc_high and ss_hot_1v9_rc_low (`signoff/hot_start.toml`) | 1.17 to 1.27 V (own) | 1.2179 to 1.2385 V | ss_hot_1v9_rc_low sample 10 |
 
 The dips that return over 5 and 20 us are the one row that is not met: at sf_cold the first stage has no room below about 1.6 V, so while the supply rises the floor alone holds the driver, at half its current, and the output source returns in full (`runs/dip-peak.md`). `signoff/pending` keeps the row open with its figure, so that run ends SIGNOFF OPEN. `make corners` (`runs/corners.md`, every bench at the five corners and three crossings) meets every other row, and holds the start-up peaks at 1.259 V or less at all eight corners, but also misses the fast-edge dip row at the ss_cold crossing with passives low (1.3036 V). The flat extracted macro reads VREF of 1.2248 V at sf_cold to 1.2314 V at tt (`signoff run signoff/eggref_macro.toml` in the same CI run), and the drawn amplifier's own row reads a phase margin of 67.9 degrees at fs_hot.
 
@@ -133,11 +135,11 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the
 - the amplifier with its loop opened at the pair's inputs, for VOS and the open-loop gain, which lowers the core's offset gain to the G of the closed loop;
 - the whole reference over the same temperatures, which the model is compared with.
 
-Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. In the CI run of `runs/ci-amp-floor.md` the model follows the transistors within 0.013 mV at tt (row model_vref). `make model` runs the bench at the five corners and records `runs/model.md`. In that run, with every cell extracted, the model follows the transistors within 0.035 mV at every corner (fs_hot), against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.44 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
+Delta VBE is taken apart into VT ln 24, the base-current term VT ln((1 + 1/beta2)/(1 + 1/beta1)) and a residual, and the resistors' temperature coefficient is fitted from the string's drop. In the CI run of `runs/ci-level-stage.md` the model follows the transistors within 0.013 mV at tt (row model_vref). `make model` runs the bench at the five corners and records `runs/model.md`. In that run, with every cell extracted, the model follows the transistors within 0.035 mV at every corner (fs_hot), against the 2 mV of the specification at tt. Leaving out the VOS term gives up to 0.44 mV, and taking delta VBE as VT ln 24 gives 13 to 15 mV, because the residual is about 1 mV of delta VBE.
 
 The same bench carries 200 copies of each matching element, at the corner's currents and with the kit's mismatch on, to a predicted VREF sigma. At tt it predicts 3.77 mV against the 3.93 mV of `make mc` (200 samples, `runs/mc.md`), 4% low. The load mirror (now L = 8) is 0.23 mV of it referred to the input, against 0.40 mV for the pair. The mirror's offset reverses with TM, so the model prints no estimate error: what is left (the second stage's offset over the first stage's gain, the floor's leakage into D2 and the error of G) has no term in it. `make mc` reads that error within -0.112 to 0.046 mV over 100 samples at ff_hot and at fs_hot, with a sigma of 0.025 and 0.032 mV. Before the mirror's drains were swapped, the model predicted 0.134 mV of sigma from the mirror alone against 0.139 mV recorded.
 
-The output noise comes from a .noise analysis of the whole reference at tt (the noise bench, without KLU). It is 867 nV/rtHz at 1 kHz, 45.2 uV rms from 0.1 to 10 Hz and 135 uV rms from 10 Hz to 100 kHz (`make model`, `runs/model.md`). The res_high_po resistors make 7.8% of the noise power from 10 Hz to 100 kHz, which the own row `noise_resistors` holds above 1%. The kit's poly resistor model in ngspice has thermal noise only, so no resistor 1/f noise is in the low band. The noise bench of the CI run of `runs/ci-amp-floor.md` also gives each contributor's share of the noise power at tt: the load mirror makes 46.2% at 1 kHz and 21.7% from 0.1 to 10 Hz, Q1 34.7% and 58.4%, the Q2 array 11.1% and 18.4%, the input pair 4.2% and 1.4%, the resistors 1.9% and under 0.01%, and the rest 1.9% and 0.1%. The mirror's share grew from 32% at 1 kHz when it moved from L = 12 to L = 8, for the driver's smaller gates. The datasheet tables them.
+The output noise comes from a .noise analysis of the whole reference at tt (the noise bench, without KLU). It is 867 nV/rtHz at 1 kHz, 45.2 uV rms from 0.1 to 10 Hz and 135 uV rms from 10 Hz to 100 kHz (`make model`, `runs/model.md`). The res_high_po resistors make 7.8% of the noise power from 10 Hz to 100 kHz, which the own row `noise_resistors` holds above 1%. The kit's poly resistor model in ngspice has thermal noise only, so no resistor 1/f noise is in the low band. The noise bench of the CI run of `runs/ci-level-stage.md` also gives each contributor's share of the noise power at tt: the load mirror makes 46.2% at 1 kHz and 21.7% from 0.1 to 10 Hz, Q1 34.7% and 58.4%, the Q2 array 11.1% and 18.4%, the input pair 4.2% and 1.4%, the resistors 1.9% and under 0.01%, and the rest 1.9% and 0.1%. The mirror's share grew from 32% at 1 kHz when it moved from L = 12 to L = 8, for the driver's smaller gates. The datasheet tables them.
 
 ## Getting started
 

@@ -10,7 +10,7 @@ Eggref is a 1.2 V bandgap reference hard macro for SKY130. It is an op-amp bandg
 |---|---|---|
 | VDD | supply | 1.7 to 1.9 V |
 | VSS | ground | substrate, pnp collectors and bases |
-| EN | input, static | high: reference on; low: every current off and VREF pulled to VSS |
+| EN | input, static | high: reference on; low: reference off and VREF pulled to VSS |
 | TM | input, static | high: offset test mode |
 | VREF | output | 1.2 V, up to 10 pF, no DC load |
 
@@ -32,24 +32,24 @@ Every figure is from the last `signoff run signoff/eggref.toml`, unless its run 
 | VREF of the whole macro | five corners | 1.2248 (sf_cold) | 1.2314 | 1.2314 (tt) | V | 1.17 to 1.27 (own) | signoff run signoff/eggref_macro.toml, bench macro | macro extracted flat |
 | Box temperature coefficient, -40 to 125 C | five corners | 20.1 (fs_hot) | 21.3 | 22.0 (ss_cold) | ppm/C | at most 60, stretch at most 30 | signoff run signoff/eggref.toml, bench temp | extracted layout |
 | Line regulation | five corners | 143 (sf_cold) | 288 | 538 (fs_hot) | uV/V |  | signoff run signoff/eggref.toml, bench line | extracted layout |
-| Supply current, EN high | five corners | 26.4 (ss_cold) | 36.6 | 56.0 (fs_hot) | uA | at most 40 at tt | signoff run signoff/eggref.toml, bench top | extracted layout |
-| Supply current, EN low | five corners | 0.70 (ss_cold) | 0.86 | 4.86 (ff_hot) | nA | at most 100 (own) | signoff run signoff/eggref.toml, bench off | extracted layout |
-| Power, EN high | five corners | 44.9 (ss_cold) | 65.9 | 103.6 (ff_hot) | uW |  | signoff run signoff/eggref.toml, bench top | extracted layout |
-| Power, EN low | five corners | 1.20 (ss_cold) | 1.55 | 9.23 (ff_hot) | nW |  | signoff run signoff/eggref.toml, bench off | extracted layout |
-| PSRR at 1 kHz | VDD 1.7 V | 55.4 (ss_cold) | 59.2 | 60.2 (sf_cold) | dB | at least 50 | signoff run signoff/eggref.toml, bench psrr | extracted layout |
+| Supply current, EN high | five corners | 26.6 (ss_cold) | 36.8 | 55.6 (fs_hot) | uA | at most 40 at tt | signoff run signoff/eggref.toml, bench top | extracted layout |
+| Supply current, EN low | five corners, 90 us after power-up with EN low | 0.70 (ss_cold) | 0.86 | 4.86 (ff_hot) | nA | at most 100 (own) | signoff run signoff/eggref.toml, bench off | extracted layout |
+| Power, EN high | five corners | 45.2 (ss_cold) | 66.2 | 101.8 (ff_hot) | uW |  | signoff run signoff/eggref.toml, bench top | extracted layout |
+| Power, EN low | five corners, 90 us after power-up with EN low | 1.20 (ss_cold) | 1.55 | 9.23 (ff_hot) | nW |  | signoff run signoff/eggref.toml, bench off | extracted layout |
+| PSRR at 1 kHz | VDD 1.7 V | 58.0 (ss_cold) | 59.2 | 60.2 (sf_cold) | dB | at least 50 | signoff run signoff/eggref.toml, bench psrr | extracted layout |
 | PSRR at 1 kHz | VDD 1.9 V | 58.3 (ss_cold) | 59.7 | 60.8 (fs_hot) | dB | at least 50 | signoff run signoff/eggref.toml, bench psrr | extracted layout |
 | PSRR at 10 kHz | VDD 1.7 V | 38.1 (ss_cold) | 39.7 | 41.7 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | extracted layout |
 | PSRR at 10 kHz | VDD 1.9 V | 38.4 (ss_cold) | 40.0 | 41.7 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | extracted layout |
-| PSRR at 100 kHz | VDD 1.7 V | 18.8 (ss_cold) | 20.3 | 21.9 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | extracted layout |
+| PSRR at 100 kHz | VDD 1.7 V | 18.7 (ss_cold) | 20.3 | 21.9 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | extracted layout |
 | PSRR at 100 kHz | VDD 1.9 V | 19.5 (ss_cold) | 20.5 | 22.0 (fs_hot) | dB |  | signoff run signoff/eggref.toml, bench psrr | extracted layout |
 | Phase margin into 10 pF, TM low | five corners | 66.9 (fs_hot) | 72.6 | 72.6 (tt) | deg | at least 50 | signoff run signoff/eggref.toml, bench loop | extracted layout |
 | Phase margin into 10 pF, TM high | five corners | 66.9 (fs_hot) | 72.6 | 72.6 (tt) | deg | at least 50 (own) | signoff run signoff/eggref.toml, bench loop | extracted layout |
-| Start-up time from the supply ramp | five corners | 29.3 (ff_hot) | 38.1 | 50.9 (ss_cold) | us |  | signoff run signoff/eggref.toml, bench top | extracted layout |
-| Start-up time from EN | five corners | 27.9 (fs_hot) | 35.5 | 45.1 (ss_cold) | us |  | signoff run signoff/eggref.toml, bench enable | extracted layout |
+| Start-up time from the supply ramp | five corners | 29.2 (ff_hot) | 38.0 | 50.9 (ss_cold) | us |  | signoff run signoff/eggref.toml, bench top | extracted layout |
+| Start-up time from EN | five corners | 27.8 (fs_hot) | 35.5 | 45.1 (ss_cold) | us |  | signoff run signoff/eggref.toml, bench enable | extracted layout |
 | VREF peak during start-up from the supply ramp | five corners | 1.233 (sf_cold) | 1.239 | 1.239 (tt) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench top | extracted layout |
 | VREF peak during start-up from the supply ramp, mismatch samples | tt and fs_hot, 30 samples a corner | 1.232 (fs_hot sample 12) |  | 1.250 (tt sample 10) | V | at most 1.3 at tt and fs_hot (own) | signoff run signoff/eggref.toml, bench top | extracted layout |
 | VREF peak during start-up from EN | five corners | 1.233 (sf_cold) | 1.239 | 1.239 (tt) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench enable | extracted layout |
-| VREF peak over the start-up cases, both TM levels and offset signs | five corners | 1.252 (sf_cold) | 1.259 | 1.259 (tt) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench startup | extracted layout |
+| VREF peak over the start-up cases, EN rising after the supply, both TM levels and offset signs | five corners | 1.252 (sf_cold) | 1.259 | 1.259 (tt) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench startup | extracted layout |
 | VREF peak from the held zero-current state, both TM levels and offset signs | five corners | 1.252 (sf_cold) | 1.259 | 1.259 (tt) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench hold | extracted layout |
 | VREF peak after supply dips to 0.9 through 1.6 V, both TM levels | five corners | 1.260 (fs_hot) | 1.264 | 1.271 (ss_cold) | V | at most 1.3 (own) | signoff run signoff/eggref.toml, bench dip | extracted layout |
 | VREF error from final, 50 us after the supply returns from a dip | five corners | 5.9e-02 (ff_hot) | 6.2e-02 | 3.1e-01 (ss_cold) | % | at most 1 (own) | signoff run signoff/eggref.toml, bench dip | extracted layout |
@@ -77,6 +77,8 @@ Every figure is from the last `signoff run signoff/eggref.toml`, unless its run 
 | Drawn area, start-up | bounding box |  | 5337 |  | um2 |  | signoff run signoff/eggref_startup.toml, check lvs | drawn layout |
 | Drawn area, macro | bounding box |  | 46949 |  | um2 |  | signoff run signoff/eggref_macro.toml, check lvs | drawn layout |
 
+While EN is low the start-up's preset gate is held by no device, so after a long standby the current is set by leakage and can exceed these figures.
+
 ### Noise by contributor
 
 The table below gives each group's share of the output noise power at tt, so that you can see which devices set the noise (`signoff run signoff/eggref.toml`, bench noise, extracted layout). Q1 is the one pnp unit on X, and the Q2 array is the units at the far end of R3. The resistors are every poly resistor of the macro, the input pair is the LVT devices on the pair's gates, and the load mirror is the NMOS pair on D1 and D2. Everything else covers the tail, the output stage, the bias, the start-up and the dummies. Each column adds up to 100%.
@@ -92,15 +94,16 @@ The table below gives each group's share of the output noise power at tt, so tha
 
 ### Crossings
 
-`make corners` also runs each row at the crossings of process, supply and passives, and records its run in runs/corners.md (commit 0b3fde0, extracted layout). These rows have their worst figure at a crossing.
+`make corners` also runs each row at the crossings of process, supply and passives, and records its run in runs/corners.md (commit 3d065dc, extracted layout). These rows have their worst figure at a crossing.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Box temperature coefficient, -40 to 125 C | at most 60 | 22.983 | ppm/C | ff_hot_rc_high | met |
 | Box temperature coefficient after extraction | at most 30 | 22.983 | ppm/C | ff_hot_rc_high | met (stretch) |
-| Loop phase margin into 10 pF | at least 50 | 59.825 | deg | ss_cold_rc_low | met |
+| PSRR at 1 kHz | at least 50 | 57.406 | dB | ff_hot_rc_high vdd=1.7 | met |
+| Loop phase margin into 10 pF | at least 50 | 59.826 | deg | ss_cold_rc_low | met |
 | Highest VREF after supply dips to 0.9 through 1.6 V of 10 and 100 us with 0.5 us edges, both TM levels | at most 1.3 | 1.3036 | V | ss_cold_rc_low | missed |
-| Loop phase margin into 10 pF with TM high | at least 50 | 60.972 | deg | ss_cold_rc_low | met |
+| Loop phase margin into 10 pF with TM high | at least 50 | 59.855 | deg | ss_cold_rc_low | met |
 | Bias kick drain current once started | at most 10 | 0.0080457 | nA | ff_hot_rc_high vdd=1.9 | met |
 | Magnitude of the VREF slope against VDD from 1.7 to 1.9 V, end points | at most 3162 | 585.34 | uV/V | ff_hot_rc_high | met |
 
@@ -194,7 +197,7 @@ The verdict of the sign-off run was OPEN. These items of it did not pass.
 
 | Check | Item | Status | signoff's text |
 |---|---|---|---|
-| spec | dip_peak_slow_edges | fail | 1.31537 V (at most 1.3) at sf_cold; 5 values from 1.2372 to 1.3154, 1 outside |
+| spec | dip_peak_slow_edges | fail | 1.31535 V (at most 1.3) at sf_cold; 5 values from 1.2372 to 1.3154, 1 outside |
 
 The pending list (signoff/pending) holds these rows, and no release is cut while one stands.
 
