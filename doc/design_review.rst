@@ -171,7 +171,7 @@ The plan was reviewed before design work began, and DR-1 to DR-8 were found by w
      - high
      - At fs, 125 C, 1.9 V, 14 of 80 samples stayed near 0.9 V, because the push inverter tripped at the comparator's high level.
      - A common-source stage on a PBIAS load replaces it.
-     - Own rows ``hot_start`` and ``push_level_started``.
+     - ``hot_start``, ``push_level_started``, ``runs/hot-start.md``.
    * - P-8
      - high
      - An LVT mirror in strong inversion cannot give a small offset and the drain margin at fs_hot together (headroom_bottom 0.093 V and 0.097 mV of estimate-error sigma in the review's trial).

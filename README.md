@@ -28,13 +28,13 @@ A floor keeps the driver conducting when the loop saturates. A copy of one drive
 
 ## Start-up
 
-The output source is split. Eleven units on PBIAS drive VREF from the moment the bias runs. The other eleven units have their own gate line (PLATE) and join through a PMOS switch in the start-up cell once the core current is sensed. The switch's gate (RAMP) is pulled down by a small NBIAS current into a PMOS capacitor, so the late current comes in over 15 to 25 us. A weak bias kick starts the bias and the first stage's tail together, and while it runs it also pulls D2 high. D2 is then released over several microseconds, so VREF rises only as fast as the driver lets go. The sense compares Q1 with a pnp unit at one bias unit, and a push of 0.5 uA into X releases the loop from the zero-current state. The comparator's output rises only as far as its tail, one LVT source-gate voltage above the sense pnp, which is 0.83 to 0.91 V at 125 C. It therefore drives a common-source stage with a small PBIAS load instead of an inverter, whose PMOS would hold its output part-way at 1.9 V. The stage trips near the NMOS threshold, so PUSH_B swings from rail to rail at every corner and both supply ends, and the start-up cell's own row `push_level_started` holds PUSH_B at 0.05 V or less once the core current is sensed.
+The output source is split. Eleven units on PBIAS drive VREF from the moment the bias runs. The other eleven units have their own gate line (PLATE) and join through a PMOS switch in the start-up cell once the core current is sensed. The switch's gate (RAMP) is pulled down by a small NBIAS current into a PMOS capacitor, so the late current comes in over 15 to 25 us. A weak bias kick starts the bias and the first stage's tail together, and while it runs it also pulls D2 high. D2 is then released over several microseconds, so VREF rises only as fast as the driver lets go. The sense compares Q1 with a pnp unit at one bias unit, and a push of 0.5 uA into X releases the loop from the zero-current state. The comparator's output rises only as far as its tail, one LVT source-gate voltage above the sense pnp, which is 0.83 to 0.91 V at 125 C (a trial of the start-up cell's bench with that node probed, every cell extracted). It therefore drives a common-source stage with a small PBIAS load instead of an inverter, whose PMOS would hold its output part-way at 1.9 V. The stage trips near the NMOS threshold, so PUSH_B swings from rail to rail at every corner and both supply ends, and the start-up cell's own row `push_level_started` holds PUSH_B at 0.05 V or less once the core current is sensed.
 
 While only the early units are joined, the driver's floor holds the driver near half its regulated current, so VREF waits below its target (0.97 to 0.99 V at tt from 20 to 30 us in the top bench of the `make corners` run, every cell extracted) with the core drawing about half its current, which the sense reads as started. As the late units join, VREF rises to its target and the loop takes over from the floor without overshoot. The floor does the same when a supply dip saturates the loop, so that the driver still conducts when the output source returns with the supply.
 
 VREF therefore stays at or below 1.30 V while the reference starts from a 10 us supply ramp, from EN, and after supply dips with 0.5 us edges, brown-outs to 0.9 V among them, at the five corners. With EN tied to VDD, supply ramps of 300 us and longer can peak above 1.30 V at the cold corners, for the same cause as the slow-edge dips below. Own rows hold the peak at 1.30 V from the 10 us ramp (nominal, and 30 mismatch samples at tt and fs_hot), from EN, over the start-up cases (EN rising after the supply, in steps and as a 20 us ramp, at both TM levels and offset signs), from the held zero-current state, and over ten supply dips with 0.5 us edges (0.9 to 1.6 V, 10 and 100 us, both TM levels), at every corner. Dips whose supply returns over 5 to 20 us still peak above 1.30 V at the cold corners, where the first stage has no room below about 1.6 V and the floor alone holds the driver while the output source returns; their own row is open in `signoff/pending`. At the ss_cold crossing with passives low, `make corners` reads 1.304 V after a fast-edge dip too (`runs/corners.md`). The attempts that led to this design are in `runs/startup-peak.md` and `runs/dip-peak.md`.
 
-The sense has the least margin at 125 C and the top of the supply range, so `signoff/hot_start.toml` starts the reference from the 10 us ramp over 40 mismatch samples at 125 C and 1.9 V, at fs with passives low and high and at ss with passives low, and holds the final VREF of every sample to 1.17 to 1.27 V. Its bench, `bench/hot_start.sp`, reads only that final VREF, with coarser time steps than the top bench, and finds the same samples stuck on the start-up without the level stage. `make hot` runs the same start at every process with passives low, typical and high, and records it in `runs/hot-start.md`: all 600 samples started, with final VREF from 1.2150 to 1.2385 V and peaks of 1.2474 V or less.
+The sense has the least margin at 125 C and the top of the supply range, so `signoff/hot_start.toml` starts the reference from the 10 us ramp over 40 mismatch samples at 125 C and 1.9 V, at fs with passives low and high and at ss with passives low, and holds the final VREF of every sample to 1.17 to 1.27 V. Its bench, `bench/hot_start.sp`, reads only that final VREF, with coarser time steps than the top bench, and finds the same samples stuck on the start-up without the level stage. `make hot` runs the same start at every process with passives low, typical and high, and records it in `runs/hot-start.md`: with every cell extracted, all 600 samples started, with final VREF from 1.2150 to 1.2385 V and peaks of 1.2474 V or less.
 
 ## Layout
 

@@ -140,7 +140,7 @@ With the floor's reference at three quarters of a bias unit, the driver is held 
 
 ## The sense stopped part-way at 125 C and 1.9 V
 
-The comparator's output rises only to its tail, one LVT source-gate voltage above the sense pnp, which is 0.83 to 0.91 V at 125 C (start-up cell bench, extracted). It drove a CMOS inverter of W=0.42 L=1 devices, whose PMOS sees more than 1 V of source-gate voltage at 1.9 V, so at fs, 125 C and 1.9 V the inverter's trip point reached the comparator's high level. On samples where the comparator had decided by only a few tens of millivolts, PUSH_B rested part-way, the ramp reset held the late units off, and VREF stayed at 0.87 to 0.94 V for good: 2 of 40 samples with passives low and 12 of 40 with passives high, every cell extracted (`runs/hot-start.md`). The inverter is now a common-source stage on the comparator's output with a W=0.42 L=4 PMOS load on PBIAS, which trips near the NMOS threshold, and a PMOS on EN holds PUSH_B high while disabled, as the inverter did. A first load of L=1 left PUSH_B at 0.059 V once started at fs_hot, against 0.0096 V with L=4.
+The comparator's output rises only to its tail, one LVT source-gate voltage above the sense pnp, which is 0.83 to 0.91 V at 125 C (a trial of the start-up cell's bench with that node probed, every cell extracted). It drove a CMOS inverter of W=0.42 L=1 devices, whose PMOS sees more than 1 V of source-gate voltage at 1.9 V, so at fs, 125 C and 1.9 V the inverter's trip point reached the comparator's high level. On samples where the comparator had decided by only a few tens of millivolts, PUSH_B rested part-way, the ramp reset held the late units off, and VREF stayed at 0.87 to 0.94 V for good: 2 of 40 samples with passives low and 12 of 40 with passives high, every cell extracted (`runs/hot-start.md`). The inverter is now a common-source stage on the comparator's output with a W=0.42 L=4 PMOS load on PBIAS, which trips near the NMOS threshold, and a PMOS on EN holds PUSH_B high while disabled, as the inverter did. A first load of L=1 left PUSH_B at 0.059 V once started at fs_hot, against 0.0096 V with L=4 (`signoff sim` of the start-up cell's bench, extracted).
 
 ## Start-up cases that ran other cases than their comments said
 
@@ -149,3 +149,11 @@ The start-up bench set its supply and EN waveforms with lines such as `alterpara
 ## A supply current with EN low that holds only for a while
 
 The datasheet gave the supply current with EN low as read by the off bench, 90 us after power-up, under a pin description of every current off. While EN is low no device holds the start-up's preset gate (PRESET_G), because the kick that discharges it is held off and PBIAS sits at VDD. At tt the gate falls from 1.84 to 0.88 V within 4 s of EN going low, the preset then drives D2, and the DC operating point with EN low draws 108 nA (trial decks, not kept). The datasheet now gives the EN-low current and power at 90 us after power-up and says that a long standby can draw more, and the pin table says only that EN low turns the reference off and pulls VREF to VSS.
+
+## Layout slips in the start-up's level stage
+
+The first redraw of the start-up's logic rows failed two checks before any simulation. KLayout's DRC found 0.31 um of P+ implant spacing between the inverter row and the new row above it, against 0.38 um, and the implant now fills the gap. LVS found PUSH, RAMP and PRESET_G merged with VDD, because the VDD strap stayed on the second strip of the PMOS row after the row lost its first device, and that strip had become PUSH. The strap now takes the row's first strip.
+
+## A measure named like a node
+
+A trial deck measured `vref` and then `max v(VREF)`, and the peak read the final value at 0.2 ns. ngspice keeps a measure's result as a vector of that name, and node names are not case sensitive, so the second measure read the scalar instead of the node. The committed hot-start deck measures `vref` alone, as the macro bench does, and a measure must not take the name of a node that a later line reads.

@@ -17,6 +17,10 @@ With the start-up's schematic and the other cells extracted, `signoff sim` at fs
 
 `signoff run signoff/hot_start.toml --only spec`, with `bench/hot_start.sp` and the corners fs_hot_1v9_rc_low, fs_hot_1v9_rc_high and ss_hot_1v9_rc_low, was run on a work tree of commit 1b338d0 with that deck and configuration copied in, and on the level stage of commit 69b5c5c. On 1b338d0 it left the same 14 samples near 0.9 V as the top bench (samples 1 and 10 with passives low at 0.933 and 0.939 V, and the same twelve with passives high at 0.873 to 0.918 V), and every sample at ss_hot_1v9_rc_low started. With the level stage every one of the 120 samples started, at 1.2179 to 1.2385 V, the same final VREF as the top bench to 0.1 mV. The runs took 1941 and 1330 CPU-seconds on 8 cores.
 
+## Cases that no bench runs
+
+A trial deck, not kept, started the macro from the same ramp with 1 pF on VREF instead of 10 pF, pulled EN low from 150 to 170 us, and then browned the supply out to 1.0 V for 30 us with 2 us edges at 400 us, EN following the supply. `signoff sim` ran it on the level stage of commit 5b3a044, every cell extracted, over 10 mismatch samples at each of fs_hot_1v9_rc_low, fs_hot_1v9_rc_high and ss_hot_1v9_rc_low. Every one of the 30 samples started, fell to within 7 uV of VSS while EN was low, started again after EN and after the brown-out, and ended at its first final VREF (1.2235 to 1.2385 V). The highest VREF after EN returned was 1.2463 V and after the brown-out 1.2478 V.
+
 ## With the level stage
 
 `make hot` (`signoff run corners/eggref_hot_start.toml --only spec --out build/hot_start`) ran on the design of commit 727ff14, in 35.7 minutes on 8 cores (278 CPU-minutes for 600 runs). In that run the corner ss_hot_1v9_rc_low was still defined in `corners/eggref_hot_start.toml`, its rows for the settling error and the peak were named without the suffix `_all`, and the row `hot_start` read the top bench at the two fs corners. After it, the corner moved into `signoff/hot_start.toml`, because the row `hot_start_all` has its worst figure there, and the row `hot_start` moved to its own bench at all three corners (above). `make hot` now also runs that row, and keeps the top bench for the rows that end in `_all`. No circuit changed. signoff's last line was `SIGNOFF PARTIAL eggref-hot-start (not signed off): 1 passed`, with every row met.
